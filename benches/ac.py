@@ -12,7 +12,7 @@ try:
     points = slope.measure(corner)
     worst = None
     for name in weights.WEIGHT_SETS:
-        charges, _ = trim.trim(corner, points, weights.targets(name), name.lower())
+        charges = trim.trim_once(corner, points, weights.targets(name), name.lower())
         for index, (frequencies, gains) in enumerate(sweeps.transfer_functions(corner, charges, f"{name.lower()}_ac"), start=1):
             bandwidth = bandwidth_3db(frequencies, gains)
             print(f"{name} input {index}: gain {gains[0]:.4f}, bandwidth {bandwidth / 1e3:.1f} kHz", flush=True)

@@ -13,8 +13,8 @@ try:
     points = slope.measure(corner)
     worst = 0.0
     for name in weights.WEIGHT_SETS:
-        charges, _ = trim.trim(corner, points, weights.targets(name), name.lower())
-        for index, (x, out) in enumerate(sweeps.transfer_sweeps(corner, charges, f"{name.lower()}_sweep"), start=1):
+        charges = trim.trim_once(corner, points, weights.targets(name), name.lower())
+        for index, (x, out) in enumerate(sweeps.transfer_staircases(corner, charges, f"{name.lower()}"), start=1):
             deviation = derivative_deviation_pct(x, out)
             print(f"{name} input {index}: derivative deviation {deviation:.3f}%", flush=True)
             worst = max(worst, deviation)

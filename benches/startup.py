@@ -12,7 +12,7 @@ corner = ngspice.Corner()
 print(f"start-up bench at {corner.name}", flush=True)
 try:
     points = slope.measure(corner)
-    charges, _ = trim.trim(corner, points, weights.targets("S1"), "s1")
+    charges = trim.trim_once(corner, points, weights.targets("S1"), "s1")
     plus, minus = weights.pin_currents([weights.INPUT_SWING] * 4)
     values = {f"INP{i + 1}": plus[i] for i in range(4)} | {f"INN{i + 1}": minus[i] for i in range(4)}
     times, output = sweeps.startup(corner, charges, START, STOP, values, "startup")

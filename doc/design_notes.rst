@@ -196,3 +196,16 @@ Read supply above its budget (open)
 
 With every cell at 1 uA the column draws about 66 uA from VDD in read at tt, against the 31 uA of the plan,
 so the read power is 120 uW against 90 uW. The excess is not traced to a block yet.
+
+Linearity sweeps cost an operating point each
+---------------------------------------------
+
+A DC sweep of the whole column took about 0.75 CPU-seconds a point, 700 to 900 seconds for one
+mismatch sample of the linearity bench. ngspice restarts each point of a DC sweep almost from scratch
+(a sweep of a source that is connected to nothing took as many iterations a point as the first operating
+point), so the column's need for gmin stepping was paid 656 times a sample. The transfer sweeps are now
+one transient staircase that steps each input in turn through its 41 levels, with 0.2 us edges and 1 us
+levels, sampled at the end of each level. Each time point starts from the last one, so only the first
+needs an operating point. Floating-gate charge is conserved in the transient, so the gates follow the
+netlist's capacitors rather than the anchor's fixed ratios. At tt the staircase gives 0.727% on S1
+against 0.711% from the DC sweep, and the trims take one correction round without a confirming read.

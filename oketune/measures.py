@@ -108,3 +108,23 @@ def bandwidth_3db(frequencies, magnitudes):
             share = (m1 - level) / (m1 - m2)
             return 10 ** (math.log10(f1) + share * (math.log10(f2) - math.log10(f1)))
     raise MeasureError("the magnitude never fell 3 dB inside the sweep")
+
+
+def sample_at(times, values, instants, tolerance):
+    """Values of a recorded waveform at chosen instants, each from the nearest stored point.
+
+    A staircase is sampled at the end of each flat level, so the nearest point must lie within
+    tolerance of the instant; a record that has no point there cannot give that level.
+    """
+    times, values = _finite("times", times), _finite("values", values)
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("sampling needs matching times and values")
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("times must not decrease")
+    samples = []
+    for instant in instants:
+        nearest = min(range(len(times)), key=lambda k: abs(times[k] - instant))
+        if abs(times[nearest] - instant) > tolerance:
+            raise MeasureError(f"no recorded point within {tolerance:g} s of {instant:g} s")
+        samples.append(values[nearest])
+    return samples

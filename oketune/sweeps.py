@@ -1,6 +1,7 @@
 """Input sweeps, small-signal and supply runs of the trimmed column."""
 
 from . import column, ngspice
+from .measures import sample_at
 from .weights import INPUT_BIAS
 
 STEP_UA = 0.02
@@ -18,19 +19,6 @@ def sweep_harness(charges, ideal_sources=False):
         lines.append(f"BCP{index} CTRL_INP{index} 0 V={INPUT_BIAS * 1e6} + V(X{index}) / 2")
         lines.append(f"BCN{index} CTRL_INN{index} 0 V={INPUT_BIAS * 1e6} - V(X{index}) / 2")
     return column.harness(charges, column.mode_logic("read"), controls, ideal_sources=ideal_sources) + "\n" + "\n".join(lines)
-
-
-def sweep_body(charges, label):
-    lines = [sweep_harness(charges), column.SOLVER, ".control", "option reltol=1e-6"]
-    for index in range(1, 5):
-        lines.append(f"dc VX{index} {-SPAN_UA} {SPAN_UA + STEP_UA / 2} {STEP_UA}")
-        lines.append(f"let xp = i(VM_INP{index})")
-        lines.append(f"let xn = i(VM_INN{index})")
-        lines.append(f"let out = i(VIOUT)")
-        lines.append(f"wrdata {label}_input{index}.txt xp xn out")
-    lines.append("echo sweeps_done = 1")
-    lines.append(".endc")
-    return "\n".join(lines)
 
 
 def read_columns(path, count):
@@ -52,14 +40,61 @@ def read_columns(path, count):
     return [list(column_values) for column_values in zip(*rows)]
 
 
-def transfer_sweeps(corner, charges, label):
-    """For each input, (x measured, IOUT) over the sweep."""
-    found = ngspice.run(corner, label, ngspice.deck(corner, f"transfer sweeps {label}", sweep_body(charges, label), column.INCLUDES))
-    ngspice.single(found, "sweeps_done")
+# Staircase of the transfer sweeps
+FIRST_SETTLE = 5e-6
+LEVEL_TIME = 1e-6
+LEVEL_EDGE = 200e-9
+
+
+def staircase():
+    """PWL text of each sweep source and the instant at which each level ends, input by input.
+
+    Each input in turn steps from -SPAN to +SPAN in STEP while the others rest at zero, so one transient
+    carries every sweep and only its first point needs an operating point.
+    """
+    levels = round(2 * SPAN_UA / STEP_UA) + 1
+    points = {index: [(0.0, 0.0)] for index in range(1, 5)}
+    instants = {}
+    time = 1e-6
+    for index in range(1, 5):
+        instants[index] = []
+        for k in range(levels):
+            value = -SPAN_UA + k * STEP_UA
+            points[index] += [(time, points[index][-1][1]), (time + LEVEL_EDGE, value)]
+            time += LEVEL_EDGE + (FIRST_SETTLE if k == 0 else LEVEL_TIME)
+            instants[index].append(time)
+        points[index] += [(time, SPAN_UA), (time + LEVEL_EDGE, 0.0)]
+        time += LEVEL_EDGE
+    texts = {index: " ".join(f"{t:.9g} {v:.6g}" for t, v in pairs) for index, pairs in points.items()}
+    return texts, instants, time + 1e-6
+
+
+def staircase_body(charges, label):
+    """Read mode with every input's staircase in one transient, which keeps floating-gate charge."""
+    texts, _, stop = staircase()
+    harness = sweep_harness(charges)
+    for index, text in texts.items():
+        harness = harness.replace(f"VX{index} X{index} 0 0", f"VX{index} X{index} 0 PWL({text})")
+    lines = [harness, column.SOLVER, ".control", "option reltol=1e-6", f"tran 20n {stop:.9g} 0 200n"]
+    vectors = " ".join(f"i(VM_INP{index}) i(VM_INN{index})" for index in range(1, 5))
+    lines.append(f"wrdata {label}_staircase.txt time {vectors} i(VIOUT)")
+    lines.append("echo staircase_done = 1")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def transfer_staircases(corner, charges, label):
+    """For each input, (x measured, IOUT) at the end of every level of the staircase."""
+    found = ngspice.run(corner, label, ngspice.deck(corner, f"transfer staircase {label}", staircase_body(charges, label), column.INCLUDES))
+    ngspice.single(found, "staircase_done")
+    _, instants, _ = staircase()
+    columns = read_columns(corner.folder / f"{label}_staircase.txt", 10)
+    times, output = columns[0], columns[9]
     results = []
     for index in range(1, 5):
-        plus, minus, out = read_columns(corner.folder / f"{label}_input{index}.txt", 3)
-        results.append(([p - m for p, m in zip(plus, minus)], out))
+        plus = sample_at(times, columns[2 * index - 1], instants[index], 1e-9)
+        minus = sample_at(times, columns[2 * index], instants[index], 1e-9)
+        results.append(([p - m for p, m in zip(plus, minus)], sample_at(times, output, instants[index], 1e-9)))
     return results
 
 

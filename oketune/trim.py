@@ -49,3 +49,22 @@ def trim(corner, points, targets, label, tolerance=1e-3, rounds=4, log=print, lo
             within = min(max(reads[cell], points[0][0] * 1.2), points[-1][0] / 1.2)
             charges[cell] += math.log(targets[cell] / reads[cell]) / slope.log_slope(points, within)
     raise ngspice.SimulationError(f"trim {label} left a read error of {worst * 100:.3f}% after {rounds} rounds")
+
+
+def trim_once(corner, points, targets, label, log=print):
+    """Charges from the slope map and one correction round, without a read to confirm them.
+
+    The correction uses the local slope of the map, so a cell whose first read is within a few
+    tens of percent lands within a few tenths of a percent, which is all that a sweep of the
+    transfer derivative needs.
+    """
+    charges = {cell: column.INPUT_CHARGE + slope.charge_for(points, targets[cell]) for cell in column.CELLS}
+    reads = read_cells(corner, charges, f"{label}_read0")
+    worst = max(abs(reads[cell] / targets[cell] - 1) for cell in column.CELLS)
+    log(f"  trim {label}: first read error {worst * 100:.3f}%, corrected once")
+    for cell in column.CELLS:
+        if reads[cell] <= 0:
+            raise ngspice.SimulationError(f"cell {cell} reads {reads[cell]:.3g} A, so no trim can follow")
+        within = min(max(reads[cell], points[0][0] * 1.2), points[-1][0] / 1.2)
+        charges[cell] += math.log(targets[cell] / reads[cell]) / slope.log_slope(points, within)
+    return charges

@@ -122,3 +122,21 @@ def test_bandwidth_refuses_a_flat_or_broken_response():
         measures.bandwidth_3db([1, 10, 100], [1, 1, 1])
     with pytest.raises(MeasureError):
         measures.bandwidth_3db([1, 10], [0, 1])
+
+
+def test_sample_at_takes_the_nearest_point():
+    times = [0.0, 1.0, 2.0, 3.0]
+    values = [10.0, -20.0, 30.0, 40.0]
+    assert measures.sample_at(times, values, [1.05, 2.95], 0.1) == [-20.0, 40.0]
+    assert measures.sample_at(times, values, [2.95, 1.05], 0.1) == [40.0, -20.0]
+
+
+@pytest.mark.parametrize("times, values, instants", [
+    ([0.0, 1.0], [1.0, 2.0], [0.5]),
+    ([0.0, 2.0, 1.0], [1.0, 2.0, 3.0], [1.0]),
+    ([0.0, 1.0], [1.0], [1.0]),
+    ([0.0, 1.0], [1.0, float("nan")], [1.0]),
+])
+def test_sample_at_refuses_bad_records(times, values, instants):
+    with pytest.raises(MeasureError):
+        measures.sample_at(times, values, instants, 0.1)

@@ -42,3 +42,27 @@ def test_wrdata_columns(tmp_path):
     path.write_text("0 1 x 2 0 3\n")
     with pytest.raises(ngspice.SimulationError):
         sweeps.read_columns(path, 3)
+
+
+def test_staircase_visits_every_level_of_one_input_at_a_time():
+    texts, instants, stop = sweeps.staircase()
+
+    def level(text, time):
+        pairs = [float(word) for word in text.split()]
+        times, values = pairs[0::2], pairs[1::2]
+        for k in range(len(times) - 1):
+            if times[k] <= time <= times[k + 1]:
+                share = (time - times[k]) / (times[k + 1] - times[k]) if times[k + 1] > times[k] else 1
+                return values[k] + share * (values[k + 1] - values[k])
+        return values[-1]
+
+    everything = [time for index in range(1, 5) for time in instants[index]]
+    assert everything == sorted(everything) and everything[-1] < stop
+    for index in range(1, 5):
+        assert len(instants[index]) == 41
+        seen = [level(texts[index], time - 1e-9) for time in instants[index]]
+        assert seen[0] == pytest.approx(-0.4) and seen[-1] == pytest.approx(0.4)
+        assert all(b - a == pytest.approx(0.02) for a, b in zip(seen, seen[1:]))
+        for other in range(1, 5):
+            if other != index:
+                assert all(level(texts[other], time - 1e-9) == 0 for time in instants[index])
