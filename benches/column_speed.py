@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Column simulation cost: one operating point and one short transient"""
+"""Column simulation cost and conditioning"""
 
 import resource
 import sys
 
-from oketune import column, ngspice, pulses
+from oketune import column, ngspice, pulses, slope, trim
 
+# Cells read in verify, one of each column near each end of the range
+VERIFY_CELLS = [("p", 0), ("n", 3), ("p", 5), ("n", 6)]
 
 
 def child_seconds():
@@ -13,26 +15,43 @@ def child_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def read_currents():
+    """Cells alternately near 100 nA and 1 uA, P and N columns crosswise."""
+    return {(name, row): 1e-6 if (row % 2 == 0) == (name == "p") else 100e-9 for name, row in column.CELLS}
+
+
 corner = ngspice.Corner()
 print(f"column simulation cost at {corner.name}", flush=True)
-charges = {cell: 0.05 for cell in column.CELLS}
 try:
+    points = slope.measure(corner)
+    charges = {cell: column.INPUT_CHARGE + slope.charge_for(points, current) for cell, current in read_currents().items()}
+
+    # operating points
     started = child_seconds()
-    op_body = column.harness(charges, column.mode_logic("verify", 3, "n")) + "\n.options klu\n.op\n.control\nrun\nprint i(VIOUT)\n.endc"
-    ngspice.run(corner, "speed_op", ngspice.deck(corner, "column operating point", op_body, column.INCLUDES))
+    read_body = column.harness(charges, column.mode_logic("read")) + f"\n{column.SOLVER}\n.control\nop\nprint i(VIOUT)\n.endc"
+    ngspice.run(corner, "speed_read_op", ngspice.deck(corner, "column operating point in read", read_body, column.INCLUDES))
+    print(f"  read operating point: {ngspice.STEPPED['speed_read_op']} with stepping", flush=True)
+    verify_body = trim.read_body(charges, corner.vdd, cells=VERIFY_CELLS)
+    found = ngspice.run(corner, "speed_verify_op", ngspice.deck(corner, "column operating points in verify", verify_body, column.INCLUDES))
+    for name, row in VERIFY_CELLS:
+        print(f"  verify of cell {name}{row}: {ngspice.single(found, f'read_{name}{row}') * 1e9:.2f} nA", flush=True)
+    print(f"  verify operating points: {ngspice.STEPPED['speed_verify_op']} with stepping", flush=True)
+    operating_points = 1 + len(VERIFY_CELLS)
     middle = child_seconds()
 
+    # short transient
     sequence = pulses.Sequence(corner.vdd, {})
     sequence.wait(20e-6)
     for name, row in [("p", 0), ("n", 1)]:
         sequence.set(MODE1=0, MODE0=1, COL=int(name == "p"), **{f"ROW{r}": int(r == row) for r in range(8)})
         sequence.wait(10e-6)
     tran_body = column.harness(charges, waveforms=sequence.waveforms(), ramp=True)
-    tran_body += f"\n.options klu reltol=1e-5\n.tran 50n {sequence.time:.9g}\n.control\nrun\nprint i(VIOUT)[length(i(VIOUT))-1]\n.endc"
+    tran_body += f"\n{column.SOLVER} reltol=1e-5\n.tran 50n {sequence.time:.9g}\n.control\nrun\nprint i(VIOUT)[length(i(VIOUT))-1]\n.endc"
     ngspice.run(corner, "speed_tran", ngspice.deck(corner, "column transient", tran_body, column.INCLUDES))
     end = child_seconds()
-except ngspice.SimulationError as error:
+except (ngspice.SimulationError, ValueError) as error:
     print(f"column speed bench failed: {error}", file=sys.stderr)
     sys.exit(1)
-print(f"op_cpu_s = {middle - started:.4g}")
+print(f"op_steppings = {ngspice.STEPPED['speed_read_op'] + ngspice.STEPPED['speed_verify_op']}")
+print(f"op_cpu_s = {(middle - started) / operating_points:.4g}")
 print(f"tran_cpu_s = {end - middle:.4g}")

@@ -15,6 +15,11 @@ FAILURES = re.compile(
     re.I | re.M,
 )
 
+# Notes that ngspice writes to stderr when Newton fails at an operating point
+STEPPING_START = re.compile(r"Starting (?:true |dynamic |spice3 )?(?:gmin|source) stepping", re.I)
+STEPPING_END = re.compile(r"(?:gmin|source) stepping (completed|failed)", re.I)
+ANALYSIS = re.compile(r"^Doing analysis at TEMP", re.M)
+
 
 class SimulationError(RuntimeError):
     """An ngspice run that did not give trustworthy numbers."""
@@ -60,6 +65,36 @@ def check(text, returncode=0):
         raise SimulationError("ngspice: " + _first_failure(text))
 
 
+def steppings(text):
+    """Operating points of a log that needed gmin or source stepping.
+
+    The notes go to stderr and the analysis lines to stdout, whose buffers interleave in no
+    fixed order, so an operating point is told apart by its notes alone: a stepping that
+    starts right after a failed one belongs to the same operating point.
+    """
+    if not ANALYSIS.search(text):
+        raise SimulationError("the log shows no analysis, so its operating points cannot be counted")
+    count = 0
+    open_step = False
+    after_failure = False
+    for line in text.splitlines():
+        if STEPPING_START.search(line):
+            if open_step:
+                raise SimulationError("a stepping started before the previous one ended: " + line.strip()[:120])
+            if not after_failure:
+                count += 1
+            open_step, after_failure = True, False
+            continue
+        end = STEPPING_END.search(line)
+        if end:
+            if not open_step:
+                raise SimulationError("a stepping ended that never started: " + line.strip()[:120])
+            open_step, after_failure = False, end[1].lower() == "failed"
+    if open_step:
+        raise SimulationError("the log ends inside a gmin or source stepping")
+    return count
+
+
 def _first_failure(text):
     for line in text.splitlines():
         if FAILURES.search(line):
@@ -74,14 +109,22 @@ def deck(corner, title, body, includes=()):
     return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
 
 
+# Operating points that needed stepping, by run name, over the life of the process
+STEPPED = {}
+
+
 def run(corner, name, text, timeout=1800):
-    """Run one deck in the bench's folder and return its values. Any failure raises."""
+    """Run one deck in the bench's folder and return its values. Any failure raises.
+
+    The count of operating points that needed gmin or source stepping goes to STEPPED.
+    """
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(path)], cwd=corner.folder, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (corner.folder / f"{name}.log").write_text(log)
     check(log, done.returncode)
+    STEPPED[name] = steppings(log)
     found = values(log)
     bad = [key for key, numbers in found.items() if not all(math.isfinite(number) for number in numbers)]
     if bad:

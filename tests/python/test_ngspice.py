@@ -42,3 +42,46 @@ def test_wrdata_columns(tmp_path):
     path.write_text("0 1 x 2 0 3\n")
     with pytest.raises(ngspice.SimulationError):
         sweeps.read_columns(path, 3)
+
+
+STEPPED_LOG = """Circuit: * column
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Note: True gmin stepping completed
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+read_p0 = 9.9e-07
+"""
+
+
+def test_steppings_count_operating_points():
+    print("counting operating points that needed stepping")
+    assert ngspice.steppings(STEPPED_LOG) == 3
+    direct = "\n".join(line for line in STEPPED_LOG.splitlines() if "stepping" not in line)
+    assert ngspice.steppings(direct) == 0
+    one = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNote: Starting source stepping\nNote: Source stepping completed\n"
+    assert ngspice.steppings(one) == 1
+
+
+def test_steppings_refuse_empty_or_garbled_logs():
+    print("refusing logs that cannot be counted")
+    for bad in ("", "garbage\x00\x01 not a log\n", "Note: Starting true gmin stepping\n"):
+        with pytest.raises(ngspice.SimulationError):
+            ngspice.steppings(bad)
+    truncated = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNote: Starting true gmin stepping\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.steppings(truncated)
+    orphan = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nNote: True gmin stepping completed\n"
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.steppings(orphan)
