@@ -45,6 +45,12 @@ XN5 TAILE READB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XN6 SINKE READB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP8 DRIVE READB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* defined state of the idle buffer
+* With the buffer off, VPRE and DIODE sat between off devices and moved with gmin. VPRE now rests on
+* VREF, which carries no DC load from it, so the buffer starts a verify from its own level.
+XP12 VPRE READB VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles VPRE in read only
+XP13 DIODE READB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the idle mirror off
+
 * precharge buffer first stage, 0.5 uA
 XN7 TAIL VBN TAILE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN8 DRIVE VREF TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

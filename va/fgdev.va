@@ -17,7 +17,9 @@ module fgdev(fg, cg, tun, s, d);
     (* type="instance" *) parameter real vq = 0.0;
 
     // Anchor conductance, active at time zero only
-    parameter real ganchor = 1e-13 from (0:inf);
+    // 0.1 uS sits far above the 1 pS of ngspice's gmin, so the floating gates are no longer the
+    // weakest nodes of the column's operating point, and far below 1 / (2 pi 100 kHz 200 fF).
+    parameter real ganchor = 1e-7 from (0:inf);
 
     // Optional settling window of a transient that ramps its supplies from zero
     parameter real tsettle = 0.0 from [0:inf);
