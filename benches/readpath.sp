@@ -30,8 +30,10 @@ RSENSENB SENSENBS SENSENB 10k
 VCTRL CTRL 0 1
 XSINK IBIAS CTRL 0 bench_sink
 XBIAS VDD 0 IBIAS READ READB BLP BLN VBN VREF VCN VPRE bias
-* precharge load, 3 uA drawn from VPRE
-VLOADCTRL LOADCTRL 0 3
+* precharge load, 3 uA drawn from VPRE in verify only
+* The column draws from VPRE only while it precharges a bit line, which read mode never does, and in read
+* the idle buffer rests VPRE on VREF.
+VLOADCTRL LOADCTRL 0 {3*(1-readon)}
 XLOAD VPRE LOADCTRL 0 bench_sink
 
 * bit line P, eight cells set by a replica held at the clamp level

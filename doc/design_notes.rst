@@ -184,12 +184,62 @@ A starved nFET at L 20 um with no drain voltage gave NaN in the kit model at ss_
 delay of the mode driver was reset with longer starved pFETs, which also raised the phase lead at ff_hot
 from 6.7 ns to 46 ns.
 
-Operating points that do not converge (open)
---------------------------------------------
+Floating gates were the weakest nodes of the operating point
+-------------------------------------------------------------
 
-At ss_cold, and in some mismatch samples, the operating point of the whole column fails gmin and source
-stepping and ngspice falls back to a transient operating point. The benches refuse such a point, because it
-can leave latches undecided, so the rows at those corners give no figure. The cause is not traced yet.
+The charge anchor of every floating gate was 0.1 pS, ten times below ngspice's gmin. Gmin stepping first
+pulls every node towards ground and then releases it, so the 24 floating gates moved by volts only in the
+last steps, where the rest of the column could no longer follow. Dynamic gmin stepping failed at tt in
+verify, and at ss_cold gmin and source stepping both failed and ngspice fell back to a transient operating
+point. On a copy of a verify deck at ss_cold, an anchor of 1 nS still fell back, 10 nS and more converged.
+The anchor is now 0.1 uS. It acts at time zero only, so charge in a transient is unchanged, and above
+about 100 kHz the floating gates still follow their capacitors in .ac and .noise.
+
+Idle precharge buffer floated in read
+-------------------------------------
+
+In read the precharge buffer is off, and VPRE, its Miller node and the mirror diode sat between off
+devices. With 1 pS added from every node to ground (``.options rshunt``) VPRE moved by 0.13 V at ss_cold.
+A minimum pFET now joins VPRE to VREF in read and another holds the mirror diode at VDD, so the buffer
+also starts a verify from its own level.
+
+Operating points still need gmin stepping (open)
+------------------------------------------------
+
+Every operating point of the whole column, in read and in verify, still converges only through dynamic
+gmin stepping, at tt and at ss_cold alike, so the op_direct row fails. Newton needs about 150 to 330
+iterations in read and more than 1,000 in verify at ss_cold, against ngspice's limit of 100. These nodes
+were found weakly defined by comparing the operating point with and without 1 pS on every node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Block
+     - Shift with 1 pS on every node, ss_cold read
+   * - tunnel_stack of the unselected column, between two off 5 V pFETs
+     - column driver
+     - 2.85 V
+   * - source_stack of the selected column, between two off 5 V pFETs
+     - column driver
+     - 0.97 V
+   * - COMP and COMPB, SR latch at its metastable point
+     - comparator latch
+     - 0.88 V
+   * - SENSE_IN and the preamplifier supply node in read
+     - preamplifier
+     - 0.35 V and 0.29 V
+   * - chain1 to chain3 of the pull-up chain, carrying leakage only
+     - power-good detector
+     - 0.07 V to 0.13 V
+
+Defining those nodes alone did not remove the stepping. On a verify deck at ss_cold the stepping remained
+with the array, the row and column drivers, the read path and the comparator all removed, and went away
+only when the bias block or the power-good detector and the source switch were removed as well, so what
+is left lies in how Newton crosses the ratioed 5 V commands of the mode driver, not in one floating node.
+The earlier failures at ss_cold printed NaN on READ_MODE and on the source switch's read gate nodes after
+source stepping had failed. Until this is traced, the benches take operating points through gmin
+stepping, which now always completes, and the op_direct row counts them.
 
 Read supply above its budget (open)
 -----------------------------------
