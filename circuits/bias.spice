@@ -25,8 +25,10 @@ XC2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * bit-line bias gate, on in read
 * The gates are switched rather than the drains, so the sources keep all of their 0.25 V of headroom.
-XN4 BIASG READ IBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP4 BIASG READB IBIAS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pass gate is an nFET alone. IBIAS sits 0.43 V (ss_cold) to 1.02 V (ff_hot) above VSS, which leaves
+* it about 1 V of gate drive, while a pFET half was nearly off at ss_cold with no voltage across it and kept
+* Newton from converging on the bias block alone.
+XN4 BIASG READ IBIAS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only passes a gate level, so minimum length
 XP5 BIASG READ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit-line bias, four units for 2 uA each
