@@ -201,15 +201,60 @@ Idle precharge buffer floated in read
 In read the precharge buffer is off, and VPRE, its Miller node and the mirror diode sat between off
 devices. With 1 pS added from every node to ground (``.options rshunt``) VPRE moved by 0.13 V at ss_cold.
 A minimum pFET now joins VPRE to VREF in read and another holds the mirror diode at VDD, so the buffer
-also starts a verify from its own level.
+also starts a verify from its own level. VREF carries no other DC load from VPRE, because the precharge
+switches see no voltage across them. The readpath bench had loaded VPRE with 3 uA in read as well, which
+pulled VREF down by 0.65 V through the new pFET; it now loads VPRE in verify only, as the column does.
+
+Bias gate kept Newton from converging
+-------------------------------------
+
+Run alone at ss_cold in read, the bias block needed 180 to 270 Newton iterations and then gmin stepping.
+The pFET half of the bit-line bias gate had no voltage across it and sat nearly off, with IBIAS only
+0.43 V above VSS, and without it the block converges in 28 to 37 iterations over a spread of bias
+currents. The nFET alone passes IBIAS with about 1 V of gate drive at every corner, and the readpath
+figures did not move.
 
 Operating points still need gmin stepping (open)
 ------------------------------------------------
 
 Every operating point of the whole column, in read and in verify, still converges only through dynamic
-gmin stepping, at tt and at ss_cold alike, so the op_direct row fails. Newton needs about 150 to 330
-iterations in read and more than 1,000 in verify at ss_cold, against ngspice's limit of 100. These nodes
-were found weakly defined by comparing the operating point with and without 1 pS on every node.
+gmin stepping, at every corner, so the op_direct row fails. The stepping now always completes, so the
+benches get their points, and a 16-cell trim read at ss_cold takes 16 CPU-seconds, where before it had read
+only four cells after 14 CPU-minutes. These blocks were run alone at ss_cold, with the iteration limit
+raised so that Newton's own count shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and state
+     - Newton iterations
+   * - mirror, vmm_array with its anchors, program driver, column driver
+     - 4 to 19
+   * - level shifter, power-good detector, mode decoder, source switch, clamp
+     - 10 to 29
+   * - StrongARM latch in reset, preamplifier enabled
+     - 24 and 48
+   * - mode driver in read and verify
+     - 12
+   * - row driver in verify, and in read with the pin inside its range
+     - 13 to 23
+   * - bias in read
+     - 28 to 37
+   * - preamplifier disabled (read)
+     - 281, its input and its switched supply node float
+   * - row driver in read with the pin at 0.36 V
+     - no convergence, the bench sink leaves saturation
+   * - mode driver with PULSE high in program or erase
+     - no convergence
+   * - bias in verify, with the precharge buffer running
+     - no convergence at tt, ss_cold and ff_hot
+
+At ss_cold the input devices at zero stored charge put every input pin at 0.36 V, below the 0.4 V pin
+range, where the bench sink leaves saturation. The precharge buffer in verify converges on its own once
+VBN and VREF are ideal sources (32 iterations), and also once any one of its devices or of the VREF
+chain is removed, so no single device is at fault. Its input pair and mirror sit in weak inversion
+inside a loop of high gain, which Newton's step limiting crosses slowly. These nodes were found weakly
+defined by comparing the column's operating point with and without 1 pS on every node.
 
 .. list-table::
    :header-rows: 1
@@ -226,20 +271,16 @@ were found weakly defined by comparing the operating point with and without 1 pS
    * - COMP and COMPB, SR latch at its metastable point
      - comparator latch
      - 0.88 V
-   * - SENSE_IN and the preamplifier supply node in read
+   * - SENSE_IN and the preamplifier's switched supply node
      - preamplifier
      - 0.35 V and 0.29 V
    * - chain1 to chain3 of the pull-up chain, carrying leakage only
      - power-good detector
      - 0.07 V to 0.13 V
 
-Defining those nodes alone did not remove the stepping. On a verify deck at ss_cold the stepping remained
-with the array, the row and column drivers, the read path and the comparator all removed, and went away
-only when the bias block or the power-good detector and the source switch were removed as well, so what
-is left lies in how Newton crosses the ratioed 5 V commands of the mode driver, not in one floating node.
-The earlier failures at ss_cold printed NaN on READ_MODE and on the source switch's read gate nodes after
-source stepping had failed. Until this is traced, the benches take operating points through gmin
-stepping, which now always completes, and the op_direct row counts them.
+Defining these nodes with resistors, as a diagnosis, did not remove the stepping on its own. Nodesets
+taken from the solution, also as a diagnosis only, showed that the bit lines and clamp nodes hold Newton
+back most in read, and VREF and the mode driver's nodes in verify.
 
 Read supply above its budget (open)
 -----------------------------------

@@ -13,7 +13,7 @@ Charge anchor
 -------------
 
 A floating gate has no DC path, so an operating point needs one. At time zero (the operating point, and
-every ``.dc``, ``.ac`` and ``.noise`` analysis) ``fgdev`` pulls ``fg`` through a noiseless 0.1 pS
+every ``.dc``, ``.ac`` and ``.noise`` analysis) ``fgdev`` pulls ``fg`` through a noiseless 0.1 uS
 conductance toward
 
 .. math::
@@ -25,6 +25,10 @@ volts) is the stored charge over the total capacitance. Tunnelling and injection
 the operating point is the stored state alone. After time zero the conductance is removed and the charge is
 conserved exactly. Note that a DC sweep therefore follows the fixed ratios, not the capacitors of the
 netlist.
+
+The conductance is far above ngspice's gmin of 1 pS, so gmin stepping cannot leave the floating gates
+behind. Against a gate capacitance near 150 fF it gives way to the capacitors above about 100 kHz in
+``.ac`` and ``.noise``, and below that the anchor imposes the same ratios.
 
 The ratios were taken from an ac probe of one cell at read bias at the typical corner
 (``benches/fgcell_probe.sp``).

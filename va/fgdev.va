@@ -18,7 +18,8 @@ module fgdev(fg, cg, tun, s, d);
 
     // Anchor conductance, active at time zero only
     // 0.1 uS sits far above the 1 pS of ngspice's gmin, so the floating gates are no longer the
-    // weakest nodes of the column's operating point, and far below 1 / (2 pi 100 kHz 200 fF).
+    // weakest nodes of the column's operating point. Against about 150 fF of gate capacitance it
+    // gives way to the capacitors above about 100 kHz in .ac and .noise.
     parameter real ganchor = 1e-7 from (0:inf);
 
     // Optional settling window of a transient that ramps its supplies from zero
