@@ -192,8 +192,11 @@ pulls every node towards ground and then releases it, so the 24 floating gates m
 last steps, where the rest of the column could no longer follow. Dynamic gmin stepping failed at tt in
 verify, and at ss_cold gmin and source stepping both failed and ngspice fell back to a transient operating
 point. On a copy of a verify deck at ss_cold, an anchor of 1 nS still fell back, 10 nS and more converged.
-The anchor is now 0.1 uS. It acts at time zero only, so charge in a transient is unchanged, and above
-about 100 kHz the floating gates still follow their capacitors in .ac and .noise.
+The anchor is now 0.1 uS. It acts at time zero only, so charge in a transient is unchanged (the anchor
+bench still reads 0.0002%). Above about 100 kHz the floating gates still follow their capacitors in .ac and
+.noise, and below it they follow the fixed coupling ratios, as the DC sweeps always did. The ac bench at tt
+read 8.08 MHz with the old anchor and 8.14 MHz with the new one, and its gain at 1 kHz rose by 0.5%, which
+is the gap between the ratios and the netlist's capacitors.
 
 Idle precharge buffer floated in read
 -------------------------------------
