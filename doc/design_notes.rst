@@ -198,6 +198,10 @@ bench still reads 0.0002%). Above about 100 kHz the floating gates still follow 
 read 8.08 MHz with the old anchor and 8.14 MHz with the new one, and its gain at 1 kHz rose by 0.5%, which
 is the gap between the ratios and the netlist's capacitors.
 
+With the new anchor the benches at ss_cold get their operating points. The function bench there reads
+0.62%, the start-up bench 2.4 us, and two mismatch samples of the linearity bench 1.3% and 1.7%, where none
+of them gave a figure before.
+
 Idle precharge buffer floated in read
 -------------------------------------
 
