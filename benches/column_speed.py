@@ -39,19 +39,25 @@ try:
     operating_points = 1 + len(VERIFY_CELLS)
     middle = child_seconds()
 
-    # short transient
-    sequence = pulses.Sequence(corner.vdd, {})
-    sequence.wait(20e-6)
-    for name, row in [("p", 0), ("n", 1)]:
-        sequence.set(MODE1=0, MODE0=1, COL=int(name == "p"), **{f"ROW{r}": int(r == row) for r in range(8)})
-        sequence.wait(10e-6)
-    tran_body = column.harness(charges, waveforms=sequence.waveforms(), ramp=True)
-    tran_body += f"\n{column.SOLVER} reltol=1e-5\n.tran 50n {sequence.time:.9g}\n.control\nrun\nprint i(VIOUT)[length(i(VIOUT))-1]\n.endc"
-    ngspice.run(corner, "speed_tran", ngspice.deck(corner, "column transient", tran_body, column.INCLUDES))
-    end = child_seconds()
+    steppings = ngspice.STEPPED["speed_read_op"] + ngspice.STEPPED["speed_verify_op"]
+    op_seconds = (middle - started) / operating_points
+
+    # short transient, whose cost row is read at tt only
+    tran_seconds = None
+    if corner.name == "tt":
+        sequence = pulses.Sequence(corner.vdd, {})
+        sequence.wait(20e-6)
+        for name, row in [("p", 0), ("n", 1)]:
+            sequence.set(MODE1=0, MODE0=1, COL=int(name == "p"), **{f"ROW{r}": int(r == row) for r in range(8)})
+            sequence.wait(10e-6)
+        tran_body = column.harness(charges, waveforms=sequence.waveforms(), ramp=True)
+        tran_body += f"\n{column.SOLVER} reltol=1e-5\n.tran 50n {sequence.time:.9g}\n.control\nrun\nprint i(VIOUT)[length(i(VIOUT))-1]\n.endc"
+        ngspice.run(corner, "speed_tran", ngspice.deck(corner, "column transient", tran_body, column.INCLUDES))
+        tran_seconds = child_seconds() - middle
 except (ngspice.SimulationError, ValueError) as error:
     print(f"column speed bench failed: {error}", file=sys.stderr)
     sys.exit(1)
-print(f"op_steppings = {ngspice.STEPPED['speed_read_op'] + ngspice.STEPPED['speed_verify_op']}")
-print(f"op_cpu_s = {(middle - started) / operating_points:.4g}")
-print(f"tran_cpu_s = {end - middle:.4g}")
+print(f"op_steppings = {steppings}")
+print(f"op_cpu_s = {op_seconds:.4g}")
+if tran_seconds is not None:
+    print(f"tran_cpu_s = {tran_seconds:.4g}")
