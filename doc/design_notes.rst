@@ -184,12 +184,110 @@ A starved nFET at L 20 um with no drain voltage gave NaN in the kit model at ss_
 delay of the mode driver was reset with longer starved pFETs, which also raised the phase lead at ff_hot
 from 6.7 ns to 46 ns.
 
-Operating points that do not converge (open)
---------------------------------------------
+Floating gates were the weakest nodes of the operating point
+-------------------------------------------------------------
 
-At ss_cold, and in some mismatch samples, the operating point of the whole column fails gmin and source
-stepping and ngspice falls back to a transient operating point. The benches refuse such a point, because it
-can leave latches undecided, so the rows at those corners give no figure. The cause is not traced yet.
+The charge anchor of every floating gate was 0.1 pS, ten times below ngspice's gmin. Gmin stepping first
+pulls every node towards ground and then releases it, so the 24 floating gates moved by volts only in the
+last steps, where the rest of the column could no longer follow. Dynamic gmin stepping failed at tt in
+verify, and at ss_cold gmin and source stepping both failed and ngspice fell back to a transient operating
+point. On a copy of a verify deck at ss_cold, an anchor of 1 nS still fell back, 10 nS and more converged.
+The anchor is now 0.1 uS. It acts at time zero only, so charge in a transient is unchanged (the anchor
+bench still reads 0.0002%). Above about 100 kHz the floating gates still follow their capacitors in .ac and
+.noise, and below it they follow the fixed coupling ratios, as the DC sweeps always did. The ac bench at tt
+read 8.08 MHz with the old anchor and 8.14 MHz with the new one, and its gain at 1 kHz rose by 0.5%, which
+is the gap between the ratios and the netlist's capacitors.
+
+With the new anchor the benches at ss_cold get their operating points. The function bench there reads
+0.62%, the start-up bench 2.4 us, and two mismatch samples of the linearity bench 1.3% and 1.7%, where none
+of them gave a figure before.
+
+Idle precharge buffer floated in read
+-------------------------------------
+
+In read the precharge buffer is off, and VPRE, its Miller node and the mirror diode sat between off
+devices. With 1 pS added from every node to ground (``.options rshunt``) VPRE moved by 0.13 V at ss_cold.
+A minimum pFET now joins VPRE to VREF in read and another holds the mirror diode at VDD, so the buffer
+also starts a verify from its own level. VREF carries no other DC load from VPRE, because the precharge
+switches see no voltage across them. The readpath bench had loaded VPRE with 3 uA in read as well, which
+pulled VREF down by 0.65 V through the new pFET; it now loads VPRE in verify only, as the column does.
+
+Bias gate kept Newton from converging
+-------------------------------------
+
+Run alone at ss_cold in read, the bias block needed 180 to 270 Newton iterations and then gmin stepping.
+The pFET half of the bit-line bias gate had no voltage across it and sat nearly off, with IBIAS only
+0.43 V above VSS, and without it the block converges in 28 to 37 iterations over a spread of bias
+currents. The nFET alone passes IBIAS with about 1 V of gate drive at every corner, and the readpath
+figures did not move.
+
+Operating points still need gmin stepping (open)
+------------------------------------------------
+
+Every operating point of the whole column, in read and in verify, still converges only through dynamic
+gmin stepping, at every corner, so the op_direct row fails. The stepping now always completes, so the
+benches get their points, and a 16-cell trim read at ss_cold takes 16 CPU-seconds, where before it had read
+only four cells after 14 CPU-minutes. These blocks were run alone at ss_cold, with the iteration limit
+raised so that Newton's own count shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and state
+     - Newton iterations
+   * - mirror, vmm_array with its anchors, program driver, column driver
+     - 4 to 19
+   * - level shifter, power-good detector, mode decoder, source switch, clamp
+     - 10 to 29
+   * - StrongARM latch in reset, preamplifier enabled
+     - 24 and 48
+   * - mode driver in read and verify
+     - 12
+   * - row driver in verify, and in read with the pin inside its range
+     - 13 to 23
+   * - bias in read
+     - 28 to 37
+   * - preamplifier disabled (read)
+     - 281, its input and its switched supply node float
+   * - row driver in read with the pin at 0.36 V
+     - no convergence, the bench sink leaves saturation
+   * - mode driver with PULSE high in program or erase
+     - no convergence
+   * - bias in verify, with the precharge buffer running
+     - no convergence at tt, ss_cold and ff_hot
+
+At ss_cold the input devices at zero stored charge put every input pin at 0.36 V, below the 0.4 V pin
+range, where the bench sink leaves saturation. The precharge buffer in verify converges on its own once
+VBN and VREF are ideal sources (32 iterations), and also once any one of its devices or of the VREF
+chain is removed, so no single device is at fault. Its input pair and mirror sit in weak inversion
+inside a loop of high gain, which Newton's step limiting crosses slowly. These nodes were found weakly
+defined by comparing the column's operating point with and without 1 pS on every node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Block
+     - Shift with 1 pS on every node, ss_cold read
+   * - tunnel_stack of the unselected column, between two off 5 V pFETs
+     - column driver
+     - 2.85 V
+   * - source_stack of the selected column, between two off 5 V pFETs
+     - column driver
+     - 0.97 V
+   * - COMP and COMPB, SR latch at its metastable point
+     - comparator latch
+     - 0.88 V
+   * - SENSE_IN and the preamplifier's switched supply node
+     - preamplifier
+     - 0.35 V and 0.29 V
+   * - chain1 to chain3 of the pull-up chain, carrying leakage only
+     - power-good detector
+     - 0.07 V to 0.13 V
+
+Defining these nodes with resistors, as a diagnosis, did not remove the stepping on its own. Nodesets
+taken from the solution, also as a diagnosis only, showed that the bit lines and clamp nodes hold Newton
+back most in read, and VREF and the mode driver's nodes in verify.
 
 Read supply above its budget (open)
 -----------------------------------
