@@ -168,9 +168,9 @@ module tune_controller #(
           end
         end
 
+        // STROBE stays high until DECIDE, because the column clears COMP when it falls
         VERIFY_STROBE: begin
           if (timer <= 1) begin
-            strobe <= 1'b0;
             timer  <= 2;
             state  <= VERIFY_WAIT;
           end else begin
@@ -187,8 +187,10 @@ module tune_controller #(
           end
         end
 
+        // COMP is sampled on the edge that ends verify
         DECIDE: begin
           cycles <= cycles + 1'b1;
+          strobe <= 1'b0;
           if (phase == FINISH && comp_sync) begin
             done  <= 1'b1;
             mode  <= MODE_READ;

@@ -58,6 +58,11 @@ module tb_tune_controller;
     comp <= #20 (log_current > $ln(TARGET));
   end
 
+  // The column resets its latch while STROBE is low, so a late sample reads low
+  always @(negedge strobe) begin
+    comp <= #2 1'b0;
+  end
+
   // Output rules during a run
   always @(posedge clk) begin
     if (rst_n && !$isunknown(mode)) begin
