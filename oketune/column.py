@@ -1,5 +1,6 @@
 """Testbench harness around the whole column."""
 
+from .ngspice import SimulationError
 from .weights import INPUT_BIAS
 
 PINS = ["INP1", "INN1", "INP2", "INN2", "INP3", "INN3", "INP4", "INN4"]
@@ -96,3 +97,30 @@ def mode_logic(mode, row=None, column="p"):
     if row is not None:
         logic[f"ROW{row}"] = 1
     return logic
+
+
+# COMP must sit outside this fraction of VDD at an operating point
+COMP_BAND = (0.1, 0.9)
+
+
+def comp_lines(name):
+    """Control lines that print COMP at the operating point just solved."""
+    return [f"let comp_{name} = v(COMP)", f"print comp_{name}"]
+
+
+def check_comp(found, vdd, label, log=print):
+    """Fail when any printed COMP level lies between the rails' 10% and 90% of VDD.
+
+    found is the {name: [values]} of a run, in which every comp_* entry is a COMP level in volts.
+    A latch held at its metastable point draws tens of microamps and reads near mid-supply.
+    """
+    levels = [(name, value) for name, values in sorted(found.items()) if name.startswith("comp_") for value in values]
+    if not levels:
+        raise SimulationError(f"{label}: the run printed no COMP level")
+    low, high = (fraction * vdd for fraction in COMP_BAND)
+    log(f"  {label}: COMP {min(value for _, value in levels):.4g} V to {max(value for _, value in levels):.4g} V "
+        f"at {len(levels)} points")
+    for name, value in levels:
+        if low < value < high:
+            raise SimulationError(f"{label}: {name} is {value:.4g} V, between {low:.3g} V and {high:.3g} V, "
+                                  "so the comparator latch is not at a rail")

@@ -15,6 +15,7 @@ def vector_body(charges, vdd, vectors):
         lines.append("op")
         lines.append(f"let iout_{k} = i(VIOUT)")
         lines.append(f"print iout_{k}")
+        lines += column.comp_lines(str(k))
         for pin in column.PINS:
             lines.append(f"let {pin.lower()}_{k} = i(VM_{pin})")
             lines.append(f"print {pin.lower()}_{k}")
@@ -26,6 +27,7 @@ def run_vectors(corner, charges, vectors, label):
     """[(IOUT, measured differential inputs)] for each vector."""
     body = vector_body(charges, corner.vdd, vectors)
     found = ngspice.run(corner, label, ngspice.deck(corner, f"read vectors {label}", body, column.INCLUDES))
+    column.check_comp(found, corner.vdd, label)
     results = []
     for k in range(len(vectors)):
         pins = {pin: ngspice.single(found, f"{pin.lower()}_{k}") for pin in column.PINS}

@@ -1,5 +1,7 @@
 """Input sweeps, small-signal and supply runs of the trimmed column."""
 
+import math
+
 from . import column, ngspice
 from .weights import INPUT_BIAS
 
@@ -28,6 +30,8 @@ def sweep_body(charges, label):
         lines.append(f"let xn = i(VM_INN{index})")
         lines.append(f"let out = i(VIOUT)")
         lines.append(f"wrdata {label}_input{index}.txt xp xn out")
+        lines += [f"let comp_low{index} = vecmin(v(COMP))", f"let comp_high{index} = vecmax(v(COMP))",
+                  f"print comp_low{index} comp_high{index}"]
     lines.append("echo sweeps_done = 1")
     lines.append(".endc")
     return "\n".join(lines)
@@ -56,6 +60,7 @@ def transfer_sweeps(corner, charges, label):
     """For each input, (x measured, IOUT) over the sweep."""
     found = ngspice.run(corner, label, ngspice.deck(corner, f"transfer sweeps {label}", sweep_body(charges, label), column.INCLUDES))
     ngspice.single(found, "sweeps_done")
+    column.check_comp(found, corner.vdd, label)
     results = []
     for index in range(1, 5):
         plus, minus, out = read_columns(corner.folder / f"{label}_input{index}.txt", 3)
@@ -64,7 +69,7 @@ def transfer_sweeps(corner, charges, label):
 
 
 def ac_body(charges, label):
-    lines = [sweep_harness(charges), column.SOLVER, ".control"]
+    lines = [sweep_harness(charges), column.SOLVER, ".control", "op"] + column.comp_lines("read")
     for index in range(1, 5):
         for other in range(1, 5):
             lines.append(f"alter VX{other} ac={1 if other == index else 0}")
@@ -80,6 +85,7 @@ def transfer_functions(corner, charges, label):
     """For each input, (frequencies, |IOUT / x|)."""
     found = ngspice.run(corner, label, ngspice.deck(corner, f"small signal {label}", ac_body(charges, label), column.INCLUDES))
     ngspice.single(found, "ac_done")
+    column.check_comp(found, corner.vdd, label)
     results = []
     for index in range(1, 5):
         path = corner.folder / f"{label}_input{index}.txt"
@@ -94,7 +100,11 @@ def transfer_functions(corner, charges, label):
 
 
 def noise_body(charges, label, ideal_sources):
-    """Output noise current of the read column, and IOUT at all inputs +400 nA and -400 nA."""
+    """Output noise current of the read column, and IOUT at all inputs +400 nA and -400 nA.
+
+    The deck sets no KLU, which breaks .noise. The noise plots are taken by position after the
+    analysis, because their numbers shift with the analyses run before it.
+    """
     lines = [sweep_harness(charges, ideal_sources), "HOUT NOUT 0 VIOUT 1", ".control"]
     for sign, name in ((1, "high"), (-1, "low")):
         for index in range(1, 5):
@@ -102,23 +112,78 @@ def noise_body(charges, label, ideal_sources):
         lines.append("op")
         lines.append(f"let iout_{name} = i(VIOUT)")
         lines.append(f"print iout_{name}")
+        lines += column.comp_lines(name)
     for index in range(1, 5):
         lines.append(f"alter VX{index} dc=0")
-    lines.append("noise v(NOUT) VX1 dec 20 10 100k")
-    lines.append("setplot noise1")
-    lines.append(f"wrdata {label}_density.txt onoise_spectrum")
-    lines.append("setplot noise2")
+    lines.append("alter VX1 ac=1")
+    lines.append("noise v(NOUT) VX1 dec 20 10 100k 1")
+    lines.append("echo noise_total_plot: $curplotname")
     lines.append("print onoise_total")
+    lines.append(f"print all > {label}_contributions.txt")
+    lines.append("setplot previous")
+    lines.append("echo noise_spectrum_plot: $curplotname")
+    lines.append(f"wrdata {label}_density.txt onoise_spectrum")
     lines.append(".endc")
     return "\n".join(lines)
 
 
+NOISE_PLOTS = {"noise_total_plot": "Integrated Noise", "noise_spectrum_plot": "Noise Spectral Density Curves"}
+
+
+def check_noise_plots(log):
+    """Fail unless the log shows that the totals and the spectrum came from the noise analysis."""
+    for key, title in NOISE_PLOTS.items():
+        found = [line.split(":", 1)[1].strip() for line in log.splitlines() if line.startswith(key + ":")]
+        if found != [title]:
+            raise ngspice.SimulationError(f"{key} is {found or 'missing'}, expected {title!r}")
+
+
+def noise_contributions(text):
+    """{device: output noise rms} from a 'print all' of the integrated noise plot.
+
+    Only whole-device totals are kept (onoise_total.<device> for a MOS, onoise_total_<device> for a
+    resistor), not their sources. A nan is kept as read: ngspice takes the square root of a device's
+    integrated power, so nan marks a device whose model gives negative noise.
+    """
+    totals = {}
+    for line in text.splitlines():
+        words = line.split("=")
+        name = words[0].strip()
+        if len(words) != 2 or not name.startswith(("onoise_total_", "onoise_total.")):
+            continue
+        try:
+            totals[name[len("onoise_total_"):]] = float(words[1].split()[0])
+        except (ValueError, IndexError) as error:
+            raise ngspice.SimulationError(f"unreadable noise contribution {line.strip()[:80]!r}") from error
+    if not totals:
+        raise ngspice.SimulationError("no noise contribution was printed")
+    return {name: value for name, value in totals.items()
+            if not any(name.startswith((other + "_", other + ".")) for other in totals if other != name)}
+
+
+def noise_balance(total, contributions):
+    """(root sum of squares of the finite contributions, net power of the nan ones, bounded total).
+
+    The net power of the nan devices is what the total holds beyond the finite ones (negative when they
+    pull it down). The bounded total counts its magnitude as noise, so it never reads below the devices
+    that behave.
+    """
+    finite = math.sqrt(sum(value * value for value in contributions.values() if math.isfinite(value)))
+    if not math.isfinite(total) or total <= 0:
+        raise ngspice.SimulationError(f"the integrated output noise is {total:.4g} A")
+    net = total * total - finite * finite
+    return finite, net, math.sqrt(finite * finite + abs(net))
+
+
 def noise(corner, charges, label, ideal_sources=True):
-    """(peak full-scale output, integrated output noise rms, frequencies, density) of the read column."""
+    """(peak full-scale output, integrated output noise rms, frequencies, density, contributions) of the read column."""
     body = noise_body(charges, label, ideal_sources)
     found = ngspice.run(corner, label, ngspice.deck(corner, f"noise {label}", body, column.INCLUDES))
+    check_noise_plots((corner.folder / f"{label}.log").read_text())
+    column.check_comp(found, corner.vdd, label)
     high, low = ngspice.single(found, "iout_high"), ngspice.single(found, "iout_low")
     total = ngspice.single(found, "onoise_total")
+    contributions = noise_contributions((corner.folder / f"{label}_contributions.txt").read_text())
     path = corner.folder / f"{label}_density.txt"
     rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
     try:
@@ -126,7 +191,7 @@ def noise(corner, charges, label, ideal_sources=True):
         density = [float(row[1]) for row in rows]
     except (ValueError, IndexError) as error:
         raise ngspice.SimulationError(f"{path.name}: unreadable") from error
-    return (high - low) / 2, total, frequencies, density
+    return (high - low) / 2, total, frequencies, density, contributions
 
 
 
@@ -138,6 +203,7 @@ def power_body(charges, vdd, vprog):
     lines = [column.harness(charges, column.mode_logic("read")), column.SOLVER, ".tran 20n 20u", ".control", "run"]
     for source in SUPPLIES:
         lines.append(f"meas tran avg_{source.lower()} avg i({source}) from=10u to=20u")
+    lines += ["meas tran comp_low min v(COMP) from=0 to=20u", "meas tran comp_high max v(COMP) from=0 to=20u"]
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -145,6 +211,7 @@ def power_body(charges, vdd, vprog):
 def read_power(corner, charges, label):
     """{supply: watts delivered}, from the average currents."""
     found = ngspice.run(corner, label, ngspice.deck(corner, f"read power {label}", power_body(charges, corner.vdd, corner.vprog), column.INCLUDES))
+    column.check_comp(found, corner.vdd, label)
     volts = {"VDD": corner.vdd, "VPROG": corner.vprog} | {f"V{name}": value for name, value in column.LEVELS.items()}
     return {source: -volts[source] * ngspice.single(found, f"avg_{source.lower()}") for source in SUPPLIES}
 

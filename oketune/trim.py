@@ -16,6 +16,7 @@ def read_body(charges, vdd, cells=column.CELLS, target=100e-9):
         sign = "" if name == "p" else "-"
         lines.append(f"let read_{name}{row} = {sign}i(VIOUT)")
         lines.append(f"print read_{name}{row}")
+        lines += column.comp_lines(f"{name}{row}")
     lines.append(".endc")
     return "\n".join(lines)
 
@@ -24,6 +25,7 @@ def read_cells(corner, charges, label, target=100e-9):
     """Read current of every cell through the column's read path."""
     body = read_body(charges, corner.vdd, target=target)
     found = ngspice.run(corner, label, ngspice.deck(corner, f"cell reads {label}", body, column.INCLUDES))
+    column.check_comp(found, corner.vdd, label)
     return {(name, row): ngspice.single(found, f"read_{name}{row}") for name, row in column.CELLS}
 
 
