@@ -74,7 +74,7 @@ Ports
      - Tune pulse, bit-line precharge after a pulse, latch clock
    * - COMP
      - 1.8 V logic out
-     - Latched decision, high when the cell exceeds ITGT
+     - Latched decision, high when the cell exceeds ITGT; valid while STROBE is high, low while STROBE is low
 
 Weights
 -------

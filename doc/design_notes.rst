@@ -107,9 +107,18 @@ inverter gain. A 5 um sink with the decision point 0.1 V higher cut the offset b
 StrongARM latch started metastable
 ----------------------------------
 
-Unequal loading of the SR latch gave more than 5 mV of offset, and the symmetric SR latch settled at a
-metastable operating point that drew 31 uA at tt and 100 uA at ff_hot. Buffers equalise the load, and one
-NOR pull-down is twice as wide, so the operating point has one stable state.
+Unequal loading of the SR latch gave more than 5 mV of offset, and buffers now equalise the load. The
+symmetric SR latch also settled at its metastable operating point, which drew 31 uA at tt and 100 uA at
+ff_hot. A pull-down of twice the width on one side was tried first and did not help, because a bistable
+latch always keeps a metastable DC solution. At the read-power bench's operating point XNOR4N and XNOR4P
+carried 20.8 uA, XNOR2N and XNOR2P 15.8 uA, and every latch gate sat near 0.87 V. The transient never left
+that point, because devices make no noise in transient.
+
+The OUT side of the SR latch is now a three-input NOR whose third input is the inverse of CLK, so the latch
+is reset (COMP low, COMPB high) while STROBE is low, and the comparator has one DC solution in every mode.
+Both NOR pull-downs are equal again. COMP is valid only while STROBE is high, so the controller keeps
+STROBE high until it has sampled COMP (see below). Every trim, function, sweep, small-signal, noise and
+power run prints v(COMP) at its operating point and fails when it lies between 10% and 90% of VDD.
 
 Time reversal between Icarus and ngspice
 ----------------------------------------
@@ -191,8 +200,41 @@ At ss_cold, and in some mismatch samples, the operating point of the whole colum
 stepping and ngspice falls back to a transient operating point. The benches refuse such a point, because it
 can leave latches undecided, so the rows at those corners give no figure. The cause is not traced yet.
 
-Read supply above its budget (open)
------------------------------------
+Read supply above its budget
+----------------------------
 
-With every cell at 1 uA the column draws about 66 uA from VDD in read at tt, against the 31 uA of the plan,
-so the read power is 120 uW against 90 uW. The excess is not traced to a block yet.
+With every cell at 1 uA the column drew about 66 uA from VDD in read at tt, against the 31 uA of the plan,
+so the read power was 120 uW against 90 uW. 36.6 uA of it was the comparator's SR latch at its metastable
+point (see above). With the latch reset the power bench at tt reads 54.1 uW, 30.1 uA from VDD and 0.01 uW
+from VPROG.
+
+Controller sampled COMP after the strobe
+----------------------------------------
+
+The controller dropped STROBE two clocks before it sampled COMP through its synchroniser. With the latch
+reset while STROBE is low, that sample always read low, and every tuning run would program until FAIL.
+STROBE now stays high through the synchroniser wait and falls on the clock edge on which DECIDE changes
+MODE, which is also where every other exit from verify happens. The behavioural cell of the Icarus
+self-test clears COMP when STROBE falls, so the old controller fails eight of its ten cases.
+
+Noise analysis aborted without an AC input
+------------------------------------------
+
+The noise bench ran .noise with the input source VX1 at no AC value, so ngspice stopped the analysis.
+After the bench's earlier operating points the message read "Too many iterations without convergence"
+rather than "ac input not found". VX1 now gets an AC value of 1 before .noise. The bench no longer names
+the noise plots, because their numbers shift with the analyses run before (noise2 and noise3 after two
+operating points). It takes the plot that .noise leaves current (the integrated noise) and the one before
+it (the spectral density), and checks both titles in the log. The noise deck sets no KLU, which breaks
+.noise.
+
+Negative noise of the 5 V nFET switches
+---------------------------------------
+
+The kit's nfet_g5v0d10v5 gives a negative channel noise power when it is fully on, so ngspice reports its
+integrated contribution as nan. At tt and 85 C, 69 such devices are in the noise deck, among them the
+bit-line isolation switch XM1 of each column driver and the pin and drain switches XM8 to XM11 of every
+row driver. Together they hold a net power of -4.6e-23 A^2 against a total of 4.0e-18 A^2, so ngspice's
+2.0105 nA reads low by 0.0006%. The noise bench lists these devices, counts the magnitude of their net
+power as noise, and fails if it exceeds 1% of the total power. The mirror nFETs (1.1 nA each), the clamp
+amplifiers (0.61 nA each), the input devices and the bias generator dominate the 2.01 nA.
