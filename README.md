@@ -47,7 +47,7 @@ printed no figure, and parts not yet built are in `signoff/pending` with their r
 | bandwidth: worst weight set | at least 300 kHz | 8.1 MHz tt, 7.0 MHz ff_hot; no figure at ss_cold and sf_cold | whole run, clamp reference 0.1 V lower | pending, schematic array |
 | clamp_stability: phase margin, 1 nA to 10 uA | at least 60 deg | 67.7 to 80.3 deg at the five corners with the present reference (70.1 deg at sf_cold) | read-path runs and `signoff sim` at sf_cold | met, schematic |
 | clamp_startup: settling from zero bit-line current | at most 20 us | 3.0 us tt and ff_hot, 2.5 us sf_cold; no figure at ss_cold | whole run, clamp reference 0.1 V lower | pending |
-| read_power: every cell at 1 uA, 1.8 V, 27 C | at most 90 uW | 119.9 uW | `signoff sim` power, tt | missed, pending |
+| read_power: every cell at 1 uA, 1.8 V, 27 C | at most 90 uW | 54.1 uW (VDD 54.12 uW, VPROG 0.01 uW) | `signoff sim` power, tt, present tree | met, schematic |
 | dynamic_range | at least 50 dB | no figure, .noise aborts | whole run | pending |
 | tune_cycles, tune_error, disturb | 100, 2%, 0.5% | no figure, the transient stops at the first program pulse | whole run | pending |
 | weights_10n, weights_1u, model_agreement | 5%, 2%, 3% | no bench, the model is not written | | pending |
