@@ -48,7 +48,7 @@ printed no figure, and parts not yet built are in `signoff/pending` with their r
 | clamp_stability: phase margin, 1 nA to 10 uA | at least 60 deg | 67.7 to 80.3 deg at the five corners with the present reference (70.1 deg at sf_cold) | read-path runs and `signoff sim` at sf_cold | met, schematic |
 | clamp_startup: settling from zero bit-line current | at most 20 us | 3.0 us tt and ff_hot, 2.5 us sf_cold; no figure at ss_cold | whole run, clamp reference 0.1 V lower | pending |
 | read_power: every cell at 1 uA, 1.8 V, 27 C | at most 90 uW | 54.1 uW (VDD 54.12 uW, VPROG 0.01 uW) | `signoff sim` power, tt, present tree | met, schematic |
-| dynamic_range | at least 50 dB | no figure, .noise aborts | whole run | pending |
+| dynamic_range: full-scale sine at S1 over output noise, 10 Hz to 100 kHz | at least 50 dB | at 85 C: 59.85 dB tt, 59.52 dB ff_hot, 60.02 dB ss_cold, 60.04 dB sf_cold, 59.77 dB fs_cold; no figure at -40 C, where the trim's operating points fail | `signoff sim` noise, each corner, present tree | pending, schematic |
 | tune_cycles, tune_error, disturb | 100, 2%, 0.5% | no figure, the transient stops at the first program pulse | whole run | pending |
 | weights_10n, weights_1u, model_agreement | 5%, 2%, 3% | no bench, the model is not written | | pending |
 | logic_bench, logic_reset, flow rows | | no bench yet | | pending |
@@ -110,5 +110,7 @@ The last whole sign-off run had run for more than an hour on 8 cores, with the n
 | linearity, one sample | about 700 to 900 |
 | comparator, one sample | about 60 |
 | clamp_loop, one corner | under 10 |
+| power, tt | 39 to 55 |
+| noise, one corner at both temperatures, -40 C failing on its operating points | 165 (sf_cold), 176 (ff_hot), 561 (fs_cold), 615 (tt), 872 (ss_cold) |
 
 <!-- end of cpu -->
