@@ -109,7 +109,7 @@ def comp_lines(name):
 
 
 def check_comp(found, vdd, label, log=print):
-    """Fail when any printed COMP level lies between the rails' 10% and 90% of VDD.
+    """Fail when any printed COMP level lies between 10% and 90% of VDD.
 
     found is the {name: [values]} of a run, in which every comp_* entry is a COMP level in volts.
     A latch held at its metastable point draws tens of microamps and reads near mid-supply.
