@@ -235,6 +235,7 @@ The kit's nfet_g5v0d10v5 gives a negative channel noise power when it is fully o
 integrated contribution as nan. At tt and 85 C, 69 such devices are in the noise deck, among them the
 bit-line isolation switch XM1 of each column driver and the pin and drain switches XM8 to XM11 of every
 row driver. Together they hold a net power of -4.6e-23 A^2 against a total of 4.0e-18 A^2, so ngspice's
-2.0105 nA reads low by 0.0006%. The noise bench lists these devices, counts the magnitude of their net
+2.0105 nA reads low by 0.0006%. At 85 C at the other four corners their net power stays below 0.002% of
+the total. The noise bench lists these devices, counts the magnitude of their net
 power as noise, and fails if it exceeds 1% of the total power. The mirror nFETs (1.1 nA each), the clamp
 amplifiers (0.61 nA each), the input devices and the bias generator dominate the 2.01 nA.
