@@ -239,3 +239,19 @@ row driver. Together they hold a net power of -4.6e-23 A^2 against a total of 4.
 the total. The noise bench lists these devices, counts the magnitude of their net
 power as noise, and fails if it exceeds 1% of the total power. The mirror nFETs (1.1 nA each), the clamp
 amplifiers (0.61 nA each), the input devices and the bias generator dominate the 2.01 nA.
+
+Second operating point of the verify path (open)
+------------------------------------------------
+
+Every noise run at -40 C stops in the trim's verify reads, at every corner. At tt the verify read of cell
+(p, 0) fails gmin and source stepping and then its transient fallback ("singular matrix" at
+xcol.program_levelb). The same deck reaches a point through true gmin stepping in about 3 s when the
+preamplifier is replaced by a 500 kohm load on SENSE_IN, or when ITGT is 1 uA instead of 100 nA or 10 nA.
+The preamplifier alone, fed by ideal currents from 1 nA to 1 uA against 100 nA, converges at -40 C.
+
+A temperature sweep of that verify deck from 27 C down shows why. Between 6 C and 0 C some points land
+on a second solution in which VDD delivers 121 uA instead of 16.7 uA, 92 uA leaves through IOUT, SENSE_IN
+sits at 1.73 V, both bit lines at 1.73 V to 1.79 V, and the ITGT node at 0.87 V with the preamplifier's
+output low. The level shifters are in their verify state in both solutions. The comparator latch reads
+COMP low in both, so it is not the cause. The read path (clamps, steering and preamplifier input) must
+be given one DC solution before -40 C and ss_cold can give figures.
