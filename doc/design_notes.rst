@@ -249,7 +249,7 @@ xcol.program_levelb). The same deck reaches a point through true gmin stepping i
 preamplifier is replaced by a 500 kohm load on SENSE_IN, or when ITGT is 1 uA instead of 100 nA or 10 nA.
 The preamplifier alone, fed by ideal currents from 1 nA to 1 uA against 100 nA, converges at -40 C.
 
-A temperature sweep of that verify deck from 27 C down shows why. Between 6 C and 0 C some points land
+A temperature sweep of that verify deck from 27 C down shows why. From 6 C down, some points land
 on a second solution in which VDD delivers 121 uA instead of 16.7 uA, 92 uA leaves through IOUT, SENSE_IN
 sits at 1.73 V, both bit lines at 1.73 V to 1.79 V, and the ITGT node at 0.87 V with the preamplifier's
 output low. The level shifters are in their verify state in both solutions. The comparator latch reads
