@@ -107,3 +107,18 @@ plan added the cases C1 to C3. Where a test is a bench of the sign-off configura
      - The comparator bench measures the offset with fixed-seed mismatch at four ITGT levels. Carrying its
        3-sigma value into tune_error and the model's weight errors is not built yet.
      - ``comparator`` bench; the rest listed in ``signoff/pending``
+   * - V2
+     - At the read-power operating point the comparator's SR latch sits at its metastable point and draws
+       36.6 uA of the 66.6 uA from VDD, and the transient never leaves it.
+     - Read power missed (119.9 uW)
+     - The SR latch is reset (COMP low) while STROBE is low, so the comparator has one DC solution in
+       every mode. Every trim, function, sweep, small-signal, noise and power run fails when COMP lies
+       between 10% and 90% of VDD at its operating point.
+     - ``power`` bench at tt (54.1 uW); the COMP level printed by every bench of the whole column
+   * - D3
+     - A controller that samples COMP after STROBE falls reads the reset latch low after every verify, and
+       a model that holds COMP would let the logic bench pass it.
+     - Blocks tune_cycles
+     - STROBE stays high through the synchroniser wait and falls on the edge on which DECIDE changes MODE.
+       The self-test's behavioural cell clears COMP when STROBE falls.
+     - ``make test-controller`` (the earlier controller fails eight of its ten cases); ``cosim_demo``
