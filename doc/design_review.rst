@@ -4,7 +4,7 @@ Design review
 The plan of the column was reviewed before any design work by reviewers who had no part in it and who
 worked concrete cases by hand and by small scripts. The table keeps each fault that they showed, the fix
 that the plan now carries, and the test or run of this project that covers it. A second reading of the
-plan added the cases C1 to C3. Where a test is a bench of the sign-off configuration, its name is the
+plan added the cases C1 to C3, and the review of the first whole column added V1 to V4 and D1 to D4. Where a test is a bench of the sign-off configuration, its name is the
 ``[[bench]]`` name in ``signoff/column.toml``.
 
 .. list-table::
@@ -122,3 +122,32 @@ plan added the cases C1 to C3. Where a test is a bench of the sign-off configura
      - STROBE stays high through the synchroniser wait and falls on the edge on which DECIDE changes MODE.
        The self-test's behavioural cell clears COMP when STROBE falls.
      - ``make test-controller`` (the earlier controller fails eight of its ten cases); ``cosim_demo``
+   * - V3
+     - The noise bench's input source had no AC value, so .noise aborted. The column's operating point
+       needed gmin stepping everywhere and fell back to a transient point at ss_cold, so no row there had
+       a figure.
+     - Blocks dynamic_range and every row at ss_cold
+     - The noise input gets an AC value and the bench reads the plots that its own .noise wrote. The
+       floating-gate anchor is 0.1 uS at time zero, and the idle precharge buffer has a defined state, so
+       the stepping completes at every corner. Direct convergence without stepping is not reached yet.
+     - ``noise`` bench at -40 C and 85 C at every corner; ``column_speed`` bench prints the operating
+       points that needed stepping (row ``op_direct``, listed in ``signoff/pending`` while it fails)
+   * - V4
+     - The linearity bench cost 700 to 900 CPU-seconds a sample, 25 samples, because each point of a DC
+       sweep of the whole column costs an operating point.
+     - CI refuses landings
+     - Linearity trims take one correction round, and the four transfer sweeps of a weight set are one
+       transient staircase from one operating point.
+     - CPU seconds of every bench and corner in the README, from the landing's sign-off run
+   * - D1
+     - An input-erase bench that judged cell disturb by read current would hide real disturb behind the
+       intended shift of every read.
+     - Disturb in input erase unmeasured
+     - Not built yet, with the input erase itself. Cell disturb will be judged on stored charge against
+       0.19 mV.
+     - Listed in ``signoff/pending``
+   * - D2
+     - A ceiling of 240 CPU-minutes equals CI's 120 minutes on two cores and leaves nothing for the build.
+     - CI refuses landings
+     - 200 CPU-minutes for the whole sign-off.
+     - CPU table in the README from the landing's sign-off run

@@ -10,6 +10,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+from oketune import sweeps
+from oketune.measures import sample_at
+
 RUN = Path("build/signoff/column/spec")
 OUT = Path("doc/plots")
 
@@ -21,14 +24,17 @@ def transfer_plot():
         raise SystemExit(f"no linearity run under {folder}; run the sign-off first")
     run = runs[0]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    _, instants, _ = sweeps.staircase()
     for name in ("s1", "s3"):
+        path = run / f"{name}_staircase.txt"
+        if not path.exists():
+            raise SystemExit(f"missing {path}")
+        columns = sweeps.read_columns(path, 10)
         for index in range(1, 5):
-            path = run / f"{name}_sweep_input{index}.txt"
-            if not path.exists():
-                raise SystemExit(f"missing {path}")
-            rows = [[float(word) for word in line.split()] for line in path.read_text().splitlines() if line.strip()]
-            x = [(row[1] - row[3]) * 1e9 for row in rows]
-            out = [row[5] * 1e6 for row in rows]
+            plus = sample_at(columns[0], columns[2 * index - 1], instants[index], 1e-9)
+            minus = sample_at(columns[0], columns[2 * index], instants[index], 1e-9)
+            x = [(p - m) * 1e9 for p, m in zip(plus, minus)]
+            out = [value * 1e6 for value in sample_at(columns[0], columns[9], instants[index], 1e-9)]
             upper.plot(x, out, label=f"{name.upper()} input {index}")
             slopes = [(b - a) / (d - c) * 1e3 for a, b, c, d in zip(out, out[1:], x, x[1:])]
             mean = (out[-1] - out[0]) / (x[-1] - x[0]) * 1e3
