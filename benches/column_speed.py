@@ -28,15 +28,32 @@ try:
 
     # operating points
     started = child_seconds()
-    read_body = column.harness(charges, column.mode_logic("read")) + f"\n{column.SOLVER}\n.control\nop\nprint i(VIOUT)\n.endc"
-    ngspice.run(corner, "speed_read_op", ngspice.deck(corner, "column operating point in read", read_body, column.INCLUDES))
-    print(f"  read operating point: {ngspice.STEPPED['speed_read_op']} with stepping", flush=True)
+    control = ["op", "print i(VIOUT)"]
+    for half in column.HALF_RANGE:
+        tag = f"{half * 1e9:.0f}"
+        control += [f"alter VC_{pin} dc={half * 1e6:.9g}" for pin in column.PINS] + ["op"]
+        for row, pin in enumerate(column.PINS):
+            control += [f"let line{tag}_{pin} = v(XCOL.CG{row})", f"let pin{tag}_{pin} = v({pin})",
+                        f"print line{tag}_{pin} pin{tag}_{pin}"]
+    read_body = column.harness(charges, column.mode_logic("read")) + f"\n{column.SOLVER}\n.control\n" + "\n".join(control) + "\n.endc"
+    found = ngspice.run(corner, "speed_read_op", ngspice.deck(corner, "column operating points in read", read_body, column.INCLUDES))
+    read_points = 1 + len(column.HALF_RANGE)
+    print(f"  read operating points: {ngspice.STEPPED['speed_read_op']} of {read_points} with stepping", flush=True)
+
+    # headroom of the control-gate lines and input pins
+    levels = [value for name, numbers in found.items() if name.startswith(("line", "pin")) for value in numbers]
+    if len(levels) != 2 * len(column.PINS) * len(column.HALF_RANGE):
+        raise ngspice.SimulationError(f"expected {4 * len(column.PINS)} line and pin levels, found {len(levels)}")
+    low, high, margin = column.headroom(levels, corner.vdd)
+    print(f"  lines and pins from {low:.4f} V to {high:.4f} V for halves of "
+          f"{column.HALF_RANGE[0] * 1e9:.0f} to {column.HALF_RANGE[1] * 1e9:.0f} nA, "
+          f"budget {column.PIN_FLOOR} V to {corner.vdd - column.PIN_CEILING_BELOW_VDD:.2f} V", flush=True)
     verify_body = trim.read_body(charges, corner.vdd, cells=VERIFY_CELLS)
     found = ngspice.run(corner, "speed_verify_op", ngspice.deck(corner, "column operating points in verify", verify_body, column.INCLUDES))
     for name, row in VERIFY_CELLS:
         print(f"  verify of cell {name}{row}: {ngspice.single(found, f'read_{name}{row}') * 1e9:.2f} nA", flush=True)
     print(f"  verify operating points: {ngspice.STEPPED['speed_verify_op']} with stepping", flush=True)
-    operating_points = 1 + len(VERIFY_CELLS)
+    operating_points = read_points + len(VERIFY_CELLS)
     middle = child_seconds()
 
     steppings = ngspice.STEPPED["speed_read_op"] + ngspice.STEPPED["speed_verify_op"]
@@ -58,6 +75,9 @@ except (ngspice.SimulationError, ValueError) as error:
     print(f"column speed bench failed: {error}", file=sys.stderr)
     sys.exit(1)
 print(f"op_steppings = {steppings}")
+print(f"pin_low_v = {low:.4f}")
+print(f"pin_high_v = {high:.4f}")
+print(f"pin_margin_v = {margin:.4f}")
 print(f"op_cpu_s = {op_seconds:.4g}")
 if tran_seconds is not None:
     print(f"tran_cpu_s = {tran_seconds:.4g}")

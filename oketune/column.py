@@ -12,7 +12,27 @@ INCLUDES = ["circuits/fgcell.spice", "benches/sink.spice", "benches/driver.spice
 LEVELS = {"VSP": 4.0, "VCGP_SEL": 2.35, "VDP_SEL": 0.0, "VTUN_SEL": 4.6, "VINH": 2.3}
 
 # Stored state of every input device, volts
-INPUT_CHARGE = 0.0
+# -0.32 V lifts every control-gate line and input pin by about 0.35 V from a zero charge, which
+# centres the read range of 300 nA to 700 nA a half between 0.4 V at sf_cold and VDD - 0.25 V at
+# ff_hot (about 0.25 V of margin at each end). At zero charge the pins sat at 0.29 V to 0.38 V cold.
+INPUT_CHARGE = -0.32
+
+# Headroom budget of the control-gate lines and input pins in read, volts
+PIN_FLOOR = 0.4
+PIN_CEILING_BELOW_VDD = 0.25
+HALF_RANGE = (300e-9, 700e-9)
+
+
+def headroom(levels, vdd):
+    """Lowest and highest level and the smaller margin to the headroom budget, in volts.
+
+    levels holds every control-gate line and input pin at both ends of the half range. A
+    negative margin means a level lies outside 0.4 V to VDD - 0.25 V.
+    """
+    if not levels:
+        raise SimulationError("no control-gate or pin level to judge")
+    low, high = min(levels), max(levels)
+    return low, high, min(low - PIN_FLOOR, vdd - PIN_CEILING_BELOW_VDD - high)
 
 MODES = {"read": (0, 0), "verify": (0, 1), "program": (1, 0), "erase": (1, 1)}
 

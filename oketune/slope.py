@@ -2,7 +2,7 @@
 
 import math
 
-from . import ngspice
+from . import column, ngspice
 from .weights import INPUT_BIAS
 
 # Cell charge offsets from the input device's, volts
@@ -47,8 +47,13 @@ def deck_body(corner, input_charge):
     return "\n".join(lines)
 
 
-def measure(corner, input_charge=0.0):
-    """Return [(read current, slope, charge offset)] sorted by read current."""
+def measure(corner, input_charge=None):
+    """Return [(read current, slope, charge offset)] sorted by read current.
+
+    Offsets are taken from the input device's charge, the column's INPUT_CHARGE unless given.
+    """
+    if input_charge is None:
+        input_charge = column.INPUT_CHARGE
     body = deck_body(corner, input_charge)
     found = ngspice.run(corner, "slope_map", ngspice.deck(corner, "slope map", body, ["circuits/fgcell.spice"]))
     points = []
