@@ -230,47 +230,125 @@ The pFET half of the bit-line bias gate had no voltage across it and sat nearly 
 currents. The nFET alone passes IBIAS with about 1 V of gate drive at every corner, and the readpath
 figures did not move.
 
-Operating points still need gmin stepping (open)
-------------------------------------------------
+Input pins below their range at zero input charge
+--------------------------------------------------
 
-Every operating point of the whole column, in read and in verify, still converges only through dynamic
-gmin stepping, at every corner, so the op_direct row fails. The stepping now always completes, so the
-benches get their points, and a 16-cell trim read at ss_cold takes 16 CPU-seconds, where before it had read
-only four cells after 14 CPU-minutes. These blocks were run alone at ss_cold, with the iteration limit
-raised so that Newton's own count shows.
+With no charge stored on the input devices, every control-gate line and input pin sat at 0.34 V to
+0.38 V at ss_cold and 0.29 V to 0.34 V at sf_cold for input halves of 300 nA to 700 nA, below the 0.4 V
+floor of the headroom budget, where the bench sink leaves saturation and the row driver alone did not
+converge. A lower stored charge lifts every line by 1.1 times its change. The input devices now store
+-0.32 V (INPUT_CHARGE), which centres the range between the floor at sf_cold and VDD - 0.25 V at ff_hot.
+The slope map is measured at the same charge, so the cells' charge offsets are unchanged. The column
+speed bench reads every line and pin at both ends of the half range in read, and the pin_headroom row
+checks the smaller margin.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block and state
-     - Newton iterations
-   * - mirror, vmm_array with its anchors, program driver, column driver
-     - 4 to 19
-   * - level shifter, power-good detector, mode decoder, source switch, clamp
-     - 10 to 29
-   * - StrongARM latch in reset, preamplifier enabled
-     - 24 and 48
-   * - mode driver in read and verify
-     - 12
-   * - row driver in verify, and in read with the pin inside its range
-     - 13 to 23
-   * - bias in read
-     - 28 to 37
-   * - preamplifier disabled (read)
-     - 281, its input and its switched supply node float
-   * - row driver in read with the pin at 0.36 V
-     - no convergence, the bench sink leaves saturation
-   * - mode driver with PULSE high in program or erase
-     - no convergence
-   * - bias in verify, with the precharge buffer running
-     - no convergence at tt, ss_cold and ff_hot
+   * - Corner
+     - Lines and pins, 300 nA to 700 nA
+     - Budget
+     - Margin
+   * - tt
+     - 1.068 V to 1.119 V
+     - 0.4 V to 1.55 V
+     - 0.43 V
+   * - ss_cold
+     - 0.696 V to 0.738 V
+     - 0.4 V to 1.37 V
+     - 0.30 V
+   * - ff_hot
+     - 1.422 V to 1.481 V
+     - 0.4 V to 1.73 V
+     - 0.25 V
+   * - sf_cold
+     - 0.647 V to 0.689 V
+     - 0.4 V to 1.37 V
+     - 0.25 V
+   * - fs_cold
+     - 0.844 V to 0.886 V
+     - 0.4 V to 1.37 V
+     - 0.44 V
 
-At ss_cold the input devices at zero stored charge put every input pin at 0.36 V, below the 0.4 V pin
-range, where the bench sink leaves saturation. The precharge buffer in verify converges on its own once
-VBN and VREF are ideal sources (32 iterations), and also once any one of its devices or of the VREF
-chain is removed, so no single device is at fault. Its input pair and mirror sit in weak inversion
-inside a loop of high gain, which Newton's step limiting crosses slowly. These nodes were found weakly
-defined by comparing the column's operating point with and without 1 pS on every node.
+The function bench at tt read 1.19% with the new charge against 1.14% before.
+
+Switched sources of the precharge buffer
+----------------------------------------
+
+The precharge buffer was enabled by two nFET switches under the sources of its tail and its output
+sink. Run alone in verify with the iteration limit raised, the bias block took 471 Newton iterations at
+tt, 81 at ff_hot and 159 at fs_cold, and did not converge at ss_cold and sf_cold. Pinning the two switch
+nodes to their solution brought ss_cold to 17 iterations. The tail and sink now sit on VSS, and their
+gates are switched between VBN and VSS instead, which also gives them back the switches' drop. The block
+alone then takes 105, 27, 108, 1634 and 33 iterations at tt, ss_cold, ff_hot, sf_cold and fs_cold, so
+it still does not converge within ngspice's limit of 100 everywhere. Pinning VPRE, DRIVE or DIODE
+alone brings every case under 40, so the remaining cause is the loop of the two weak-inversion stages.
+A 2 Mohm resistor across the first stage's mirror brought the unloaded buffer under 100 at every corner,
+but it doubled the drop of VPRE under the readpath bench's 3 uA load (15.7 mV to 30.9 mV below the clamp
+level at tt) and did not help once loaded, so it was not kept. The readpath, clamp loop, start-up and
+power figures did not move.
+
+The preamplifier's switched supply node now goes to VSS through a minimum nFET while the comparator
+is disabled, rather than resting on leakage. With its input on the two off transmission gates of the
+clamps, the disabled preamplifier alone converges in 18 to 55 iterations at every corner. The 281
+iterations of an earlier run were not reproduced here, since with its input left open the preamplifier
+as it was took 25 to 39 iterations alone.
+
+Operating points still need gmin stepping (open)
+------------------------------------------------
+
+Most operating points of the whole column still converge only through dynamic gmin stepping, so the
+op_direct row fails. The stepping always completes, so the benches get their points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read points stepped
+     - Verify points stepped
+     - CPU seconds a point
+   * - tt
+     - 1 of 3
+     - 4 of 4
+     - 1.04
+   * - ss_cold
+     - 2 of 3
+     - 4 of 4
+     - 1.00
+   * - ff_hot
+     - 2 of 3
+     - 3 of 4
+     - 0.83
+   * - sf_cold
+     - 3 of 3
+     - 4 of 4
+     - 0.89
+   * - fs_cold
+     - 2 of 3
+     - 4 of 4
+     - 1.23
+
+With the iteration limit raised to 3000, as a diagnosis only, Newton alone converges in read after 50
+to 2000 iterations and in verify mostly fails, or takes 1800 to 4500 iterations. The count is chaotic.
+Holding the preamplifier's switched supply at VSS, which touches no active loop in read, moved it from
+299, 249, 88, 344 and 1947 at the five corners to 219, 667, 987, 76 and 87. A change is therefore judged
+on each leaf block alone and by the stepping count at every corner, never by one run of the column.
+
+Pinning groups of nodes to the solution shows where Newton wanders. In read at fs_cold (1947 iterations
+unpinned) pinning the clamp on the mirror side gives 36, the clamp amplifiers 47, the bit lines 61, the
+mirror 68 and the preamplifier 189, while the control-gate lines and the floating gates change little.
+In verify at tt (2134 unpinned) pinning the preamplifier gives 194, the bit lines 337 and the precharge
+buffer 452. Each of these blocks converges alone at every corner (clamp 10 to 29, mirror 4 to 19,
+preamplifier enabled 21 to 61 for cell currents of 50 nA to 1 uA against 100 nA), except the
+preamplifier with its cell 1 nA below the target (no convergence at tt, 148 iterations at ff_hot) and
+the precharge buffer at sf_cold. In verify the comparator always sees a cell near its target, where
+both followers of the preamplifier are off and the summing node rests only on their weak-inversion
+currents, so that dead zone and the buffer's two-stage loop are the next places to work on, together
+with the chain of the mirror-side clamp into the cascoded mirror diode in read.
+
+These nodes were found weakly defined by comparing the column's operating point with and without 1 pS
+on every node, at ss_cold in read before the changes above. The column driver's stack nodes are
+outside the read path and were left as they are.
 
 .. list-table::
    :header-rows: 1
@@ -284,19 +362,12 @@ defined by comparing the column's operating point with and without 1 pS on every
    * - source_stack of the selected column, between two off 5 V pFETs
      - column driver
      - 0.97 V
-   * - COMP and COMPB, SR latch at its metastable point
-     - comparator latch
-     - 0.88 V
    * - SENSE_IN and the preamplifier's switched supply node
      - preamplifier
-     - 0.35 V and 0.29 V
+     - 0.35 V and 0.29 V (the supply node is now held at VSS)
    * - chain1 to chain3 of the pull-up chain, carrying leakage only
      - power-good detector
      - 0.07 V to 0.13 V
-
-Defining these nodes with resistors, as a diagnosis, did not remove the stepping on its own. Nodesets
-taken from the solution, also as a diagnosis only, showed that the bit lines and clamp nodes hold Newton
-back most in read, and VREF and the mode driver's nodes in verify.
 
 Read supply above its budget
 ----------------------------
