@@ -346,6 +346,15 @@ both followers of the preamplifier are off and the summing node rests only on th
 currents, so that dead zone and the buffer's two-stage loop are the next places to work on, together
 with the chain of the mirror-side clamp into the cascoded mirror diode in read.
 
+A scan that pinned one node at a time, over every node of the column, separates the two modes. For the
+verify of cell (p, 0) at tt (299 iterations unpinned) the median over 243 single pins is 1035 iterations
+and 73 pins end in gmin stepping, so a verify point is far from converging directly. Only one pin brings
+it under 50, the comparator's summing node ITGT (48 iterations), which supports the dead zone as the
+main cause in verify. For the read point at sf_cold (144 iterations unpinned) the median is 166, and
+the best pins are the column driver's drain stack, MIRROR_IN, VREF and the mirror-side cascode drain
+(42 to 47 iterations), so a read point is near the limit of 100 and the mirror-side chain is where a
+read fix should start.
+
 These nodes were found weakly defined by comparing the column's operating point with and without 1 pS
 on every node, at ss_cold in read before the changes above. The column driver's stack nodes are
 outside the read path and were left as they are.
