@@ -21,11 +21,11 @@ VPRE vpre_source 0 {vdd-0.25}
 RPRE vpre_source vpre 10k
 
 * controller outputs, through kit inverters
-VMODE0 mode0_source 0 pwl(0 0 5u 0 5.002u {vdd} 15u {vdd} 15.002u 0 19.2u 0 19.202u {vdd} 22u {vdd} 22.002u 0 27u 0 27.002u {vdd} 40u {vdd} 40.002u 0)
-VMODE1 mode1_source 0 pwl(0 0 15u 0 15.002u {vdd} 19.2u {vdd} 19.202u 0 22u 0 22.002u {vdd} 37u {vdd} 37.002u 0)
+VMODE0 mode0_source 0 pwl(0 0 5u 0 5.002u {vdd} 15u {vdd} 15.002u 0 19.8u 0 19.802u {vdd} 22u {vdd} 22.002u 0 27u 0 27.002u {vdd} 40u {vdd} 40.002u 0)
+VMODE1 mode1_source 0 pwl(0 0 15u 0 15.002u {vdd} 19.8u {vdd} 19.802u 0 22u 0 22.002u {vdd} 37u {vdd} 37.002u 0)
 VROWSEL rowsel_source 0 pwl(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0 15u 0 15.002u {vdd} 22u {vdd} 22.002u 0 27u 0 27.002u {vdd} 32u {vdd} 32.002u 0 37u 0 37.002u {vdd})
 VPULSE pulse_source 0 pwl(0 0 16u 0 16.002u {vdd} 19u {vdd} 19.002u 0 23u 0 23.002u {vdd} 26u {vdd} 26.002u 0 28u 0 28.002u {vdd} 31u {vdd} 31.002u 0 33u 0 33.002u {vdd} 36u {vdd} 36.002u 0)
-VPRECHARGE precharge_source 0 pwl(0 0 19.5u 0 19.502u {vdd} 21.5u {vdd} 21.502u 0 37.5u 0 37.502u {vdd} 39.5u {vdd} 39.502u 0)
+VPRECHARGE precharge_source 0 pwl(0 0 19.9u 0 19.902u {vdd} 21.5u {vdd} 21.502u 0 37.5u 0 37.502u {vdd} 39.5u {vdd} 39.502u 0)
 VCOL col_source 0 0
 XI1 mode0_mid mode0_source vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI2 mode0_mid mode0_source 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -55,11 +55,11 @@ XI24 colsel_minus colsel_plus 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 
 
 * drivers
 XGOOD vdd 0 vprog hold vdd_good
-XMODE vdd 0 vprog hold mode0 mode1 pulse_in precharge colsel_plus colsel_minus vinh vcgp_sel
+XMODE vdd 0 vprog hold mode0 mode1 pulse_in precharge colsel_plus colsel_minus vinh vcgp_sel source_read
 + read_mode window windowb program_level program_levelb erase_level erase_levelb prog progb
 + cg_other cg_selected bl_connect select_plus select_minus prechargeb mode_driver
 XPROGRAM 0 vprog vsp tuni windowb program_levelb erase_level program_driver
-XSOURCE vdd_switch 0 vprog vsp vs prog progb source_switch
+XSOURCE vdd_switch 0 vprog vsp vs prog progb source_read source_switch
 XROW vdd 0 vprog vs cg ind pin rowsel read_mode window windowb cg_other cg_selected row_driver
 XPLUS vdd 0 vprog vs bl_plus blc_plus tun_plus vdp_sel vtun_sel vinh vsp vpre select_plus select_minus
 + windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb column_driver
@@ -384,22 +384,32 @@ let clamp_above_vdd = max(v(blc_plus) - v(vdd), v(blc_minus) - v(vdd))
 meas tran blc_above_vdd max clamp_above_vdd
 
 echo "drivers_levels: pulse sequencing"
-let vs_mark = vdd_level + 0.3
+* VS leaves VDD at 0.1 V above it and is back within 0.2 V of it
+let vs_mark = vdd_level + 0.1
+let vs_back = vdd_level + 0.2
 let vprog_mark = vprog_level - 0.3
 let vcgp_mark = vcgp_level - 0.2
 meas tran selected_gate_up when v(cg)=$&vcgp_mark rise=1 td=15.9u
 meas tran selected_source_up when v(vs)=$&vs_mark rise=1 td=15.9u
-meas tran selected_source_down when v(vs)=$&vs_mark fall=1 td=18.9u
+meas tran selected_source_down when v(vs)=$&vs_back fall=1 td=18.9u
 meas tran selected_gate_down when v(cg)=$&vcgp_mark fall=1 td=18.9u
 meas tran inhibit_gate_up when v(cg)=$&vprog_mark rise=1 td=22.9u
 meas tran inhibit_source_up when v(vs)=$&vs_mark rise=1 td=22.9u
-meas tran inhibit_source_down when v(vs)=$&vs_mark fall=1 td=25.9u
+meas tran inhibit_source_down when v(vs)=$&vs_back fall=1 td=25.9u
 meas tran inhibit_gate_down when v(cg)=$&vprog_mark fall=1 td=25.9u
 let selected_lead_ns = (selected_source_up - selected_gate_up) * 1e9
 let selected_lag_ns = (selected_gate_down - selected_source_down) * 1e9
 let inhibit_lead_ns = (inhibit_source_up - inhibit_gate_up) * 1e9
 let inhibit_lag_ns = (inhibit_gate_down - inhibit_source_down) * 1e9
 print selected_lead_ns selected_lag_ns inhibit_lead_ns inhibit_lag_ns
+
+echo "drivers_levels: VS slope"
+let vs_slope = deriv(v(vs))
+meas tran vs_rise_fastest max vs_slope from=15.9u to=27.9u
+meas tran vs_fall_fastest min vs_slope from=15.9u to=27.9u
+let vs_rise_v_per_us = vs_rise_fastest * 1e-6
+let vs_fall_v_per_us = -vs_fall_fastest * 1e-6
+print vs_rise_v_per_us vs_fall_v_per_us
 
 echo "drivers_levels: VPROG current in read and verify"
 meas tran vprog_read avg i(VPROG) from=3u to=4.5u
@@ -424,5 +434,8 @@ let high = max(max(v(cg), v(ind)), max(v(vs), v(tuni)))
 let high = max(high, max(max(v(bl_plus), v(bl_minus)), max(v(tun_plus), v(tun_minus))))
 let high = max(high, max(v(bl_connect), max(v(cg_other), v(cg_selected))))
 meas tran highest_5v_node max high
+let low = min(min(v(cg), v(ind)), min(v(vs), v(tuni)))
+let low = min(low, min(min(v(bl_plus), v(bl_minus)), min(v(tun_plus), v(tun_minus))))
+meas tran lowest_5v_node min low
 .endc
 .end

@@ -40,11 +40,11 @@ NFI7 FGI7 CG7 TUNI VS IND7 fgcell vq={vq_i7}
 
 * supplies of the array
 Xgood VDD VSS VPROG HOLD vdd_good
-Xmode VDD VSS VPROG HOLD MODE0 MODE1 PULSE PRECHARGE COLP COLN VINH VCGP_SEL
+Xmode VDD VSS VPROG HOLD MODE0 MODE1 PULSE PRECHARGE COLP COLN VINH VCGP_SEL SOURCE_READ
 + READ_MODE WINDOW WINDOWB PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PROG PROGB
 + CG_OTHER CG_SELECTED BL_CONNECT SELECTP SELECTN PRECHARGEB mode_driver
 Xprogram VSS VPROG VSP TUNI WINDOWB PROGRAM_LEVELB ERASE_LEVEL program_driver
-Xsource VDD VSS VPROG VSP VS PROG PROGB source_switch
+Xsource VDD VSS VPROG VSP VS PROG PROGB SOURCE_READ source_switch
 
 * row drivers
 Xrow0 VDD VSS VPROG VS CG0 IND0 INP1 ROW0 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver

@@ -1,5 +1,5 @@
 * Mode driver
-.subckt mode_driver VDD VSS VPROG HOLD MODE0 MODE1 PULSE PRECHARGE COLP COLN VINH VCGP_SEL
+.subckt mode_driver VDD VSS VPROG HOLD MODE0 MODE1 PULSE PRECHARGE COLP COLN VINH VCGP_SEL SOURCE_READ
 + READ_MODE WINDOW WINDOWB PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PROG PROGB
 + CG_OTHER CG_SELECTED BL_CONNECT SELECTP SELECTN PRECHARGEB
 
@@ -13,9 +13,11 @@ XM4 pulseb PULSE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XM5 pulseb MODE1 pulse_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair, twice the minimum
 XM6 pulse_stack PULSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair, twice the minimum
 
-* level phase, one delay after the pulse edges
+* level phase, from one delay after the pulse until one delay after VS is back on VDD
+* XM57 holds the phase while the source switch reports VS away from VDD, whatever the ramp takes.
 XM7 level pulseb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the rising delay with XC1
-XM8 level pulseb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the falling delay with XC1
+XM8 level pulseb level_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the falling delay with XC1
+XM57 level_stack SOURCE_READ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 V gate, negligible drop beside XM8
 XC1 level VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ one phase delay
 XM9 levelb level VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XM10 levelb level VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
@@ -25,9 +27,10 @@ XM11 source levelb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.121
 XM12 source levelb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ starved, sets the falling delay with XC2
 XC2 source VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ one phase delay
 
-* The window opens with the pulse and closes two delays after it. The levels follow the pulse one delay late,
-* and the source switch moves only inside the level phase, so every control gate and tunnel line reaches its
-* pulse level before VS leaves VDD and keeps it until VS is back.
+* The window opens with the pulse and closes one delay after the level phase. The levels follow the pulse one
+* delay late and end one delay after the source switch reports VS back on VDD. The source switch moves only
+* inside the level phase, so every control gate and tunnel line reaches its pulse level before VS leaves VDD
+* and keeps it until VS is back, however long the ramp takes.
 
 * hold inverter
 XM13 holdb HOLD VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
