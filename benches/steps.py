@@ -21,7 +21,9 @@ try:
     for mode in ("program", "erase"):
         pulses.pulse(sequence, mode, UNIT, CELL[1], CELL[0])
         marks.append(sequence.time - 1e-6)
-    body = [column.harness(charges, waveforms=sequence.waveforms()), ".options reltol=1e-6", column.SOLVER,
+    # reltol 1e-6 stops with "timestep too small" at the bench drivers' sub-nanosecond logic edges. 1e-5 moved a
+    # cell by 0.005% over ten 5 V gate pulses in the anchor bench.
+    body = [column.harness(charges, waveforms=sequence.waveforms()), ".options reltol=1e-5", column.SOLVER,
             f".tran 20n {sequence.time:.9g}"]
     body += pulses.charge_measures([CELL], marks[0], marks[1], "program")
     body += pulses.charge_measures([CELL], marks[1], marks[2], "erase")

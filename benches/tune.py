@@ -24,7 +24,7 @@ try:
 
     points = slope.measure(corner)
     targets = {cell: NEIGHBOURS for cell in column.CELLS} | {CELL: ERASED}
-    charges, before = trim.trim(corner, points, targets, "start", loose=[CELL])
+    charges, before = tune.erased_start(corner, points, targets, CELL, "start")
     print(f"erased cell reads {before[CELL] * 1e9:.3f} nA", flush=True)
 
     image = tune.build_controller(corner, corner.root)
@@ -45,6 +45,16 @@ for cell in column.CELLS:
 pins = [ngspice.single(found, f"high_{pin.lower()}") for pin in column.PINS]
 lows = [ngspice.single(found, f"low_{pin.lower()}") for pin in column.PINS]
 low_side = [ngspice.single(found, f"high_{net}") for net in ("blcp", "blcn", "sense_in", "mirror_in")]
+try:
+    line_highs = {net: ngspice.single(found, f"line_high_{net}") for net in tune.LINES}
+    line_lows = {net: ngspice.single(found, f"line_low_{net}") for net in tune.LINES}
+    excursion = tune.line_excursion(line_highs, line_lows, corner.vprog)
+except (ngspice.SimulationError, ValueError) as error:
+    print(f"tune bench failed: {error}", file=sys.stderr)
+    sys.exit(1)
+highest = max(line_highs, key=line_highs.get)
+lowest = min(line_lows, key=line_lows.get)
+print(f"  lines from {line_lows[lowest]:.3f} V ({lowest}) to {line_highs[highest]:.3f} V ({highest}), VPROG {corner.vprog:g} V")
 print(f"cycles = {cycles}")
 print(f"read_err_pct = {read_error:.6g}")
 print(f"disturb_pct = {disturb:.6g}")
@@ -52,3 +62,4 @@ print(f"pin_high_v = {max(pins):.6g}")
 print(f"pin_low_v = {min(lows):.6g}")
 print(f"pin_margin_mv = {min(corner.vdd - 0.25 - max(pins), min(lows) - 0.4) * 1000:.6g}")
 print(f"low_side_high_v = {max(low_side):.6g}")
+print(f"line_excursion_mv = {excursion * 1000:.6g}")

@@ -153,16 +153,50 @@ shifters and 45 MIM delay cells. An operating point of the column needed gmin st
 decoded once, in a mode driver with a few shifters and one set of ordering delays, and each row and column
 driver combines the shared 5 V nets with its own select in plain gates.
 
-Column transient stops when the sources rise
---------------------------------------------
+Column transient stopped when the sources rose
+----------------------------------------------
 
-Every transient of the whole column that applies a program pulse stops with "timestep too small" about
-0.2 us after PULSE rises, when the mode driver hands PROG to the source switch and VS starts towards VSP.
-It happens with the injection and tunnelling currents of the floating-gate model set to zero, with gear
-integration and with a shunt conductance on every node, so it is neither the floating-gate model nor the
-integration method. The drivers' own benches, whose array is a stand-in, pass through the same edge. The
-cause is not found yet, so the tune, step and null benches, which all pulse the whole column, give no
-figure, and their rows stay in the pending list.
+Every transient of the whole column that applied a program pulse stopped with "timestep too small" about
+0.2 us after PULSE rose, naming an input pin's current meter. The cause was the source switch. The gate
+of the 100 um program switch was pulled down in a few nanoseconds, so VS went from VDD to VSP in about
+0.4 ns, limited only by the bench's 100 ohm source. VS first dipped to 1.71 V and then rose 1.3 V in
+0.4 ns, which kicked the other rows' control gates through the cells to 5.59 V, 0.59 V above VPROG, and
+forward-biased the wells of the drivers' pFETs.
+
+Each switch gate now moves through a long-channel current limit, and a MIM capacitor from VS to the gate
+holds the gate on its Miller plateau while VS moves. VS then ramps at the limit current over the
+capacitance, whatever the array load and the bench's source impedance. The drivers' bench measures 18 to
+31 V/us over the five corners, about 100 ns for each ramp. The read switch still turns on only once the
+program switch gate is above about 3.5 V, and the program switch only once the read switch gate is below
+about 1.2 V, so the switches still break before they make.
+
+The pFET that holds VS on VDD before VPROG rises used to share the read gate's enable, so it pulled VS
+down in about a nanosecond at the end of every program pulse. Its gate now follows the read switch being
+fully on.
+
+Level phase shorter than the source ramp
+----------------------------------------
+
+The level phase of the mode driver ended a fixed delay after PULSE fell, 46 ns at ff_hot, while VS now
+takes about 100 ns to come back. The lines would have left their pulse levels with VS still high, and
+every unselected cell would have conducted with about 2.6 V across it. The source switch now reports VS
+back on VDD (SOURCE_READ) when the read switch gate leaves its Miller plateau, which it can do only once
+VS has stopped falling at VDD. The level phase ends one delay after that report, so the order holds for
+any ramp time. The drivers' bench shows the levels leaving 75 to 132 ns after VS is back within 0.2 V of
+VDD, and VS leaving VDD 280 to 390 ns after the levels arrive, over the five corners.
+
+The program level also needs MODE to stay in program until VS is back, about 0.5 us after PULSE falls.
+The controller holds MODE for two clock cycles after every pulse, and the drivers' bench now does the same.
+
+Logic edges stop a transient at reltol 1e-6
+-------------------------------------------
+
+Once the source ramp was fixed, the step bench stopped with "timestep too small" at the change from
+program to verify, again naming an input pin's meter. Nothing in the array moved there. MODE0, MODE1 and
+PRECHARGE switched together with sub-nanosecond edges from the bench drivers, and at reltol 1e-6 the
+solver could not converge on the pin current. At 1e-5 the same deck runs through. The step and null
+benches now use reltol 1e-5, as the tune bench does, which moved a cell by 0.005% over ten 5 V gate pulses
+in the anchor bench.
 
 Input pin lifted on row selection
 ---------------------------------

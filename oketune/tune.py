@@ -1,8 +1,9 @@
 """Tune transient: the controller under d_cosim drives the column to program one cell."""
 
+import math
 import subprocess
 
-from . import column, ngspice, pulses
+from . import column, ngspice, pulses, slope, trim
 
 STATUS = [f"cycle{k}" for k in range(7, -1, -1)] + ["fail", "done", "strobe", "precharge", "pulse", "mode1", "mode0", "col"] + [
     f"row{k}" for k in range(7, -1, -1)]
@@ -15,6 +16,33 @@ UNIT_CYCLES = 2
 PRECHARGE_CYCLES = 2
 SETTLE_CYCLES = 18
 START = 30e-6
+
+# 5 V lines of the array, and how far outside the rails they may go
+LINES = [f"cg{k}" for k in range(8)] + [f"ind{k}" for k in range(8)] + ["blp", "bln", "tunp", "tunn", "tuni", "vs"]
+LINE_MARGIN = 0.3
+
+
+def erased_start(corner, points, targets, cell, label, rounds=4, log=print):
+    """Trim every cell, with the tuned cell erased to its target even below the slope map.
+
+    At ff_hot the map's lowest read current lies above the erased target, so the cell is first trimmed to
+    just inside the map and then moved down along the subthreshold exponential, one operating point a round.
+    """
+    erased = targets[cell]
+    floor = points[0][0] * 1.2
+    if erased >= floor:
+        return trim.trim(corner, points, targets, label, loose=[cell], log=log)
+    charges, reads = trim.trim(corner, points, targets | {cell: floor}, label, loose=[cell], log=log)
+    gain = slope.log_slope(points, floor)
+    for attempt in range(rounds):
+        if reads[cell] <= 0:
+            raise ngspice.SimulationError(f"cell {cell} reads {reads[cell]:.3g} A, so no erase trim can follow")
+        charges[cell] += math.log(erased / reads[cell]) / gain
+        reads = trim.read_cells(corner, charges, f"{label}_erased{attempt}")
+        log(f"  erased trim round {attempt}: cell reads {reads[cell] * 1e9:.3f} nA against {erased * 1e9:.3f} nA")
+        if abs(reads[cell] / erased - 1) <= 0.4:
+            return charges, reads
+    raise ngspice.SimulationError(f"the erased cell reads {reads[cell]:.3g} A after {rounds} rounds")
 
 
 def build_controller(corner, root):
@@ -56,10 +84,12 @@ def body(corner, charges, image, cell, stop, target):
     # 0.5% disturb limit
     lines += [".options reltol=1e-5", column.SOLVER]
     lines += saved_nodes(column.CELLS)
-    lines += [".control", f"tran 100n {stop:.9g}"]
+    # Pause at DONE or FAIL, then run on only until the last measure, not to the stop time
+    lines += [".control", "stop when v(done_a) > 0.9", "stop when v(fail_a) > 0.9", f"tran 100n {stop:.9g}"]
     lines.append("meas tran done_at when v(done_a)=0.9 rise=1")
     lines.append(f"let t_end = done_at + 20e-6")
     lines.append(f"let t_count = done_at + 5e-6")
+    lines += ["let t_last = t_end + 1e-6", "delete all", "stop when time > t_last", "resume"]
     lines.append(f"let t_start = {START - 12e-6:.9g}")
     lines += control_measures(column.CELLS)
     lines.append(".endc")
@@ -73,6 +103,7 @@ def saved_nodes(cells):
     lines.append(".save " + " ".join(f"v({bit}_a)" for bit in STATUS))
     lines.append(".save " + " ".join(f"v({pin})" for pin in column.PINS))
     lines.append(".save " + " ".join(f"v(xcol.{net})" for net in ("blcp", "blcn", "sense_in", "mirror_in")) + " v(COMP)")
+    lines.append(".save " + " ".join(f"v(xcol.{net})" for net in LINES if net not in nets))
     return lines
 
 
@@ -97,4 +128,20 @@ def control_measures(cells):
         lines.append(f"meas tran low_{pin.lower()} min v({pin}) from={START:.9g} to=$&done_at")
     for net in ("blcp", "blcn", "sense_in", "mirror_in"):
         lines.append(f"meas tran high_{net} max v(xcol.{net}) from={START:.9g} to=$&done_at")
+    for net in LINES:
+        lines.append(f"meas tran line_high_{net} max v(xcol.{net}) from={START:.9g} to=$&t_end")
+        lines.append(f"meas tran line_low_{net} min v(xcol.{net}) from={START:.9g} to=$&t_end")
     return lines
+
+
+def line_excursion(highs, lows, vprog, vss=0.0, margin=LINE_MARGIN):
+    """Largest excursion of any line beyond VSS - margin or VPROG + margin, volts; 0 when all stay inside."""
+    if not highs or not lows or set(highs) != set(lows):
+        raise ValueError("every line needs both its highest and its lowest voltage")
+    worst = 0.0
+    for net in highs:
+        high, low = highs[net], lows[net]
+        if not (math.isfinite(high) and math.isfinite(low)) or low > high:
+            raise ValueError(f"line {net} has no valid range ({low}, {high})")
+        worst = max(worst, high - (vprog + margin), (vss - margin) - low)
+    return worst
