@@ -198,6 +198,13 @@ solver could not converge on the pin current. At 1e-5 the same deck runs through
 benches now use reltol 1e-5, as the tune bench does, which moved a cell by 0.005% over ten 5 V gate pulses
 in the anchor bench.
 
+Each of these stops named the branch of an ideal voltage source whose current sits near zero (a pin's
+meter, a level pin's source). ngspice converges such a branch current to abstol, 1e-15 A here, and a logic
+edge anywhere in the column can keep it from doing so. The tune transient stopped the same way at a
+strobe edge, naming VINH. Its harness now drives the level pins as current sources across their 100 ohm
+resistance and joins the input sinks to the pins without meters, which is the same circuit at the pins.
+The step deck in that form ran through the edge at reltol 1e-6.
+
 Input pin lifted on row selection
 ---------------------------------
 

@@ -35,7 +35,8 @@ LOGIC_PINS = [f"ROW{r}" for r in range(8)] + ["COL", "MODE0", "MODE1", "PULSE", 
 RAMP = 2e-6
 
 
-def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=False, waveforms=None, digital=None, ramp=False):
+def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=False, waveforms=None, digital=None, ramp=False,
+            norton=False):
     """Sources, sinks and the column, with static logic levels and input sink controls in uA per volt.
 
     logic maps pin names (ROW0..7, COL, MODE0, MODE1, PULSE, PRECHARGE, STROBE) to 0 or 1.
@@ -45,6 +46,9 @@ def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=Fal
     waveforms maps logic pins to PWL text, and digital maps them to nodes that a d_cosim bridge drives;
     both reach the pin through a bench driver.
     ramp brings every supply and level up from zero over RAMP, for a transient that starts from rest.
+    norton drives the level pins as current sources across their 100 ohm source resistance and joins each
+    input sink to its pin without a current meter. Equal at the pins, but it leaves the solver no near-zero
+    branch current to converge to abstol at every logic edge, which stops long transients.
     """
     logic = dict(logic or {})
     waveforms = dict(waveforms or {})
@@ -55,7 +59,10 @@ def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=Fal
 
     lines = [f"VDD VDD 0 {supply('{vdd}')}", "VSS VSS 0 0", f"VPROG VPROG 0 {supply('{vprog}')}", "VIOUT IOUT 0 0.8"]
     for name, volts in LEVELS.items():
-        lines += [f"V{name} {name}_SOURCE 0 {supply(volts)}", f"R{name} {name}_SOURCE {name} 100"]
+        if norton:
+            lines += [f"I{name} 0 {name} {supply(f'{volts / 100:g}')}", f"R{name} {name} 0 100"]
+        else:
+            lines += [f"V{name} {name}_SOURCE 0 {supply(volts)}", f"R{name} {name}_SOURCE {name} 100"]
     for name in LOGIC_PINS:
         if name in digital:
             lines.append(f"XD_{name} {digital[name]} {name} VDD VSS bench_driver")
@@ -70,6 +77,9 @@ def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=Fal
         node = control if isinstance(control, str) else f"CTRL_{pin}"
         if not isinstance(control, str):
             lines.append(f"VC_{pin} {node} 0 {control:.9g}")
+        if norton:
+            lines.append(f"XS_{pin} {pin} {node} VSS bench_sink")
+            continue
         lines.append(f"VM_{pin} {pin} SINK_{pin} 0")
         if ideal_sources:
             lines.append(f"G_{pin} SINK_{pin} VSS {node} 0 1e-6")

@@ -64,7 +64,7 @@ def body(corner, charges, image, cell, stop, target):
     """The column under the controller, with every floating-gate charge measured before and after."""
     name, row = cell
     digital = {PIN_OF[bit]: f"{bit}_a" for bit in PIN_OF}
-    lines = [column.harness(charges, digital=digital, target=target, ramp=True)]
+    lines = [column.harness(charges, digital=digital, target=target, ramp=True, norton=True)]
     lines += [
         f"VRESET RESET_SOURCE 0 PWL(0 0 {START - 10e-6:.9g} 0 {START - 10e-6 + 20e-9:.9g} {{vdd}})",
         f"VSTART START_SOURCE 0 PWL(0 0 {START:.9g} 0 {START + 20e-9:.9g} {{vdd}} {START + 3e-6:.9g} {{vdd}} {START + 3.02e-6:.9g} 0)",
