@@ -174,6 +174,13 @@ The pFET that holds VS on VDD before VPROG rises used to share the read gate's e
 down in about a nanosecond at the end of every program pulse. Its gate now follows the read switch being
 fully on.
 
+In the whole column at tt, over the first three cycles of the tune sequence, VS rises at up to 23 V/us and
+falls at up to 25 V/us, and every control gate, bit line, tunnel line and input drain stays between
+-0.05 V and 5.05 V. VS still dips from VDD to 0.88 V for about 100 ns at the start of each program pulse,
+between the read switch opening and the program switch taking over. Both gate edges couple into VS through
+their Miller capacitors while neither switch holds it, and the dip stays inside the line limits. Overlapping
+the two gate edges more closely would shorten it, at the cost of break-before-make margin.
+
 Level phase shorter than the source ramp
 ----------------------------------------
 
@@ -204,6 +211,25 @@ edge anywhere in the column can keep it from doing so. The tune transient stoppe
 strobe edge, naming VINH. Its harness now drives the level pins as current sources across their 100 ohm
 resistance and joins the input sinks to the pins without meters, which is the same circuit at the pins.
 The step deck in that form ran through the edge at reltol 1e-6.
+
+Tune transient stops at a strobe edge (open)
+--------------------------------------------
+
+With the source ramp in place the tune transient at tt runs through three program pulses and stops at
+126.6 us, when STROBE falls at the end of the third verify. COMP stays low there and no line of the array
+moves. The solver names the branch of VINH, and with the level pins as current sources the branch of VSS,
+so the stiffness is in the comparator's reset. The latch is being reworked so that it is reset only while
+STROBE is low and the controller keeps STROBE high until it changes MODE, which moves this edge.
+
+Tune transient far above its CPU budget (open)
+----------------------------------------------
+
+The first three cycles of the tune transient took 609 CPU seconds at tt, about 62,000 accepted time points
+at 7 Newton iterations each. Almost all of them fall in the few hundred nanoseconds around each logic edge,
+when the 5 V shifters and line drivers switch, and the quiet verify time costs little. At about 200 CPU
+seconds a cycle, the sequence of about 65 cycles that the plan expects would take some 3.5 CPU-hours
+against its 8 CPU-minutes, so the tune rows cannot run in CI until the cost of an edge falls by more than
+twenty times.
 
 Input pin lifted on row selection
 ---------------------------------
