@@ -218,8 +218,8 @@ Tune transient stops at a strobe edge (open)
 With the source ramp in place the tune transient at tt runs through three program pulses and stops at
 126.6 us, when STROBE falls at the end of the third verify. COMP stays low there and no line of the array
 moves. The solver names the branch of VINH, and with the level pins as current sources the branch of VSS,
-so the stiffness is in the comparator's reset. The latch is being reworked so that it is reset only while
-STROBE is low and the controller keeps STROBE high until it changes MODE, which moves this edge.
+so the stiffness is in the comparator's reset. A latch that is reset only while STROBE is low, with
+STROBE held high until MODE changes, moves this edge, and the tune transient must be run again with it.
 
 Tune transient far above its CPU budget (open)
 ----------------------------------------------
