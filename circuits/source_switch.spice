@@ -8,7 +8,7 @@
 * read switch
 XM1 VS gate_read VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 1 mV at 24 uA of read current
 XC1 VS gate_read sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ sets the falling slope of VS with XM7
-XM19 VS read_high_inv VDD VS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds VS within 0.1 V of VDD before VPROG rises
+XM19 VS read_high_inv VDD VS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds VS within 0.1 V of VDD before VPROG rises, off until the read switch is fully on
 
 * program switch
 XM2 VS gate_program VSP VPROG sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ under 10 mV at 100 uA of injection current
