@@ -177,9 +177,10 @@ fully on.
 In the whole column at tt, over the first three cycles of the tune sequence, VS rises at up to 23 V/us and
 falls at up to 25 V/us, and every control gate, bit line, tunnel line and input drain stays between
 -0.05 V and 5.05 V. VS still dips from VDD to 0.88 V for about 100 ns at the start of each program pulse,
-between the read switch opening and the program switch taking over. Both gate edges couple into VS through
-their Miller capacitors while neither switch holds it, and the dip stays inside the line limits. Overlapping
-the two gate edges more closely would shorten it, at the cost of break-before-make margin.
+between the read switch opening and the program switch taking over. While neither switch holds VS, both
+gate edges couple into it through their Miller capacitors and the array's currents discharge it. The dip
+stays inside the line limits. Driving each gate quickly to the edge of its plateau, and only then through
+the current limit, would shorten the gap without giving up break-before-make.
 
 Level phase shorter than the source ramp
 ----------------------------------------
@@ -215,11 +216,13 @@ The step deck in that form ran through the edge at reltol 1e-6.
 Tune transient stops at a strobe edge (open)
 --------------------------------------------
 
-With the source ramp in place the tune transient at tt runs through three program pulses and stops at
-126.6 us, when STROBE falls at the end of the third verify. COMP stays low there and no line of the array
-moves. The solver names the branch of VINH, and with the level pins as current sources the branch of VSS,
-so the stiffness is in the comparator's reset. A latch that is reset only while STROBE is low, with
-STROBE held high until MODE changes, moves this edge, and the tune transient must be run again with it.
+With the source ramp in place the tune transient at tt runs through three program pulses and stops with
+"timestep too small" at a STROBE edge of the comparator, at 126.6 us (falling edge of the third verify) or
+at 89.5 us (rising edge of the second verify) as the saved nodes or the integration method change. COMP
+stays low there and no line of the array moves. The solver names VINH's branch, VSS's branch with the
+level pins as current sources, and the output meter in gear integration, so the stiff event is the latch
+itself. A latch that is reset only while STROBE is low, with STROBE held high until MODE changes, changes
+these edges, and the tune transient must be run again with it.
 
 Tune transient far above its CPU budget (open)
 ----------------------------------------------
