@@ -8,7 +8,7 @@
 * read switch
 XM1 VS gate_read VDD VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 1 mV at 24 uA of read current
 XC1 VS gate_read sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ sets the falling slope of VS with XM7
-XM19 VS read_high_inv VDD VS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds VS within 0.1 V of VDD before VPROG rises, off until the read switch is fully on
+XM19 VS keep_gate VDD VS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds VS within 0.1 V of VDD before VPROG rises and while the read switch turns off
 
 * program switch
 XM2 VS gate_program VSP VPROG sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ under 10 mV at 100 uA of injection current
@@ -45,4 +45,12 @@ XM20 read_high_inv gate_read VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 
 XM21 read_high_inv gate_read VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, for a threshold above the plateau
 XM22 SOURCE_READ read_high_inv VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XM23 SOURCE_READ read_high_inv VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* VS keeper
+* XM19 comes on once the read switch is fully on and goes off only once the read switch is off, so VS never
+* floats while the read gate falls, and never snaps down at the end of a program pulse.
+XM24 keep_gate SOURCE_READ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XM25 keep_gate read_on VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XM26 read_on read_off VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
+XM27 read_on read_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends source_switch

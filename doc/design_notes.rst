@@ -171,16 +171,20 @@ program switch gate is above about 3.5 V, and the program switch only once the r
 about 1.2 V, so the switches still break before they make.
 
 The pFET that holds VS on VDD before VPROG rises used to share the read gate's enable, so it pulled VS
-down in about a nanosecond at the end of every program pulse. Its gate now follows the read switch being
-fully on.
+down in about a nanosecond at the end of every program pulse. It now comes on only once the read switch
+is fully on, and goes off only once the read switch gate is below 1.2 V, which is also when the program
+gate starts to fall.
 
-In the whole column at tt, over the first three cycles of the tune sequence, VS rises at up to 23 V/us and
-falls at up to 25 V/us, and every control gate, bit line, tunnel line and input drain stays between
--0.05 V and 5.05 V. VS still dips from VDD to 0.88 V for about 100 ns at the start of each program pulse,
-between the read switch opening and the program switch taking over. While neither switch holds VS, both
-gate edges couple into it through their Miller capacitors and the array's currents discharge it. The dip
-stays inside the line limits. Driving each gate quickly to the edge of its plateau, and only then through
-the current limit, would shorten the gap without giving up break-before-make.
+In the whole column at tt, over the first three cycles of the tune sequence, VS rose at up to 23 V/us and
+fell at up to 25 V/us, and every control gate, bit line, tunnel line and input drain stayed between
+-0.05 V and 5.05 V. VS then dipped from VDD to 0.88 V for about 100 ns at the start of each program pulse,
+because it floated from the moment the read switch opened until the program switch took over, while both
+gate edges coupled into it through their Miller capacitors and the array's currents discharged it. The
+keeper above now holds VS until the read switch is off, which in a stand-in with 8 pF and 50 uA on VS
+raised the lowest point from 0.91 V to 1.21 V at tt and to 1.04 V or more at the other corners. The rest
+is the gap while the program gate falls to its plateau. Driving that gate quickly to the edge of its
+plateau, and only then through the current limit, would shorten it, but the program switch turns on only
+0.2 to 0.4 V below the 3.5 V at which its detector trips, so a fast pre-drive risks a step on VS at ff_hot.
 
 Level phase shorter than the source ramp
 ----------------------------------------
@@ -190,8 +194,8 @@ takes about 100 ns to come back. The lines would have left their pulse levels wi
 every unselected cell would have conducted with about 2.6 V across it. The source switch now reports VS
 back on VDD (SOURCE_READ) when the read switch gate leaves its Miller plateau, which it can do only once
 VS has stopped falling at VDD. The level phase ends one delay after that report, so the order holds for
-any ramp time. The drivers' bench shows the levels leaving 75 to 132 ns after VS is back within 0.2 V of
-VDD, and VS leaving VDD 280 to 390 ns after the levels arrive, over the five corners.
+any ramp time. The drivers' bench shows the levels leaving 71 to 128 ns after VS is back within 0.2 V of
+VDD, and VS leaving VDD 278 to 391 ns after the levels arrive, over the five corners.
 
 The program level also needs MODE to stay in program until VS is back, about 0.5 us after PULSE falls.
 The controller holds MODE for two clock cycles after every pulse, and the drivers' bench now does the same.
