@@ -181,8 +181,9 @@ fell at up to 25 V/us, and every control gate, bit line, tunnel line and input d
 because it floated from the moment the read switch opened until the program switch took over, while both
 gate edges coupled into it through their Miller capacitors and the array's currents discharged it. The
 keeper above now holds VS until the read switch is off, which in a stand-in with 8 pF and 50 uA on VS
-raised the lowest point from 0.91 V to 1.21 V at tt and to 1.04 V or more at the other corners. The rest
-is the gap while the program gate falls to its plateau. Driving that gate quickly to the edge of its
+raised the lowest point from 0.91 V to 1.21 V at tt and to 1.04 V or more at the other corners. In the
+whole column it only raised the dip from 0.88 V to 0.91 V, so most of it comes in the gap while the
+program gate falls to its plateau. Driving that gate quickly to the edge of its
 plateau, and only then through the current limit, would shorten it, but the program switch turns on only
 0.2 to 0.4 V below the 3.5 V at which its detector trips, so a fast pre-drive risks a step on VS at ff_hot.
 
