@@ -17,8 +17,7 @@ try:
     start = sequence.time - 2e-6
     for mode in ("program", "erase"):
         for name in "pn":
-            for _ in range(3):
-                pulses.pulse(sequence, mode, PULSE_WIDTH, None, name)
+            pulses.pulse(sequence, mode, PULSE_WIDTH, None, name)
     sequence.set(MODE0=0, MODE1=0)
     sequence.wait(30e-6)
     end = sequence.time - 2e-6

@@ -11,6 +11,9 @@ ERASED = 0.5e-9
 NEIGHBOURS = 1e-6
 STOP = 6e-3
 
+# The transient runs only on request, because it costs about 200 CPU-seconds a controller cycle
+TRANSIENT = "--transient" in sys.argv[1:]
+
 corner = ngspice.Corner()
 print(f"tune bench at {corner.name}", flush=True)
 try:
@@ -26,6 +29,10 @@ try:
     targets = {cell: NEIGHBOURS for cell in column.CELLS} | {CELL: ERASED}
     charges, before = tune.erased_start(corner, points, targets, CELL, "start")
     print(f"erased cell reads {before[CELL] * 1e9:.3f} nA", flush=True)
+    if not TRANSIENT:
+        print("the tune transient was not run: it is the make target tune-transient, so cycles, read error, "
+              "disturb, pin range, low-side voltage and line excursion have no figure in this run", flush=True)
+        sys.exit(0)
 
     image = tune.build_controller(corner, corner.root)
     text = ngspice.deck(corner, "tune transient", tune.body(corner, charges, image, CELL, STOP, TARGET), column.INCLUDES)

@@ -50,9 +50,9 @@ XN6 VBNE READ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XP8 DRIVE READB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * defined state of the idle buffer
-* With the buffer off, VPRE and DIODE sat between off devices and moved with gmin. VPRE now rests on
-* VREF, which carries no DC load from it, so the buffer starts a verify from its own level.
-XP12 VPRE READB VREF VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles VPRE in read only
+* With the buffer off, VPRE and DIODE sat between off devices and moved with gmin. VPRE rests on VDD,
+* not on VREF, because the off output device leaks tens of nanoamps at ff_hot, which lifted VREF by 15 mV.
+XP12 VPRE READB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds VPRE at VDD in read only
 XP13 DIODE READB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the idle mirror off
 
 * precharge buffer first stage, 0.5 uA

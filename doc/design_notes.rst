@@ -246,7 +246,9 @@ at 7 Newton iterations each. Almost all of them fall in the few hundred nanoseco
 when the 5 V shifters and line drivers switch, and the quiet verify time costs little. At about 200 CPU
 seconds a cycle, the sequence of about 65 cycles that the plan expects would take some 3.5 CPU-hours
 against its 8 CPU-minutes, so the tune rows cannot run in CI until the cost of an edge falls by more than
-twenty times.
+twenty times. The sign-off therefore runs only the channel fit and the erased trim of the tune bench, which
+give channel_fit its figure, and the whole sequence is the make target ``tune-transient``. The tune rows
+stay in the pending list with the reason.
 
 Input pin lifted on row selection
 ---------------------------------
@@ -291,10 +293,12 @@ Idle precharge buffer floated in read
 
 In read the precharge buffer is off, and VPRE, its Miller node and the mirror diode sat between off
 devices. With 1 pS added from every node to ground (``.options rshunt``) VPRE moved by 0.13 V at ss_cold.
-A minimum pFET now joins VPRE to VREF in read and another holds the mirror diode at VDD, so the buffer
-also starts a verify from its own level. VREF carries no other DC load from VPRE, because the precharge
-switches see no voltage across them. The readpath bench had loaded VPRE with 3 uA in read as well, which
-pulled VREF down by 0.65 V through the new pFET; it now loads VPRE in verify only, as the column does.
+A minimum pFET first joined VPRE to VREF in read and another held the mirror diode at VDD. At ff_hot the
+off output device of the buffer then leaked about 30 nA through VPRE into VREF, which rose 15 mV, and the
+bit lines with it. The cells lost that much of their 0.2 V of source-drain voltage, and the function bench
+at ff_hot read 2.90% against 2.0% with VPRE on VDD. VPRE now rests on VDD in read. The precharge switches
+of both bit lines then see about 0.2 V and leak alike, so their currents cancel in IOUT. The readpath bench
+loads VPRE in verify only, as the column does.
 
 Bias gate kept Newton from converging
 -------------------------------------
@@ -516,8 +520,13 @@ A DC sweep of the whole column took about 0.75 CPU-seconds a point, 700 to 900 s
 mismatch sample of the linearity bench. ngspice restarts each point of a DC sweep almost from scratch
 (a sweep of a source that is connected to nothing took as many iterations a point as the first operating
 point), so the column's need for gmin stepping was paid 656 times a sample. The transfer sweeps are now
-one transient staircase that steps each input in turn through its 41 levels, with 0.2 us edges and 1 us
+one transient staircase that steps each input in turn through its 41 levels, with 0.2 us edges and 4 us
 levels, sampled at the end of each level. Each time point starts from the last one, so only the first
 needs an operating point. Floating-gate charge is conserved in the transient, so the gates follow the
-netlist's capacitors rather than the anchor's fixed ratios. At tt the staircase gives 0.727% on S1
-against 0.711% from the DC sweep, and the trims take one correction round without a confirming read.
+netlist's capacitors rather than the anchor's fixed ratios. The level time was chosen from S1 at tt, where
+levels of 0.5, 1, 2, 4 and 8 us gave 0.70%, 0.74%, 0.757%, 0.760% and 0.760%, so shorter levels had not
+settled. The step count is set by the truncation error, not by the level time, so 4 us levels cost little
+more than 1 us levels. The staircase runs with trtol at 50, which takes a third of the time points out
+of each level (4 us levels at tt: 18.5 CPU-seconds a weight set against 32.9) and moved the four inputs'
+figures by at most 0.005%, while each point still converges to reltol 1e-6. The trims take one correction
+round without a confirming read.

@@ -43,8 +43,8 @@ def read_columns(path, count):
 
 
 # Staircase of the transfer sweeps
-FIRST_SETTLE = 5e-6
-LEVEL_TIME = 1e-6
+FIRST_SETTLE = 12e-6
+LEVEL_TIME = 4e-6
 LEVEL_EDGE = 200e-9
 
 
@@ -77,7 +77,7 @@ def staircase_body(charges, label):
     harness = sweep_harness(charges)
     for index, text in texts.items():
         harness = harness.replace(f"VX{index} X{index} 0 0", f"VX{index} X{index} 0 PWL({text})")
-    lines = [harness, column.SOLVER, ".control", "option reltol=1e-6", f"tran 20n {stop:.9g} 0 200n"]
+    lines = [harness, column.SOLVER, ".control", "option reltol=1e-6 trtol=50", f"tran 20n {stop:.9g} 0 {LEVEL_TIME / 5:.9g}"]
     vectors = " ".join(f"i(VM_INP{index}) i(VM_INN{index})" for index in range(1, 5))
     lines.append(f"wrdata {label}_staircase.txt time {vectors} i(VIOUT)")
     lines += ["let comp_low = vecmin(v(COMP))", "let comp_high = vecmax(v(COMP))", "print comp_low comp_high"]
