@@ -296,7 +296,9 @@ devices. With 1 pS added from every node to ground (``.options rshunt``) VPRE mo
 A minimum pFET first joined VPRE to VREF in read and another held the mirror diode at VDD. At ff_hot the
 off output device of the buffer then leaked about 30 nA through VPRE into VREF, which rose 15 mV, and the
 bit lines with it. The cells lost that much of their 0.2 V of source-drain voltage, and the function bench
-at ff_hot read 2.90% against 2.0% with VPRE on VDD. VPRE now rests on VDD in read. The precharge switches
+at ff_hot read 2.90%. VPRE now rests on VDD in read. With that and the input charge of -0.32 V (both were
+changed before the next run) the function bench at ff_hot reads 2.00%, so the two effects were not
+measured apart. The precharge switches
 of both bit lines then see about 0.2 V and leak alike, so their currents cancel in IOUT. The readpath bench
 loads VPRE in verify only, as the column does.
 
