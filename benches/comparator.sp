@@ -78,8 +78,8 @@ while k < 4
   let tstep = ts/100
   let tread = tstrobe + 150e-9
   let tfrom = tstrobe - ts*0.1
-  let lo = 0.9
-  let hi = 1.1
+  let lo = 0.7
+  let hi = 1.6
   let below = 0
   let above = 0
   let dlo = 0
@@ -87,9 +87,7 @@ while k < 4
   let n = 0
 
   * bisect on the cell current
-  * Eleven halvings of 10% either side of ITGT resolve 0.01%. An offset outside that range brackets no
-  * flip, so the run prints no figure for that level.
-  while n < 11
+  while n < 14
     let mid = (lo+hi)/2
     alterparam ratio = $&mid
     reset

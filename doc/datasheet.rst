@@ -88,5 +88,11 @@ at 500 nA and every other row off.
 Results
 -------
 
-The results of the column are kept in one table, in the README, with the run that made each figure. Every
-figure there comes from the transistor schematic; none is from an extracted layout or from the model.
+The table is written by ``scripts/results.py`` from the whole sign-off run that its first line names, the same run as
+the README's. Every figure comes from the transistor schematic. None is from an extracted layout or from
+the model, which are not built yet. Rows that are not met, or that printed no figure, are listed with
+their reasons in ``signoff/pending``.
+
+.. results: written by scripts/results.py
+
+.. end of results

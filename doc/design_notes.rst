@@ -532,3 +532,12 @@ more than 1 us levels. The staircase runs with trtol at 50, which takes a third 
 of each level (4 us levels at tt: 18.5 CPU-seconds a weight set against 32.9) and moved the four inputs'
 figures by at most 0.005%, while each point still converges to reltol 1e-6. The trims take one correction
 round without a confirming read.
+
+Comparator search range narrowed too far
+----------------------------------------
+
+To save CPU time the comparator bench's search was narrowed from 0.7 to 1.6 times ITGT with fourteen
+halvings to 0.9 to 1.1 with eleven. At tt two of five mismatch samples then found no flip of COMP at some
+ITGT levels and printed no offset, because the search is over the reference ratio of the bench's cell
+stand-in, whose own mirror mismatch moves the flip by more than 10%. The offset itself is taken from the
+measured currents and was never that large. The wider range is back.

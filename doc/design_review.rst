@@ -99,14 +99,25 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
      - Linearity from DC sweeps follows the fixed coupling ratios of the charge anchor, so extracted
        coupling and capacitor mismatch cannot move the main figure.
      - Hides a linearity fault
-     - Not built yet. Slow transient ramps from the operating point would carry the extracted capacitors.
-     - Listed in ``signoff/pending``
+     - The linearity bench sweeps each input as a transient staircase, in which floating-gate charge is
+       conserved and the gates follow the netlist's capacitors. The array is not drawn yet, so extracted
+       coupling does not reach the figure.
+     - ``linearity`` bench; the extracted part listed in ``signoff/pending``
    * - C3
      - The tune transient runs without mismatch, so a large random comparator offset would pass every row.
      - Hides a tuning fault
      - The comparator bench measures the offset with fixed-seed mismatch at four ITGT levels. Carrying its
        3-sigma value into tune_error and the model's weight errors is not built yet.
      - ``comparator`` bench; the rest listed in ``signoff/pending``
+   * - V1
+     - The source switch moved VS from VDD to VSP in about 0.4 ns, kicked the other rows' control gates
+       0.59 V above VPROG and stopped every transient of the whole column at its first program pulse.
+     - Blocks tune, disturb, steps, null and the R5 rows
+     - Each source-switch gate moves through a current limit against a MIM Miller capacitor from VS, so VS
+       ramps at about 20 V/us both ways whatever its load.
+     - ``drivers_levels`` bench (VS slope, lowest 5 V node); ``steps`` and ``null`` benches at every corner;
+       row ``line_excursion`` from the tune transient (make target ``tune-transient``, listed in
+       ``signoff/pending`` while it has no figure)
    * - V2
      - At the read-power operating point the comparator's SR latch sits at its metastable point and draws
        36.6 uA of the 66.6 uA from VDD, and the transient never leaves it.
@@ -115,13 +126,6 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
        every mode. Every trim, function, sweep, small-signal, noise and power run fails when COMP lies
        between 10% and 90% of VDD at its operating point.
      - ``power`` bench at tt (54.1 uW); the COMP level printed by every bench of the whole column
-   * - D3
-     - A controller that samples COMP after STROBE falls reads the reset latch low after every verify, and
-       a model that holds COMP would let the logic bench pass it.
-     - Blocks tune_cycles
-     - STROBE stays high through the synchroniser wait and falls on the edge on which DECIDE changes MODE.
-       The self-test's behavioural cell clears COMP when STROBE falls.
-     - ``make test-controller`` (the earlier controller fails eight of its ten cases); ``cosim_demo``
    * - V3
      - The noise bench's input source had no AC value, so .noise aborted. The column's operating point
        needed gmin stepping everywhere and fell back to a transient point at ss_cold, so no row there had
@@ -151,3 +155,18 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
      - CI refuses landings
      - 200 CPU-minutes for the whole sign-off.
      - CPU table in the README from the landing's sign-off run
+   * - D3
+     - A controller that samples COMP after STROBE falls reads the reset latch low after every verify, and
+       a model that holds COMP would let the logic bench pass it.
+     - Blocks tune_cycles
+     - STROBE stays high through the synchroniser wait and falls on the edge on which DECIDE changes MODE.
+       The self-test's behavioural cell clears COMP when STROBE falls.
+     - ``make test-controller`` (the earlier controller fails eight of its ten cases); ``cosim_demo``
+   * - D4
+     - A VS ramp of about 110 ns outlasts a level phase that leads it by 46 ns at ff_hot, so unselected
+       cells would conduct with 2.6 V across them while VS is still high.
+     - Disturb
+     - The source switch senses VS back on VDD (its read gate leaves the Miller plateau) and the level
+       phase of the mode driver ends only after that.
+     - ``drivers_levels`` bench prints the lead and the lag of the levels against VS at every corner;
+       ``null`` bench at every corner

@@ -11,8 +11,10 @@ START, END = "<!-- cpu: written by scripts/cpu.py -->", "<!-- end of cpu -->"
 if not RUN.is_dir():
     sys.exit(f"{RUN} is missing; run the sign-off first")
 lines = [START, "", "Seconds from the first to the last file of each run, one ngspice thread a run, in the last sign-off",
-         "run on this machine (8 cores). A run that stopped early counts only the time until it stopped.", "",
+         "run on this machine (8 cores). A run that stopped early counts only the time until it stopped, and the",
+         "reruns of the planted faults are not counted.", "",
          "| Bench | Runs | Mean s | Longest s | Corners and samples |", "|---|---|---|---|---|"]
+total = 0.0
 for bench in sorted(path for path in RUN.iterdir() if path.is_dir()):
     times, names = [], []
     for run in sorted(path for path in bench.iterdir() if path.is_dir()):
@@ -20,9 +22,10 @@ for bench in sorted(path for path in RUN.iterdir() if path.is_dir()):
         if stamps:
             times.append(max(stamps) - min(stamps))
             names.append(run.name)
+    total += sum(times)
     if times:
         lines.append(f"| {bench.name} | {len(times)} | {sum(times) / len(times):.0f} | {max(times):.0f} | {', '.join(names)} |")
-lines += ["", END]
+lines += ["", f"Together the runs took {total / 60:.0f} minutes, against the 200 CPU-minutes that the whole sign-off may take.", "", END]
 block = "\n".join(lines)
 readme = Path("README.md")
 text = readme.read_text()

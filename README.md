@@ -32,12 +32,11 @@ from a 1.62 V to 1.98 V supply and tunes from a 5 V rail, over -40 C to 85 C.
 
 ## Results
 
-The table is written by `scripts/results.py` from one whole sign-off run (`signoff run
-signoff/column.toml -j 8`) on this machine. Every figure comes from the transistor schematic, since no
-block is drawn yet; none is from an extracted layout or from the model. Rows that are not met, rows that
-printed no figure, and parts not yet built are in `signoff/pending` with their reasons.
+The table is written by `scripts/results.py` from the whole sign-off run that its first line names. Every
+figure comes from the transistor schematic, since no block is drawn yet and the model is not written. Rows that are not met, rows that printed no figure, and parts
+not yet built are in `signoff/pending` with their reasons, and `signoff` prints them as open.
 
-<!-- results: written by hand from the runs named in the table; scripts/results.py rewrites it from a whole run -->
+<!-- results: written by scripts/results.py -->
 
 | Row | Limit | Result | Run | Status |
 |---|---|---|---|---|
@@ -80,6 +79,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `make test` | Runs the unit tests of the measurement code and the controller's Icarus self-test |
 | `make sim BENCH=function CORNER=tt` | Runs one bench at one corner through `signoff sim` |
 | `make signoff` | Runs the whole sign-off, as CI does |
+| `make tune-transient CORNER=tt` | Runs the whole tune sequence of one cell under the controller, which takes hours of CPU and is not part of the sign-off |
 | `make results` | Writes the results tables of this README and the datasheet from the last sign-off run |
 | `make plots` | Draws the datasheet plots from the last sign-off run |
 | `make review` | Runs by hand, at tt, the extra benches that feed no row (slope map, channel fit, read path, drivers' levels, d_cosim demonstration); CI does not run them |
@@ -98,7 +98,7 @@ The test command is `make test`. CI runs `.ci/run`, which installs the packages,
 
 ## CPU time
 
-<!-- cpu: written by hand from the last whole run; scripts/cpu.py rewrites it -->
+<!-- cpu: written by scripts/cpu.py -->
 
 The last whole sign-off run had run for more than an hour on 8 cores, with the null bench still running at the cold corners, when this table was written. Seconds of one run of a bench, from its own logs:
 
