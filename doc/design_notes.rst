@@ -235,8 +235,10 @@ With the source ramp in place the tune transient at tt runs through three progra
 at 89.5 us (rising edge of the second verify) as the saved nodes or the integration method change. COMP
 stays low there and no line of the array moves. The solver names VINH's branch, VSS's branch with the
 level pins as current sources, and the output meter in gear integration, so the stiff event is the latch
-itself. A latch that is reset only while STROBE is low, with STROBE held high until MODE changes, changes
-these edges, and the tune transient must be run again with it.
+itself. With the latch now reset while STROBE is low, STROBE held high until MODE changes, the new
+precharge-buffer enables and the input charge of -0.32 V, the make target ``tune-transient`` at tt stops
+earlier, at 56.6 us, where the controller's timing puts its first strobe, and the solver names VPROG's
+branch. The cause in the comparator is not found yet.
 
 Tune transient far above its CPU budget (open)
 ----------------------------------------------
