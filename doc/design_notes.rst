@@ -504,7 +504,8 @@ amplifiers (0.61 nA each), the input devices and the bias generator dominate the
 Second operating point of the verify path (open)
 ------------------------------------------------
 
-Every noise run at -40 C stops in the trim's verify reads, at every corner. At tt the verify read of cell
+With the floating-gate anchor of 0.1 pS, every noise run at -40 C stopped in the trim's verify reads, at
+every corner. At tt the verify read of cell
 (p, 0) fails gmin and source stepping and then its transient fallback ("singular matrix" at
 xcol.program_levelb). The same deck reaches a point through true gmin stepping in about 3 s when the
 preamplifier is replaced by a 500 kohm load on SENSE_IN, or when ITGT is 1 uA instead of 100 nA or 10 nA.
@@ -514,8 +515,11 @@ A temperature sweep of that verify deck from 27 C down shows why. From 6 C down,
 on a second solution in which VDD delivers 121 uA instead of 16.7 uA, 92 uA leaves through IOUT, SENSE_IN
 sits at 1.73 V, both bit lines at 1.73 V to 1.79 V, and the ITGT node at 0.87 V with the preamplifier's
 output low. The level shifters are in their verify state in both solutions. The comparator latch reads
-COMP low in both, so it is not the cause. The read path (clamps, steering and preamplifier input) must
-be given one DC solution before -40 C and ss_cold can give figures.
+COMP low in both, so it is not the cause.
+
+With the anchor at 0.1 uS the verify reads converge at -40 C, and the noise bench gives figures at both
+temperatures at every corner (58.9 dB to 60.1 dB). Whether the second solution still exists was not
+checked, so the read path may still have two DC solutions.
 
 Linearity sweeps cost an operating point each
 ---------------------------------------------
