@@ -95,4 +95,346 @@ their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
+From the whole sign-off run of `.ci/run` in a fresh clone of commit d9c62ab, on 8 cores of this machine, every figure from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array)
+     - at most 3
+     - 1.8903
+     - %
+     - sf_cold sample 4
+     - 0.94234
+     - 1.8903
+     - met on the schematic
+   * - Tune/read cycles to take one cell from erased to 100 nA
+     - at most 100
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Final read error of the tuned cell against 100 nA
+     - at most 2
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - Largest read-current change of any other cell during that tuning sequence
+     - at most 0.5
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst error of all 16 weights trimmed to 10 nA (model under the controller)
+     - at most 5
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst error of all 16 weights trimmed to 1 uA (model under the controller)
+     - at most 2
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - Stretch: all 16 weights within 1% at 1 uA (model)
+     - at most 1
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - Stretch: all 16 weights within 5% at 3 nA and 85 C (model)
+     - at most 5
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured (stretch)
+   * - Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise)
+     - at least 50
+     - 58.859
+     - dB
+     - ff_hot temp=-40
+     - 58.859
+     - 60.002
+     - met on the schematic
+   * - Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array)
+     - at least 300000
+     - 7.0902e+06
+     - Hz
+     - ff_hot
+     - 7.0902e+06
+     - 9.9311e+06
+     - met on the schematic
+   * - Read power from every supply at 1.8 V and 27 C with every cell at 1 uA
+     - at most 90
+     - 54.135
+     - uW
+     - tt
+     - 54.135
+     - 54.135
+     - met on the schematic
+   * - Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical)
+     - at most 2
+     - 1.1905
+     - %
+     - tt
+     - 1.1905
+     - 1.1905
+     - met on the schematic
+   * - Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA
+     - at most 2
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - Bit-line clamp loop phase margin, worst over the bit-line current range of read and tune modes
+     - at least 60
+     - 67.713
+     - deg
+     - ss_cold
+     - 67.713
+     - 80.399
+     - met on the schematic
+   * - Time from zero bit-line current to the output within 1% of its final value
+     - at most 20
+     - 2.9768
+     - us
+     - ff_hot
+     - 2.3994
+     - 2.9768
+     - met on the schematic
+   * - Model output current against the transistor column, same weights and inputs
+     - at most 3
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - Failed checks of the self-checking controller bench around the model
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Controller outputs still unknown after reset
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Detailed-routing violations of the controller in the stock OpenROAD flow
+     - at most 0
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst setup slack over the slow and fast corners with a 5% derate
+     - at least 0
+     -  
+     - ns
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst hold slack over the slow and fast corners with a 5% derate
+     - at least 0
+     -  
+     - ns
+     -  
+     -  
+     -  
+     - not measured
+   * - Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1)
+     - at most 0.1
+     -  
+     - nA
+     -  
+     -  
+     -  
+     - not measured
+   * - Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2)
+     - at most 10
+     - 9.0459
+     - %
+     - ff_hot
+     - 7.4518
+     - 9.0459
+     - met on the schematic
+   * - Read-current change of a 100 nA cell after one code-0 program pulse (R3)
+     - at most 0.5
+     -  
+     - %
+     -  
+     -  
+     -  
+     - not measured
+   * - Smallest erase step over smallest program step on a 100 nA cell (R3)
+     - at least 0.5, at most 2
+     -  
+     -  
+     -  
+     -  
+     -  
+     - not measured
+   * - Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1)
+     - at most 0
+     -  
+     - mV
+     -  
+     -  
+     -  
+     - not measured
+   * - Level shifter driven from a real 1.8 V inverter switches (R4)
+     - at least 1
+     - 1
+     -  
+     - fs_cold
+     - 1
+     - 1
+     - met on the schematic
+   * - Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5)
+     - at least 0
+     -  
+     - mV
+     -  
+     -  
+     -  
+     - not measured
+   * - Highest voltage on the 1.8 V side of the read path over the tune sequence (R5)
+     - at most 1.98
+     -  
+     - V
+     -  
+     -  
+     -  
+     - not measured
+   * - Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
+     - at least -3.8, at most 3.8
+     - 0.3245
+     - %
+     - ff_hot, 3sigma of 5 samples
+     - 0.076556
+     - 0.3245
+     - met on the schematic
+   * - Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7)
+     - at least -1.5, at most 1.5
+     - 0.12583
+     - %
+     - tt, 3sigma of 5 samples
+     - -0.057043
+     - 0.12583
+     - met on the schematic
+   * - Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
+     - at least -0.6, at most 0.6
+     - -0.11536
+     - %
+     - ss_cold, 3sigma of 5 samples
+     - -0.11536
+     - 0.10517
+     - met on the schematic
+   * - Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7)
+     - at least -0.51, at most 0.51
+     - -0.046724
+     - %
+     - ss_cold, 3sigma of 5 samples
+     - -0.046724
+     - 0.016922
+     - met on the schematic
+   * - Highest VDD seen while the supplies come up in either order (R8)
+     - at most 1.98
+     - 1.9798
+     - V
+     - ff_hot
+     - 1.6199
+     - 1.9798
+     - met on the schematic
+   * - Largest current through both source switches at once during power-up (R8)
+     - at most 1e-08
+     - 1.0231e-06
+     - A
+     - ff_hot
+     - 4.5821e-14
+     - 1.0231e-06
+     - missed on the schematic
+   * - Largest read-current change of any cell after every pulse with no row selected
+     - at most 0.05
+     - 0.10426
+     - %
+     - ss_cold
+     - 0
+     - 0.10426
+     - missed on the schematic
+   * - Read-current change of an unselected cell after ten 5 V control-gate pulses
+     - at most 0.05
+     - 0.00020905
+     - %
+     - tt
+     - 0.00020905
+     - 0.00020905
+     - met on the schematic
+   * - Operating points of the whole column that needed gmin or source stepping (V3)
+     - at most 0
+     - 7
+     -  
+     - ss_cold
+     - 5
+     - 7
+     - missed on the schematic
+   * - Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA
+     - at least 0
+     - 0.2472
+     - V
+     - sf_cold
+     - 0.2472
+     - 0.444
+     - met on the schematic
+   * - CPU seconds of one operating point of the whole column (R10)
+     - no limit
+     - 1.299
+     - s
+     - tt
+     - 1.299
+     - 1.299
+     - measured on the schematic (stretch)
+   * - CPU seconds of a 40 us transient of the whole column (R10)
+     - no limit
+     - 72.99
+     - s
+     - tt
+     - 72.99
+     - 72.99
+     - measured on the schematic (stretch)
+
 .. end of results

@@ -547,3 +547,38 @@ halvings to 0.9 to 1.1 with eleven. At tt two of five mismatch samples then foun
 ITGT levels and printed no offset, because the search is over the reference ratio of the bench's cell
 stand-in, whose own mirror mismatch moves the flip by more than 10%. The offset itself is taken from the
 measured currents and was never that large. The wider range is back.
+
+Erase step grew with the input charge (open)
+--------------------------------------------
+
+With the input devices' stored charge at 0 V the step bench gave an erase-to-program step ratio of 0.93 at
+tt, 0.72 at sf_cold and 0.39 at ff_hot. Moving that charge to -0.32 V, for the headroom of the lines and
+pins, lifts the control-gate lines in read by about 0.35 V, so every trimmed cell stores about 0.31 V less
+charge to keep its read current. In an erase pulse the selected row's control gate is at VSS, so the
+cell's gate sits about 0.31 V lower and its tunnel oxide sees 0.31 V more. Fowler-Nordheim current near
+4.4 V across 4.23 nm grows about e^6 per volt, so the erase step grew about sixfold. The whole sign-off run
+then gave ratios of 7.3 at tt, 12.0 at ss_cold, 5.9 at sf_cold and 2.5 at ff_hot, against 0.5 to 2. Lowering
+VTUN_SEL by about 0.3 V would bring tt back near 1, but the spread over the corners, 2.5 to 12, is wider
+than the fourfold window, so one fixed erase level cannot serve every corner. The erase level, or the erase
+unit time, needs a temperature dependence, or the program step must follow the erase step more closely.
+
+Null pulses moved the largest cells at ss_cold (open)
+-----------------------------------------------------
+
+The null bench applies one program and one erase pulse to each column with no row selected. At ss_cold
+the cells at 1 uA lost 51 uV of stored charge, the cells at 300 nA 18 uV, at 30 nA 1.4 uV and at 10 nA
+0.35 uV, so the read current moved by up to 0.104% against 0.05%. The loss follows each cell's read
+current, which points to hot-electron injection from a channel that conducts at some point of the pulses,
+not to tunnelling. In the tune transient at tt VS was seen to dip to about 0.9 V for about 100 ns at the
+start of each program pulse, which is one candidate. It is not traced yet. At tt, sf_cold and fs_cold the
+null bench reads 0.0017% to 0.012%.
+
+Bench sinks carry mismatch
+--------------------------
+
+The mismatch samples apply to every device of a deck, the bench's current sinks included, so in a sample
+the two halves of an input are not exactly 500 nA plus and minus x/2. In the linearity staircase at tt,
+sample 1, the measured differential input of one input ran from about -450 nA to +340 nA instead of
+-400 nA to +400 nA. The derivative is taken against the measured input, so the figure stays true for the
+range it covers, but that range is shifted by up to 50 nA. Sinks built from a noiseless source behind a
+real source impedance, outside the IP, would hold the range.

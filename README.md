@@ -38,26 +38,61 @@ not yet built are in `signoff/pending` with their reasons, and `signoff` prints 
 
 <!-- results: written by scripts/results.py -->
 
-| Row | Limit | Result | Run | Status |
-|---|---|---|---|---|
-| function_tt: output error against the weighted sum, % of 3.2 uA | at most 2% | 1.14% at tt | `signoff sim` function, tt, present tree | met, schematic |
-| function: the same at every corner | at most 2% | 0.68% tt, 1.14% ff_hot; no figure at ss_cold and sf_cold | whole run, clamp reference 0.1 V lower | pending |
-| linearity: transfer derivative deviation, 5 mismatch samples | at most 3% | 0.9% to 1.4% tt, 1.1% ff_hot; no figure at ss_cold | whole run, clamp reference 0.1 V lower | pending, schematic array |
-| bandwidth: worst weight set | at least 300 kHz | 8.1 MHz tt, 7.0 MHz ff_hot; no figure at ss_cold and sf_cold | whole run, clamp reference 0.1 V lower | pending, schematic array |
-| clamp_stability: phase margin, 1 nA to 10 uA | at least 60 deg | 67.7 to 80.3 deg at the five corners with the present reference (70.1 deg at sf_cold) | read-path runs and `signoff sim` at sf_cold | met, schematic |
-| clamp_startup: settling from zero bit-line current | at most 20 us | 3.0 us tt and ff_hot, 2.5 us sf_cold; no figure at ss_cold | whole run, clamp reference 0.1 V lower | pending |
-| read_power: every cell at 1 uA, 1.8 V, 27 C | at most 90 uW | 54.1 uW (VDD 54.12 uW, VPROG 0.01 uW) | `signoff sim` power, tt, present tree | met, schematic |
-| dynamic_range: full-scale sine at S1 over output noise, 10 Hz to 100 kHz | at least 50 dB | at 85 C: 59.85 dB tt, 59.52 dB ff_hot, 60.02 dB ss_cold, 60.04 dB sf_cold, 59.77 dB fs_cold; no figure at -40 C, where the trim's operating points fail | `signoff sim` noise, each corner, present tree | pending, schematic |
-| tune_cycles, tune_error, disturb | 100, 2%, 0.5% | no figure, the transient stops at the first program pulse | whole run | pending |
-| weights_10n, weights_1u, model_agreement | 5%, 2%, 3% | no bench, the model is not written | | pending |
-| logic_bench, logic_reset, flow rows | | no bench yet | | pending |
-| comparator offset, 3 sigma of 5 samples, 3 nA to 1 uA (project rows) | 0.5% of ITGT plus 0.1 nA | largest sample 0.31% at 3 nA (ff_hot), 0.10% at 100 nA | whole run | met, schematic |
-| program_inhibit (project row) | at most 0.1 nA | 1.1 fA at ff_hot | whole run | met, schematic |
-| anchor_release (project row) | at most 0.05% | 0.0002% | whole run | met, schematic |
-| powerup_vdd, powerup_overlap (project rows) | 1.98 V, 10 nA | 1.980 V; 1.0 uA at ff_hot | whole run | met; overlap missed, pending |
-| shifter_contention (project row) | switches | switches at fs_cold | whole run | met, schematic |
+From the whole sign-off run of `.ci/run` in a fresh clone of commit d9c62ab, on 8 cores of this machine, every figure from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array) | at most 3 | 1.8903 | % | sf_cold sample 4 | 0.94234 | 1.8903 | met on the schematic |
+| Tune/read cycles to take one cell from erased to 100 nA | at most 100 |  |  |  |  |  | not measured |
+| Final read error of the tuned cell against 100 nA | at most 2 |  | % |  |  |  | not measured |
+| Largest read-current change of any other cell during that tuning sequence | at most 0.5 |  | % |  |  |  | not measured |
+| Worst error of all 16 weights trimmed to 10 nA (model under the controller) | at most 5 |  | % |  |  |  | not measured |
+| Worst error of all 16 weights trimmed to 1 uA (model under the controller) | at most 2 |  | % |  |  |  | not measured |
+| Stretch: all 16 weights within 1% at 1 uA (model) | at most 1 |  | % |  |  |  | not measured (stretch) |
+| Stretch: all 16 weights within 5% at 3 nA and 85 C (model) | at most 5 |  | % |  |  |  | not measured (stretch) |
+| Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise) | at least 50 | 58.859 | dB | ff_hot temp=-40 | 58.859 | 60.002 | met on the schematic |
+| Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array) | at least 300000 | 7.0902e+06 | Hz | ff_hot | 7.0902e+06 | 9.9311e+06 | met on the schematic |
+| Read power from every supply at 1.8 V and 27 C with every cell at 1 uA | at most 90 | 54.135 | uW | tt | 54.135 | 54.135 | met on the schematic |
+| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical) | at most 2 | 1.1905 | % | tt | 1.1905 | 1.1905 | met on the schematic |
+| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA | at most 2 |  | % |  |  |  | not measured |
+| Bit-line clamp loop phase margin, worst over the bit-line current range of read and tune modes | at least 60 | 67.713 | deg | ss_cold | 67.713 | 80.399 | met on the schematic |
+| Time from zero bit-line current to the output within 1% of its final value | at most 20 | 2.9768 | us | ff_hot | 2.3994 | 2.9768 | met on the schematic |
+| Model output current against the transistor column, same weights and inputs | at most 3 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Controller outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Detailed-routing violations of the controller in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1) | at most 0.1 |  | nA |  |  |  | not measured |
+| Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2) | at most 10 | 9.0459 | % | ff_hot | 7.4518 | 9.0459 | met on the schematic |
+| Read-current change of a 100 nA cell after one code-0 program pulse (R3) | at most 0.5 |  | % |  |  |  | not measured |
+| Smallest erase step over smallest program step on a 100 nA cell (R3) | at least 0.5, at most 2 |  |  |  |  |  | not measured |
+| Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1) | at most 0 |  | mV |  |  |  | not measured |
+| Level shifter driven from a real 1.8 V inverter switches (R4) | at least 1 | 1 |  | fs_cold | 1 | 1 | met on the schematic |
+| Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5) | at least 0 |  | mV |  |  |  | not measured |
+| Highest voltage on the 1.8 V side of the read path over the tune sequence (R5) | at most 1.98 |  | V |  |  |  | not measured |
+| Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -3.8, at most 3.8 | 0.3245 | % | ff_hot, 3sigma of 5 samples | 0.076556 | 0.3245 | met on the schematic |
+| Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7) | at least -1.5, at most 1.5 | 0.12583 | % | tt, 3sigma of 5 samples | -0.057043 | 0.12583 | met on the schematic |
+| Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.6, at most 0.6 | -0.11536 | % | ss_cold, 3sigma of 5 samples | -0.11536 | 0.10517 | met on the schematic |
+| Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.51, at most 0.51 | -0.046724 | % | ss_cold, 3sigma of 5 samples | -0.046724 | 0.016922 | met on the schematic |
+| Highest VDD seen while the supplies come up in either order (R8) | at most 1.98 | 1.9798 | V | ff_hot | 1.6199 | 1.9798 | met on the schematic |
+| Largest current through both source switches at once during power-up (R8) | at most 1e-08 | 1.0231e-06 | A | ff_hot | 4.5821e-14 | 1.0231e-06 | missed on the schematic |
+| Largest read-current change of any cell after every pulse with no row selected | at most 0.05 | 0.10426 | % | ss_cold | 0 | 0.10426 | missed on the schematic |
+| Read-current change of an unselected cell after ten 5 V control-gate pulses | at most 0.05 | 0.00020905 | % | tt | 0.00020905 | 0.00020905 | met on the schematic |
+| Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | ss_cold | 5 | 7 | missed on the schematic |
+| Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA | at least 0 | 0.2472 | V | sf_cold | 0.2472 | 0.444 | met on the schematic |
+| CPU seconds of one operating point of the whole column (R10) | no limit | 1.299 | s | tt | 1.299 | 1.299 | measured on the schematic (stretch) |
+| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 72.99 | s | tt | 72.99 | 72.99 | measured on the schematic (stretch) |
 
 <!-- end of results -->
+
+Where one corner gave no figure, the table shows the whole row as not measured. In the same run the other
+corners gave these figures. The function error was 1.19% at tt, 0.77% at ss_cold, 1.998% at ff_hot and
+1.91% at sf_cold, and no figure at fs_cold, where a trim's operating point failed. The smallest program step
+was 0.12% to 0.25% and the step ratio 2.5 to 12 at those four corners, so the ratio misses its 0.5 to 2.
+The program inhibit printed 3.1e-10 nA at worst and failed only the unit check that flags so small a
+figure, which the inhibit bench now lists as printed as it is. The tune rows have no figure because the
+sign-off runs only the channel fit and trim of the tune bench (see `signoff/pending`).
 
 ## Using the IP
 
@@ -100,17 +135,29 @@ The test command is `make test`. CI runs `.ci/run`, which installs the packages,
 
 <!-- cpu: written by scripts/cpu.py -->
 
-The last whole sign-off run had run for more than an hour on 8 cores, with the null bench still running at the cold corners, when this table was written. Seconds of one run of a bench, from its own logs:
+Seconds from the first to the last file of each run, one ngspice thread a run, in the last sign-off
+run on this machine (8 cores). A run that stopped early counts only the time until it stopped, and the
+reruns of the planted faults are not counted.
 
-| Bench | Seconds a run |
-|---|---|
-| column_speed: one operating point of the whole column | 3.0 CPU s |
-| column_speed: 40 us transient of the whole column | 69 CPU s |
-| function, one corner | about 210 |
-| linearity, one sample | about 700 to 900 |
-| comparator, one sample | about 60 |
-| clamp_loop, one corner | under 10 |
-| power, tt | 39 to 55 |
-| noise, one corner at both temperatures, -40 C failing on its operating points | 165 (sf_cold), 176 (ff_hot), 561 (fs_cold), 615 (tt), 872 (ss_cold) |
+| Bench | Runs | Mean s | Longest s | Corners and samples |
+|---|---|---|---|---|
+| ac | 5 | 86 | 92 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| anchor | 1 | 6 | 6 | tt |
+| clamp_loop | 5 | 3 | 3 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| column_speed | 5 | 29 | 91 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| comparator | 25 | 77 | 93 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| function | 5 | 241 | 469 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| inhibit | 3 | 7 | 7 | ff_hot, fs_cold, sf_cold |
+| linearity | 25 | 151 | 218 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| noise | 10 | 39 | 49 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
+| null | 5 | 367 | 410 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| power | 1 | 38 | 38 | tt |
+| powerup | 2 | 6 | 6 | ff_hot, fs_cold |
+| shifter_contention | 1 | 1 | 1 | fs_cold |
+| startup | 5 | 61 | 64 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| steps | 5 | 202 | 224 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| tune | 5 | 31 | 42 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+
+Together the runs took 187 minutes, against the 200 CPU-minutes that the whole sign-off may take.
 
 <!-- end of cpu -->
