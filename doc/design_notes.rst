@@ -578,7 +578,7 @@ Bench sinks carry mismatch
 
 The mismatch samples apply to every device of a deck, the bench's current sinks included, so in a sample
 the two halves of an input are not exactly 500 nA plus and minus x/2. In the linearity staircase at tt,
-sample 1, the measured differential input of one input ran from -456 nA to +338 nA instead of
--400 nA to +400 nA. The derivative is taken against the measured input, so the figure stays true for the
-range it covers, but that range is shifted by up to about 60 nA. Sinks built from a noiseless source behind a
-real source impedance, outside the IP, would hold the range.
+sample 1, the measured differential input of one input ran from -456 nA to +338 nA instead of -400 nA to
++400 nA. The derivative is taken against the measured input, so the figure stays true for the range it
+covers, but that range is shifted by up to about 60 nA. Sinks built from a noiseless source behind a real
+source impedance, outside the IP, would hold the range.
