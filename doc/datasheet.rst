@@ -80,10 +80,22 @@ Weights
 -------
 
 A weight is the small-signal gain from an input to IOUT, W = S(I(i+,P)) - S(I(i+,N)), where S is the slope
-map: the gain of one cell against its input device at 500 nA, as a function of the cell's read current. S
-falls below the current ratio as the cell leaves weak inversion (about 12% at 1 uA), and it is measured at
-each corner by the ``slope_map`` bench. A read current is the bit-line current of one cell with its own row
-at 500 nA and every other row off.
+map: the gain of one cell against its input device at 500 nA, as a function of the cell's read current. At
+tt, S lies 10% above the current ratio at 10 nA, because the input device at 500 nA is itself in moderate
+inversion, and 11% below it at 1 uA, where the cell leaves weak inversion. S is measured at each corner by
+the benches that need it. A read current is the bit-line current of one cell with its own row at 500 nA
+and every other row off.
+
+.. figure:: plots/slope_map.png
+
+   Slope map at the five corners, schematic, from the function bench of the whole sign-off run named in
+   the results table.
+
+.. figure:: plots/transfer.png
+
+   Output current and local slope against the differential input of each input in turn, weight sets S1
+   and S3, tt mismatch sample 1, schematic, from the linearity bench of the same run. The input range is
+   shifted by the mismatch of the bench's own current sinks.
 
 Results
 -------
