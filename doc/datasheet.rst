@@ -107,7 +107,7 @@ their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit d9c62ab, on 8 cores of this machine, every figure from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -290,12 +290,12 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d9c62ab, on 
      - not measured
    * - Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1)
      - at most 0.1
-     -  
+     - 3.0807e-10
      - nA
-     -  
-     -  
-     -  
-     - not measured
+     - ff_hot
+     - 1.9599e-19
+     - 3.0807e-10
+     - met on the schematic
    * - Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2)
      - at most 10
      - 9.0459
@@ -434,19 +434,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d9c62ab, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 1.299
+     - 1.069
      - s
      - tt
-     - 1.299
-     - 1.299
+     - 1.069
+     - 1.069
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 72.99
+     - 73.63
      - s
      - tt
-     - 72.99
-     - 72.99
+     - 73.63
+     - 73.63
      - measured on the schematic (stretch)
 
 .. end of results

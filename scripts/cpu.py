@@ -25,7 +25,8 @@ for bench in sorted(path for path in RUN.iterdir() if path.is_dir()):
     total += sum(times)
     if times:
         lines.append(f"| {bench.name} | {len(times)} | {sum(times) / len(times):.0f} | {max(times):.0f} | {', '.join(names)} |")
-lines += ["", f"Together the runs took {total / 60:.0f} minutes, against the 200 CPU-minutes that the whole sign-off may take.", "", END]
+lines += ["", f"Added up, the runs took {total / 60:.0f} minutes. That sum counts time spent waiting for a core as well, so it",
+          "is an upper bound on their CPU time, which the whole sign-off must keep within 200 minutes.", "", END]
 block = "\n".join(lines)
 readme = Path("README.md")
 text = readme.read_text()

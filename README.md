@@ -38,7 +38,7 @@ not yet built are in `signoff/pending` with their reasons, and `signoff` prints 
 
 <!-- results: written by scripts/results.py -->
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit d9c62ab, on 8 cores of this machine, every figure from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -63,7 +63,7 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d9c62ab, on 
 | Detailed-routing violations of the controller in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1) | at most 0.1 |  | nA |  |  |  | not measured |
+| Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1) | at most 0.1 | 3.0807e-10 | nA | ff_hot | 1.9599e-19 | 3.0807e-10 | met on the schematic |
 | Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2) | at most 10 | 9.0459 | % | ff_hot | 7.4518 | 9.0459 | met on the schematic |
 | Read-current change of a 100 nA cell after one code-0 program pulse (R3) | at most 0.5 |  | % |  |  |  | not measured |
 | Smallest erase step over smallest program step on a 100 nA cell (R3) | at least 0.5, at most 2 |  |  |  |  |  | not measured |
@@ -81,8 +81,8 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d9c62ab, on 
 | Read-current change of an unselected cell after ten 5 V control-gate pulses | at most 0.05 | 0.00020905 | % | tt | 0.00020905 | 0.00020905 | met on the schematic |
 | Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | ss_cold | 5 | 7 | missed on the schematic |
 | Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA | at least 0 | 0.2472 | V | sf_cold | 0.2472 | 0.444 | met on the schematic |
-| CPU seconds of one operating point of the whole column (R10) | no limit | 1.299 | s | tt | 1.299 | 1.299 | measured on the schematic (stretch) |
-| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 72.99 | s | tt | 72.99 | 72.99 | measured on the schematic (stretch) |
+| CPU seconds of one operating point of the whole column (R10) | no limit | 1.069 | s | tt | 1.069 | 1.069 | measured on the schematic (stretch) |
+| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 73.63 | s | tt | 73.63 | 73.63 | measured on the schematic (stretch) |
 
 <!-- end of results -->
 
@@ -90,9 +90,8 @@ Where one corner gave no figure, the table shows the whole row as not measured. 
 corners gave these figures. The function error was 1.19% at tt, 0.77% at ss_cold, 1.998% at ff_hot and
 1.91% at sf_cold, and no figure at fs_cold, where a trim's operating point failed. The smallest program step
 was 0.12% to 0.25% and the step ratio 2.5 to 12 at those four corners, so the ratio misses its 0.5 to 2.
-The program inhibit printed 3.1e-10 nA at worst and failed only the unit check that flags so small a
-figure, which the inhibit bench now lists as printed as it is. The tune rows have no figure because the
-sign-off runs only the channel fit and trim of the tune bench (see `signoff/pending`).
+The tune rows have no figure because the sign-off runs only the channel fit and trim of the tune bench
+(see `signoff/pending`).
 
 ## Using the IP
 
@@ -141,23 +140,27 @@ reruns of the planted faults are not counted.
 
 | Bench | Runs | Mean s | Longest s | Corners and samples |
 |---|---|---|---|---|
-| ac | 5 | 86 | 92 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| anchor | 1 | 6 | 6 | tt |
+| ac | 5 | 92 | 97 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| anchor | 1 | 5 | 5 | tt |
 | clamp_loop | 5 | 3 | 3 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| column_speed | 5 | 29 | 91 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| comparator | 25 | 77 | 93 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| function | 5 | 241 | 469 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| inhibit | 3 | 7 | 7 | ff_hot, fs_cold, sf_cold |
-| linearity | 25 | 151 | 218 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| noise | 10 | 39 | 49 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
-| null | 5 | 367 | 410 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| power | 1 | 38 | 38 | tt |
+| column_speed | 5 | 28 | 89 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| comparator | 25 | 86 | 103 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| function | 5 | 252 | 547 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| inhibit | 3 | 6 | 7 | ff_hot, fs_cold, sf_cold |
+| linearity | 25 | 193 | 259 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| noise | 10 | 48 | 56 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
+| null | 5 | 424 | 446 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| power | 1 | 44 | 44 | tt |
 | powerup | 2 | 6 | 6 | ff_hot, fs_cold |
 | shifter_contention | 1 | 1 | 1 | fs_cold |
-| startup | 5 | 61 | 64 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| steps | 5 | 202 | 224 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| tune | 5 | 31 | 42 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| startup | 5 | 55 | 59 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| steps | 5 | 229 | 276 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| tune | 5 | 36 | 50 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 
-Together the runs took 187 minutes, against the 200 CPU-minutes that the whole sign-off may take.
+Added up, the runs took 219 minutes. That sum counts time spent waiting for a core as well, so it
+is an upper bound on their CPU time, which the whole sign-off must keep within 200 minutes.
 
 <!-- end of cpu -->
+
+The same run of `.ci/run`, build and tests included, took 30.4 minutes of wall time and 192.5 minutes of
+user CPU time on 8 cores, as its own `time` reported.
