@@ -17,6 +17,12 @@ PRECHARGE_CYCLES = 2
 SETTLE_CYCLES = 18
 START = 30e-6
 
+# Truncation error tolerance. ngspice drops trtol from 7 to 1 whenever a circuit holds XSPICE devices, here
+# only the controller and its bridges, whose outputs change on clock edges. At 1 the transient took about
+# twice the time points at every logic edge and stopped at the first strobe, so it runs at the 7 of every
+# bench without the controller.
+TRUNCATION_TOLERANCE = 7
+
 # 5 V lines of the array, and how far outside the rails they may go
 LINES = [f"cg{k}" for k in range(8)] + [f"ind{k}" for k in range(8)] + ["blp", "bln", "tunp", "tunn", "tuni", "vs"]
 LINE_MARGIN = 0.3
@@ -85,7 +91,8 @@ def body(corner, charges, image, cell, stop, target):
     lines += [".options reltol=1e-5", column.SOLVER]
     lines += saved_nodes(column.CELLS)
     # Pause at DONE or FAIL, then run on only until the last measure, not to the stop time
-    lines += [".control", "stop when v(done_a) > 0.9", "stop when v(fail_a) > 0.9", f"tran 100n {stop:.9g}"]
+    lines += [".control", f"set xtrtol={TRUNCATION_TOLERANCE}", "stop when v(done_a) > 0.9", "stop when v(fail_a) > 0.9",
+              f"tran 100n {stop:.9g}"]
     lines.append("meas tran done_at when v(done_a)=0.9 rise=1")
     lines.append(f"let t_end = done_at + 20e-6")
     lines.append(f"let t_count = done_at + 5e-6")

@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from oketune import tune
+from oketune import column, tune
 
 
 def test_lines_inside_the_rails_give_zero():
@@ -47,3 +47,14 @@ def test_rail_follows_vprog():
 def test_missing_or_garbled_lines_fail(highs, lows):
     with pytest.raises(ValueError):
         tune.line_excursion(highs, lows, vprog=5.0)
+
+
+def test_transient_keeps_the_default_truncation_tolerance():
+    # without it ngspice runs the column at trtol 1 because of the controller's XSPICE devices
+    charges = {cell: 0.0 for cell in column.CELLS}
+    lines = tune.body(None, charges, "controller.vvp", ("p", 2), 6e-3, 100e-9).splitlines()
+    control = lines.index(".control")
+    setting = lines.index("set xtrtol=7")
+    analysis = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert control < setting < analysis
+    assert tune.TRUNCATION_TOLERANCE == 7
