@@ -11,7 +11,7 @@ ERASED = 0.5e-9
 NEIGHBOURS = 1e-6
 STOP = 6e-3
 
-# The transient runs only on request, because it costs about 200 CPU-seconds a controller cycle
+# The transient runs only on request, because it costs about 75 CPU-seconds a controller cycle
 TRANSIENT = "--transient" in sys.argv[1:]
 
 corner = ngspice.Corner()

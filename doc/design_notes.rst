@@ -238,7 +238,46 @@ level pins as current sources, and the output meter in gear integration, so the 
 itself. With the latch now reset while STROBE is low, STROBE held high until MODE changes, the new
 precharge-buffer enables and the input charge of -0.32 V, the make target ``tune-transient`` at tt stops
 earlier, at 56.6 us, where the controller's timing puts its first strobe, and the solver names VPROG's
-branch. The cause in the comparator is not found yet.
+branch.
+
+A deck of the strobe edge alone stands in for the first 56 us. The column starts at its operating point in
+verify with ROW2 and column P selected, fixed levels replace the controller, and STROBE's input rises at 1 us
+in 1 ns as from the controller's bridge. Aligned on STROBE, its latch nodes, PREP, PREN and COMP follow the
+full run within 11 mV up to the instant of the stop, and Q, which falls fastest there, within 66 mV. It runs
+through, whether the edge comes from a plain source or from a dac_bridge.
+The edge holds no discontinuity, so the stop depends on the steps that lead to it. In the full run the
+solver took 452 time points in the 0.7 ns before the stop, with steps between 1 fs and 1 ps while STROBE
+rose through 1 V and the reset inverter's output fell, and then cut the step after each failed Newton
+solution down to 1.25e-19 s. At such steps a node error within vntol moves the current of any ideal
+source joined to that node through capacitance by C/h times the error, far beyond reltol and abstol, so
+the branch that ngspice tests first would fail. That would explain why the named node changes from run to
+run, but it was not shown directly.
+
+ngspice lowers trtol from 7 to 1 in any circuit with XSPICE devices, here only the controller and its
+bridges. The table gives the short deck's time points in the 20 ns around the edge. In about 800 of them
+the fastest node was in the latch (S, Q, SI, the reset inverter's output, TAIL and the NOR stack node O3),
+in about 370 the bench's STROBE driver or its input.
+
+=============================================  ===========  ==============  ============
+Short deck of the strobe edge                  Edge points  Accepted total  CPU seconds
+=============================================  ===========  ==============  ============
+trtol 1, 1 ns input edge (as the tune bench)   1209         1355            12.5
+trtol 1, 10 ns input edge                      1119         1305            9.7
+trtol 1, gear integration                      1655         1849            16.8
+trtol 7                                        627          715             8.8
+=============================================  ===========  ==============  ============
+
+The tune bench now sets trtol back to 7 through ngspice's xtrtol. The full deck at tt then ran through four
+program pulses, three strobes and three changes of MODE to 140 us without a stop. At 56 us, in verify after
+the first 2 us pulse, the stored charge of the tuned cell differed between trtol 7 and trtol 1 by 32 uV, that
+of cell N2 on the same row by 50 uV, and that of every other cell by 5 uV. Between the first and second
+verify at trtol 7 the second pulse moved the tuned cell by -222 uV and N2 by less than 1 uV. Neither run
+is known to be the closer one, so a pulse's charge in this transient is uncertain by tens of microvolts at
+either setting. A run at trtol 1 and reltol 1e-6 to the first verify would settle which.
+
+Supplies driven as current sources across 1 ohm, with and without 1 nF, stopped during the supply ramp at
+0.6 us and at 1 ns and were not pursued. The latch needs no change for this stop. Its reset inverter's
+output and Q are kicked 0.06 V and 0.11 V above VDD by the STROBE edge, which is harmless.
 
 Tune transient far above its CPU budget (open)
 ----------------------------------------------
@@ -251,6 +290,26 @@ against its 8 CPU-minutes, so the tune rows cannot run in CI until the cost of a
 twenty times. The sign-off therefore runs only the channel fit and the erased trim of the tune bench, which
 give channel_fit its figure, and the whole sequence is the make target ``tune-transient``. The tune rows
 stay in the pending list with the reason.
+
+With trtol at 7 each cycle takes about 9,000 accepted time points and about 75 CPU seconds at tt, estimated
+from its share of the points of a 140 us run that took 286 CPU seconds. The edges of one cycle share them
+as the table shows, while the 18 us settle takes about 180 points.
+
+=============================================  =================
+Edge of a cycle, trtol 7, tt                   Accepted points
+=============================================  =================
+STROBE falling and MODE to program            about 760
+PULSE rising and VS down to VSP                about 2,900
+PULSE falling and VS back on VDD               about 3,100
+MODE to verify and PRECHARGE rising            about 1,070
+STROBE rising                                  about 650
+=============================================  =================
+
+That is still about ten times the plan. Slower bridge edges change little, because the bench drivers and
+the column's own gates sharpen any edge, and gear integration takes more points. The 100 ns step limit
+bounds only the quiet time, a few hundred points a cycle, and saving every node instead of the bench's
+list took 203 CPU seconds to the first strobe against 181. The rest of the cost is
+the column's own edges at reltol 1e-5, which the floating-gate charge needs.
 
 Input pin lifted on row selection
 ---------------------------------
