@@ -275,6 +275,10 @@ verify at trtol 7 the second pulse moved the tuned cell by -222 uV and N2 by les
 is known to be the closer one, so a pulse's charge in this transient is uncertain by tens of microvolts at
 either setting. A run at trtol 1 and reltol 1e-6 to the first verify would settle which.
 
+The make target ``tune-transient`` at tt with trtol 7 was still running without a stop after 60 CPU minutes
+of its transient, more than twelve times the CPU that the stop at 56.6 us had taken. Its outcome is not
+recorded here.
+
 Supplies driven as current sources across 1 ohm, with and without 1 nF, stopped during the supply ramp at
 0.6 us and at 1 ns and were not pursued. The latch needs no change for this stop. Its reset inverter's
 output and Q are kicked 0.06 V and 0.11 V above VDD by the STROBE edge, which is harmless.
