@@ -276,7 +276,7 @@ is known to be the closer one, so a pulse's charge in this transient is uncertai
 either setting. A run at trtol 1 and reltol 1e-6 to the first verify would settle which.
 
 The make target ``tune-transient`` at tt with trtol 7 was still running without a stop after 60 CPU minutes
-of its transient, more than twelve times the CPU that the stop at 56.6 us had taken. Its outcome is not
+of its transient, about twenty times the CPU that the stop at 56.6 us had taken. Its outcome is not
 recorded here.
 
 Supplies driven as current sources across 1 ohm, with and without 1 nF, stopped during the supply ramp at
