@@ -227,8 +227,8 @@ strobe edge, naming VINH. Its harness now drives the level pins as current sourc
 resistance and joins the input sinks to the pins without meters, which is the same circuit at the pins.
 The step deck in that form ran through the edge at reltol 1e-6.
 
-Tune transient stops at a strobe edge (open)
---------------------------------------------
+Tune transient stopped at a strobe edge
+---------------------------------------
 
 With the source ramp in place the tune transient at tt runs through three program pulses and stops with
 "timestep too small" at a STROBE edge of the comparator, at 126.6 us (falling edge of the third verify) or
@@ -275,9 +275,9 @@ verify at trtol 7 the second pulse moved the tuned cell by -222 uV and N2 by les
 is known to be the closer one, so a pulse's charge in this transient is uncertain by tens of microvolts at
 either setting. A run at trtol 1 and reltol 1e-6 to the first verify would settle which.
 
-The make target ``tune-transient`` at tt with trtol 7 was still running without a stop after 60 CPU minutes
-of its transient, about twenty times the CPU that the stop at 56.6 us had taken. Its outcome is not
-recorded here.
+The make target ``tune-transient`` at tt with trtol 7 was still running without a stop after 65 CPU minutes
+of its transient, about twenty times the CPU that the stop at 56.6 us had taken, and it was then ended
+unfinished, so how far it got is not known.
 
 Supplies driven as current sources across 1 ohm, with and without 1 nF, stopped during the supply ramp at
 0.6 us and at 1 ns and were not pursued. The latch needs no change for this stop. Its reset inverter's
