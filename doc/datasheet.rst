@@ -81,8 +81,9 @@ Weights
 
 A weight is the small-signal gain from an input to IOUT, W = S(I(i+,P)) - S(I(i+,N)), where S is the slope
 map: the gain of one cell against its input device at 500 nA, as a function of the cell's read current. At
-tt, S lies 10% above the current ratio at 10 nA, because the input device at 500 nA is itself in moderate
-inversion, and 11% below it at 1 uA, where the cell leaves weak inversion. S is measured at each corner by
+tt, in the function bench of the whole sign-off run named in the results table (schematic), S lies 10% above
+the current ratio at 10 nA, because the input device at 500 nA is itself in moderate inversion, and 11%
+below it at 1 uA, where the cell leaves weak inversion. S is measured at each corner by
 the benches that need it. A read current is the bit-line current of one cell with its own row at 500 nA
 and every other row off.
 

@@ -645,3 +645,12 @@ sample 1, the measured differential input of one input ran from -456 nA to +338 
 +400 nA. The derivative is taken against the measured input, so the figure stays true for the range it
 covers, but that range is shifted by up to about 60 nA. Sinks built from a noiseless source behind a real
 source impedance, outside the IP, would hold the range.
+
+Inhibit figure taken for a missing unit prefix
+----------------------------------------------
+
+The program-inhibit bench prints the largest channel current of an inhibited cell in nA. With the slope-
+limited source switch that current fell to 3.1e-10 nA at ff_hot, and the whole sign-off failed the row,
+because a figure so far below its limit looks like one printed in the wrong unit. The figure is right,
+since an inhibited channel carries attoamperes, so the inhibit bench now lists it as printed as it is.
+
