@@ -649,8 +649,8 @@ source impedance, outside the IP, would hold the range.
 Inhibit figure taken for a missing unit prefix
 ----------------------------------------------
 
-The program-inhibit bench prints the largest channel current of an inhibited cell in nA. With the slope-
-limited source switch that current fell to 3.1e-10 nA at ff_hot, and the whole sign-off failed the row,
-because a figure so far below its limit looks like one printed in the wrong unit. The figure is right,
-since an inhibited channel carries attoamperes, so the inhibit bench now lists it as printed as it is.
-
+The program-inhibit bench prints the largest channel current of an inhibited cell in nA. In the whole
+sign-off run with the changes above that current was 3.1e-10 nA at ff_hot, against 1.1e-6 nA in the run
+before them (the cause of the drop was not traced), and the sign-off failed the row, because a figure so
+far below its limit looks like one printed in the wrong unit. An inhibited channel does carry attoamperes,
+so the inhibit bench now lists the figure as printed as it is.
