@@ -4,8 +4,14 @@ import math
 
 from . import column, ngspice, slope
 
+# Comparator reference of the trim reads
+# A trim read takes its cell through the mirror while the comparator senses the other column's cell on the
+# same row. The reference lies between the trim targets, because an operating point with the comparator at
+# balance, where its summing node rests on the followers' leakage, failed every stepping at fs_cold.
+READ_REFERENCE = 200e-9
 
-def read_body(charges, vdd, cells=column.CELLS, target=100e-9):
+
+def read_body(charges, vdd, cells=column.CELLS, target=READ_REFERENCE):
     """Verify of each cell in turn, its column steered to IOUT by selecting the other column."""
     lines = [column.harness(charges, column.mode_logic("verify", 0, "p"), target=target), column.SOLVER, ".control"]
     for name, row in cells:
@@ -21,7 +27,7 @@ def read_body(charges, vdd, cells=column.CELLS, target=100e-9):
     return "\n".join(lines)
 
 
-def read_cells(corner, charges, label, target=100e-9):
+def read_cells(corner, charges, label, target=READ_REFERENCE):
     """Read current of every cell through the column's read path."""
     body = read_body(charges, corner.vdd, target=target)
     found = ngspice.run(corner, label, ngspice.deck(corner, f"cell reads {label}", body, column.INCLUDES))
