@@ -477,7 +477,11 @@ Operating points still need gmin stepping (open)
 ------------------------------------------------
 
 Most operating points of the whole column still converge only through dynamic gmin stepping, so the
-op_direct row fails. The stepping always completes, so the benches get their points.
+op_direct row fails. The stepping completes in every bench at every corner, now that the trim reads keep
+the comparator away from balance (see above). The table gives the column speed bench with the trim
+reference at 200 nA, next to the counts from before that change. The counts move from run to run of
+nearly the same circuit, as the next paragraph explains, so the change of reference neither helped nor
+hurt.
 
 .. list-table::
    :header-rows: 1
@@ -485,27 +489,33 @@ op_direct row fails. The stepping always completes, so the benches get their poi
    * - Corner
      - Read points stepped
      - Verify points stepped
+     - Before, read and verify
      - CPU seconds a point
    * - tt
      - 1 of 3
-     - 4 of 4
-     - 1.04
-   * - ss_cold
-     - 2 of 3
-     - 4 of 4
-     - 1.00
-   * - ff_hot
-     - 2 of 3
      - 3 of 4
-     - 0.83
-   * - sf_cold
+     - 1 and 4
+     - 1.10
+   * - ss_cold
      - 3 of 3
      - 4 of 4
-     - 0.89
-   * - fs_cold
+     - 2 and 4
+     - 1.33
+   * - ff_hot
      - 2 of 3
      - 4 of 4
-     - 1.23
+     - 2 and 3
+     - 1.21
+   * - sf_cold
+     - 1 of 3
+     - 4 of 4
+     - 3 and 4
+     - 0.92
+   * - fs_cold
+     - 3 of 3
+     - 4 of 4
+     - 2 and 4
+     - 1.21
 
 With the iteration limit raised to 3000, as a diagnosis only, Newton alone converges in read after 50
 to 2000 iterations and in verify mostly fails, or takes 1800 to 4500 iterations. The count is chaotic.
@@ -520,10 +530,11 @@ In verify at tt (2134 unpinned) pinning the preamplifier gives 194, the bit line
 buffer 452. Each of these blocks converges alone at every corner (clamp 10 to 29, mirror 4 to 19,
 preamplifier enabled 21 to 61 for cell currents of 50 nA to 1 uA against 100 nA), except the
 preamplifier with its cell 1 nA below the target (no convergence at tt, 148 iterations at ff_hot) and
-the precharge buffer at sf_cold. In verify the comparator always sees a cell near its target, where
-both followers of the preamplifier are off and the summing node rests only on their weak-inversion
-currents, so that dead zone and the buffer's two-stage loop are the next places to work on, together
-with the chain of the mirror-side clamp into the cascoded mirror diode in read.
+the precharge buffer at sf_cold. In those runs the comparator saw a cell near its 100 nA reference,
+where both followers of the preamplifier are off and the summing node rests only on their weak-inversion
+currents. With the trim reference at 200 nA it no longer does, and the verify points still step, so
+that dead zone is not the only cause. The buffer's two-stage loop and the chain of the mirror-side clamp
+into the cascoded mirror diode in read are the next places to work on.
 
 A scan that pinned one node at a time, over every node of the column, separates the two modes. For the
 verify of cell (p, 0) at tt (299 iterations unpinned) the median over 243 single pins is 1035 iterations
@@ -535,8 +546,7 @@ the best pins are the column driver's drain stack, MIRROR_IN, VREF and the mirro
 read fix should start.
 
 These nodes were found weakly defined by comparing the column's operating point with and without 1 pS
-on every node, at ss_cold in read before the changes above. The column driver's stack nodes are
-outside the read path and were left as they are.
+on every node, at ss_cold in read before the changes above.
 
 .. list-table::
    :header-rows: 1
@@ -556,6 +566,16 @@ outside the read path and were left as they are.
    * - chain1 to chain3 of the pull-up chain, carrying leakage only
      - power-good detector
      - 0.07 V to 0.13 V
+
+Each column driver always leaves two of its four stack nodes between two off devices: the source and
+inhibit stacks in the column whose SELECT is high, the drain and tunnel stacks in the other. On the read
+point of weight set S1, with the iteration limit raised to 5000 as a diagnosis only, 100 Mohm from the
+source stack to VS took fs_cold from no convergence to 98 iterations, but tt from 73 to 308 and sf_cold
+from 92 to 75. Weak keepers in their place, a pFET to VS gated by PROGRAM_LEVEL on the source stack and
+an nFET to VINH gated by ERASE_LEVELB on the inhibit stack, left fs_cold without convergence and took
+sf_cold from 92 to 1816 iterations. Neither was kept, since the counts are as chaotic as above. A keeper
+on the drain stack would also add the full leakage of the 40 um drain switch to the bit line, which
+matters at ff_hot.
 
 Read supply above its budget
 ----------------------------
