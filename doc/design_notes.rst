@@ -445,17 +445,19 @@ Comparator at balance in the trim reads
 
 A trim reads each cell in verify through the mirror, with the other column steered to the comparator, so
 the comparator compares the other column's cell on the selected row with ITGT. With ITGT at 100 nA, every
-trim that sets cells to 100 nA (weight set S4, and the step bench, which sets every cell to 100 nA) put the
-comparator at balance once the trim had converged. At fs_cold, in the second trim round of S4, cell (p, 0)
-read 99.996 nA, and the verify of cell (n, 0) failed dynamic gmin stepping, true gmin stepping, source
-stepping and the transient fallback, with NaN first on MIRROR_IN and the mirror's two source nodes. The
-function and step benches stopped there.
+trim that sets cells to 100 nA (weight set S4, and the step bench, which sets every cell to 100 nA) put
+the comparator at balance once the trim had converged. At fs_cold, in the second trim round of S4, cell
+(p, 0) read 99.996 nA, and the verify of cell (n, 0) failed dynamic gmin stepping, true gmin stepping,
+source stepping and the transient fallback, with NaN first on MIRROR_IN and the source nodes of the
+mirror's two cascodes. The function bench stopped there, and the step bench stopped the same way in its
+trim.
 
 At balance neither follower of the preamplifier carries current, so the summing node rests only on their
 weak-inversion tails and on the output conductances of the cell and the ITGT sink. Run alone, the same
-point converged through stepping with the reference at 90 nA, 200 nA or 3 nA, and through true gmin
-stepping with the default sparse solver instead of KLU. The NaN is taken to come from the solve near a
-singular matrix rather than from a device model, because two other checks did not find it.
+point converged through gmin stepping with the reference at 90 nA (and at 200 nA or 3 nA with the
+iteration limit raised to 5000), and through true gmin stepping with the default sparse solver instead of
+KLU. The NaN is taken to come from the solve near a singular matrix rather than from a device model,
+because two other checks did not find it.
 
 * Sweeps of every MOS geometry of the column at fs_cold over -2 V to 2 V of gate and drain, and of the
   cascoded mirror input over -6 V to 6 V, gave no NaN.
@@ -467,11 +469,12 @@ from every target that a bench trims to. The function bench at fs_cold then read
 bench 0.236% for the program step and 5.77 for the step ratio, where neither gave a figure before.
 
 The comparator still has no well-defined DC point at balance. In the tune sequence it reaches balance
-only in transient, which starts from rest with its supplies ramped. As a diagnosis only, 100 Mohm from the summing node to the
-first inverter's output let the verify of (p, 0) in S1 at fs_cold converge by Newton alone in 1640
-iterations, where it had failed after 5000. Such a resistor would also carry about 1 nA at the decision
-point (0.1 V across it), far above the offset budget at 3 nA, so it is not a fix. The dead zone that gives
-the comparator its resolution is what leaves the node without a defined level there.
+only in transient, which starts from rest with its supplies ramped. The summing node also slows Newton
+away from balance. As a diagnosis only, 100 Mohm from the summing node to the first inverter's output let
+the verify of (p, 0) in S1 at fs_cold, where the comparator sees a 10 nA cell, converge by Newton alone
+in 1640 iterations, where it had failed after 5000. Such a resistor would also carry about 1 nA at the
+decision point (0.1 V across it), far above the offset budget at 3 nA, so it is not a fix. The dead zone
+that gives the comparator its resolution is what leaves the node without a defined level there.
 
 Operating points still need gmin stepping (open)
 ------------------------------------------------
