@@ -6,7 +6,7 @@ CONFIG := signoff/column.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all osdi controller test test-python test-controller sim signoff tune-transient review results plots clean
+.PHONY: all osdi controller test test-python test-controller sim signoff review results plots clean
 
 all: osdi controller
 
@@ -38,10 +38,6 @@ sim: all
 
 signoff: all
 	signoff run $(CONFIG)
-
-# whole tune sequence of one cell, hours of CPU a corner, for example make tune-transient CORNER=tt
-tune-transient: all
-	signoff sim $(CONFIG) tune_transient --corner $(CORNER) -j 1
 
 # extra benches that feed no row, at the typical corner
 review: all

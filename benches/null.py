@@ -24,7 +24,7 @@ try:
     # reltol 1e-6 stops with "timestep too small" at the bench drivers' sub-nanosecond logic edges. 1e-5 moved a
     # cell by 0.005% over ten 5 V gate pulses in the anchor bench.
     body = [column.harness(charges, waveforms=sequence.waveforms()), ".options reltol=1e-5", column.SOLVER,
-            f".tran 20n {sequence.time:.9g}"]
+            f".tran 100n {sequence.time:.9g}"]
     body += pulses.charge_measures(column.CELLS, start, end)
     found = ngspice.run(corner, "null", ngspice.deck(corner, "null pulses", "\n".join(body), column.INCLUDES))
     changes = pulses.charge_changes(found, column.CELLS)

@@ -4,9 +4,10 @@
 import math
 import sys
 
-from oketune import column, ngspice, pulses, slope, trim
+from oketune import column, ngspice, pulses, slope, trim, tune
 
-UNIT = 2e-6
+# The controller's unit pulse, the smallest step it can take
+UNIT = tune.UNIT_TIME
 CELL = ("p", 2)
 
 corner = ngspice.Corner()
@@ -24,7 +25,7 @@ try:
     # reltol 1e-6 stops with "timestep too small" at the bench drivers' sub-nanosecond logic edges. 1e-5 moved a
     # cell by 0.005% over ten 5 V gate pulses in the anchor bench.
     body = [column.harness(charges, waveforms=sequence.waveforms()), ".options reltol=1e-5", column.SOLVER,
-            f".tran 20n {sequence.time:.9g}"]
+            f".tran 100n {sequence.time:.9g}"]
     body += pulses.charge_measures([CELL], marks[0], marks[1], "program")
     body += pulses.charge_measures([CELL], marks[1], marks[2], "erase")
     found = ngspice.run(corner, "steps", ngspice.deck(corner, "smallest steps", "\n".join(body), column.INCLUDES))

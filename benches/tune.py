@@ -9,10 +9,7 @@ TARGET = 100e-9
 CELL = ("p", 2)
 ERASED = 0.5e-9
 NEIGHBOURS = 1e-6
-STOP = 6e-3
-
-# The transient runs only on request, because it costs about 75 CPU-seconds a controller cycle
-TRANSIENT = "--transient" in sys.argv[1:]
+STOP = 15e-3
 
 corner = ngspice.Corner()
 print(f"tune bench at {corner.name}", flush=True)
@@ -29,18 +26,17 @@ try:
     targets = {cell: NEIGHBOURS for cell in column.CELLS} | {CELL: ERASED}
     charges, before = tune.erased_start(corner, points, targets, CELL, "start")
     print(f"erased cell reads {before[CELL] * 1e9:.3f} nA", flush=True)
-    if not TRANSIENT:
-        print("the tune transient was not run: it is the make target tune-transient, so cycles, read error, "
-              "disturb, pin range, low-side voltage and line excursion have no figure in this run", flush=True)
-        sys.exit(0)
-
     image = tune.build_controller(corner, corner.root)
     text = ngspice.deck(corner, "tune transient", tune.body(corner, charges, image, CELL, STOP, TARGET), column.INCLUDES)
     text = text.replace(f'.include "{corner.root / "circuits/fgcell.spice"}"', f'.include "{corner.root / "circuits/fgcell.spice"}"\n.include "{fitted}"')
     found = ngspice.run(corner, "tune", text, timeout=5400)
+    columns = tune.read_sequence(corner.folder / tune.SEQUENCE_FILE)
+    for number, (polarity, code, above) in enumerate(tune.sequence(columns, tune.UNIT_TIME, corner.vdd), start=1):
+        print(f"  cycle {number}: {polarity} code {code}, COMP {'high' if above else 'low'}")
+    tune.outcome(found)
     cycles = int(round(ngspice.single(found, "cycles")))
     changes = {cell: ngspice.single(found, f"dq_{cell[0]}{cell[1]}") for cell in column.CELLS}
-    after = trim.read_cells(corner, {cell: charges[cell] + changes[cell] for cell in column.CELLS}, "finish", target=TARGET)
+    after = trim.read_cells(corner, {cell: charges[cell] + changes[cell] for cell in column.CELLS}, "finish")
 except (ngspice.SimulationError, ValueError) as error:
     print(f"tune bench failed: {error}", file=sys.stderr)
     sys.exit(1)

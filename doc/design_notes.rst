@@ -124,9 +124,11 @@ Time reversal between Icarus and ngspice
 ----------------------------------------
 
 d_cosim reported time reversal when ngspice rejected analog steps of up to 70 ns after Icarus had moved to
-a clock edge. The controller and its wrapper now use a 100 ns time unit, so such rejections fall within one
-tick. This hides the messages rather than removing the rejections, and it is safe only because every
-output changes on a clock edge.
+a clock edge. The Icarus shim ignores a reversal within one tick of its time unit, so the controller and its
+wrapper now use a 1 us unit, with a 2 us clock, and the tune transient limits its steps to one tick. This
+hides the rejections rather than removing them, and it is safe only because every output changes on a
+clock edge and COMP is sampled through two flip-flops. With a 100 ns unit the step limit had to stay at
+100 ns, since 1 us steps gave ten reversals in 360 us at tt and 250 ns steps three.
 
 Pulse net shorted to its port
 -----------------------------
@@ -283,37 +285,77 @@ Supplies driven as current sources across 1 ohm, with and without 1 nF, stopped 
 0.6 us and at 1 ns and were not pursued. The latch needs no change for this stop. Its reset inverter's
 output and Q are kicked 0.06 V and 0.11 V above VDD by the STROBE edge, which is harmless.
 
-Tune transient far above its CPU budget (open)
-----------------------------------------------
+Tune transient far above its CPU budget
+---------------------------------------
 
 The first three cycles of the tune transient took 609 CPU seconds at tt, about 62,000 accepted time points
-at 7 Newton iterations each. Almost all of them fall in the few hundred nanoseconds around each logic edge,
-when the 5 V shifters and line drivers switch, and the quiet verify time costs little. At about 200 CPU
-seconds a cycle, the sequence of about 65 cycles that the plan expects would take some 3.5 CPU-hours
-against its 8 CPU-minutes, so the tune rows cannot run in CI until the cost of an edge falls by more than
-twenty times. The sign-off therefore runs only the channel fit and the erased trim of the tune bench, which
-give channel_fit its figure, and the whole sequence is the make target ``tune-transient``. The tune rows
-stay in the pending list with the reason.
+at 7 Newton iterations each, almost all of them in the few hundred nanoseconds around each logic edge. At
+about 200 CPU seconds a cycle, a sequence of some 65 cycles would have taken 3.5 CPU-hours against the 8
+CPU-minutes of the plan. With trtol at 7 a cycle still took about 9,000 points and 75 CPU seconds, most
+of them at the two edges of each program pulse, where about twelve shifters and drivers of the mode driver
+and the source switch switch one after another.
 
-With trtol at 7 each cycle takes about 9,000 accepted time points and about 75 CPU seconds at tt, estimated
-from its share of the points of a 140 us run that took 286 CPU seconds. The edges of one cycle share them
-as the table shows, while the 18 us settle takes about 180 points.
+The cause was the charge tolerance. ngspice's truncation test compares each charge's local error with
+reltol times the larger of the charge and chgtol. At the 1e-18 C that every bench had used, that floor lies
+below the charge of every 1.8 V gate, so a gate charge that passes through zero asked for steps of a
+fraction of a picosecond (0.28 ps after the PULSE driver's input edge). The floating gates do not rest on
+this test. Their charge is held by Kirchhoff's law at the node, to Newton's tolerance, and their own
+charges lie at or above 1e-14 C. The sign-off now uses ngspice's default of 1e-14 C in every bench, and
+the tune transient runs with trtol at 50 as the linearity staircase does.
 
-=============================================  =================
-Edge of a cycle, trtol 7, tt                   Accepted points
-=============================================  =================
-STROBE falling and MODE to program            about 760
-PULSE rising and VS down to VSP                about 2,900
-PULSE falling and VS back on VDD               about 3,100
-MODE to verify and PRECHARGE rising            about 1,070
-STROBE rising                                  about 650
-=============================================  =================
+The table compares two controller cycles at tt, from the start to a read 18 us after a reset of the
+controller at 92 us, in one deck with the stored charge of every cell taken as in the bench. The tuned cell
+P2 takes its first two program pulses, N2 shares its row, and P0 stands for every other cell.
 
-That is still about ten times the plan. Slower bridge edges change little, because the bench drivers and
-the column's own gates sharpen any edge, and gear integration takes more points. The 100 ns step limit
-bounds only the quiet time, a few hundred points a cycle, and saving every node instead of the bench's
-list took 203 CPU seconds to the first strobe against 181. The rest of the cost is
-the column's own edges at reltol 1e-5, which the floating-gate charge needs.
+==========================================  ========  =====  =========  =========  =========
+Setting                                     Accepted  CPU s  P2 uV      N2 uV      P0 uV
+==========================================  ========  =====  =========  =========  =========
+chgtol 1e-18, trtol 7, 100 ns step limit    23,772    177    -322.0     -0.3       +2.1
+chgtol 1e-14, trtol 7, 100 ns step limit    5,928     66     -326.5     +3.8       +0.9
+chgtol 1e-14, trtol 50, 100 ns step limit   3,528     46     -338.1     -2.8       +0.9
+chgtol 1e-14, reltol 1e-4, 1 us step limit  2,423     23     -200.7     +154.6     +14.8
+chgtol 1e-14, trtol 7, device bypass on     5,222     31     -325.2     +9.8       -117.6
+==========================================  ========  =====  =========  =========  =========
+
+The last two rows show why reltol stays at 1e-5 and device bypass stays off. In each of the first three
+runs every cell off row 2 moved alike, within 0.2 uV of the P0 figure, which is mostly the read's own
+settling rather than charge. In the benches without
+the controller the change moved the null figure at tt by less than one part in a thousand (0.00168%), the
+smallest program step from 0.1225% to 0.1221%, the erase step not at all, the nominal linearity figure at tt
+from 0.768% to 0.794%, and the clamp's start-up from 2.945 us to 2.954 us. The same runs took about half to
+a third of the CPU (null 174 s, steps 83 s, the nominal comparator run 29 s against 87 s).
+
+The null and steps benches had kept a 20 ns step limit, which set most of their points in the quiet time
+between pulses. At 100 ns the null bench at tt took 134 CPU seconds against 174 with the same figure, and
+the steps bench 72 against 83, with the smallest program step at 0.12206% against 0.12213%.
+
+In the tune transient the quiet time between edges, about 5 ms at ss_cold, had cost ten points a
+microsecond at the 100 ns step limit. With the controller's 1 us tick (see the note on time reversal) the
+limit is 1 us. The same 360 us at tt then took 51,300 Newton iterations against 62,700, with no reversal,
+and the tuned cell's charge at each of the eight strobes agreed within 10 uV.
+
+Tune read error from the supply ramp
+------------------------------------
+
+The first whole tune runs read the tuned cell 7% to 12% below 100 nA at the cold corners, although the
+comparator had decided it was above. The reads before and after the sequence are operating points with each
+cell's stored charge as vq, but the transient began at zero supply, where the anchor sets each floating
+gate to vq alone, and the supplies then rose through the netlist's nonlinear capacitances rather than the
+anchor's fixed ratios. The transient's floating gates therefore sat a few millivolts off the frame of the
+reads. The read path was cleared first. A DC read of the finished cell at ss_cold gave 90.271 nA at IOUT
+and 90.273 nA in the cell's own channel. The tune transient now starts from the read operating point at
+full supply, so the transient and the reads share one frame. At ss_cold the read error went from 9.73% to
+0.24%, and the disturb figure from 2.14% to 1.40%.
+
+Half-selected cell disturbed in tuning (open)
+---------------------------------------------
+
+Over a whole tune sequence the other cell on the tuned row, N2, gains 0.69 mV of programmed charge at
+ss_cold and 1.43 mV at ff_hot, 1.4% and 2.1% of its 1 uA read against the 0.5% disturb limit, while every
+cell off that row moves by less than 0.24 mV. N2 shares the selected row's control gate at VCGP_SEL in every
+program pulse and is inhibited only by its bit line at VS, so a channel current while its bit line lags VS
+on the ramps, or during the dip of VS at the start of each pulse, would inject into it. Neither has been
+traced yet.
 
 Input pin lifted on row selection
 ---------------------------------

@@ -116,8 +116,7 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
      - Each source-switch gate moves through a current limit against a MIM Miller capacitor from VS, so VS
        ramps at about 20 V/us both ways whatever its load.
      - ``drivers_levels`` bench (VS slope, lowest 5 V node); ``steps`` and ``null`` benches at every corner;
-       row ``line_excursion`` from the tune transient (make target ``tune-transient``, listed in
-       ``signoff/pending`` while it has no figure)
+       row ``line_excursion`` from the tune bench at every corner
    * - V2
      - At the read-power operating point the comparator's SR latch sits at its metastable point and draws
        36.6 uA of the 66.6 uA from VDD, and the transient never leaves it.
@@ -141,7 +140,9 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
        sweep of the whole column costs an operating point.
      - CI refuses landings
      - Linearity trims take one correction round, and the four transfer sweeps of a weight set are one
-       transient staircase from one operating point.
+       transient staircase from one operating point. Every bench runs at ngspice's default charge
+       tolerance of 1e-14 C, whose floor had set sub-picosecond steps at every logic edge, and the tune
+       transient at trtol 50, so the whole tune sequence runs at every corner.
      - CPU seconds of every bench and corner in the README, from the landing's sign-off run
    * - D1
      - An input-erase bench that judged cell disturb by read current would hide real disturb behind the

@@ -3,25 +3,33 @@
 import math
 import subprocess
 
-from . import column, ngspice, pulses, slope, trim
+from . import column, ngspice, pulses, slope, sweeps, trim
 
 STATUS = [f"cycle{k}" for k in range(7, -1, -1)] + ["fail", "done", "strobe", "precharge", "pulse", "mode1", "mode0", "col"] + [
     f"row{k}" for k in range(7, -1, -1)]
 PIN_OF = {"strobe": "STROBE", "precharge": "PRECHARGE", "pulse": "PULSE", "mode1": "MODE1", "mode0": "MODE0", "col": "COL"} | {
     f"row{k}": f"ROW{k}" for k in range(8)}
 
-# Controller timing: half period in 100 ns ticks, the rest in 1 us clock cycles
-CLOCK_HALF_PERIOD = 5
-UNIT_CYCLES = 2
-PRECHARGE_CYCLES = 2
-SETTLE_CYCLES = 18
+# Controller timing: half period in 1 us ticks, the rest in 2 us clock cycles
+CLOCK_HALF_PERIOD = 1
+UNIT_CYCLES = 1
+PRECHARGE_CYCLES = 1
+SETTLE_CYCLES = 9
+SETUP_CYCLES = 1
+STROBE_CYCLES = 1
+CLOCK_PERIOD = 2 * CLOCK_HALF_PERIOD * 1e-6
+UNIT_TIME = UNIT_CYCLES * CLOCK_PERIOD
 START = 30e-6
 
-# Truncation error tolerance. ngspice drops trtol from 7 to 1 whenever a circuit holds XSPICE devices, here
-# only the controller and its bridges, whose outputs change on clock edges. At 1 the transient took about
-# twice the time points at every logic edge and stopped at the first strobe, so it runs at the 7 of every
-# bench without the controller.
-TRUNCATION_TOLERANCE = 7
+# Truncation error tolerance. ngspice drops trtol from 7 to 1 whenever a circuit holds XSPICE devices, so
+# it is set here. At 50, as in the linearity staircase, two cycles at tt took 40% fewer time points than
+# at 7, the neighbours' charge moved by less than 0.2 uV and the tuned cell's first step by 3.5%.
+TRUNCATION_TOLERANCE = 50
+
+# Step limit, one tick of the controller. The Icarus shim of d_cosim cannot go back in time, so a step
+# that truncation error rejects after the controller has run past a clock edge must not reach back by more
+# than one tick. With 1 us steps and a 100 ns tick, ten such time reversals were logged in 360 us at tt.
+STEP_LIMIT = 1e-6
 
 # 5 V lines of the array, and how far outside the rails they may go
 LINES = [f"cg{k}" for k in range(8)] + [f"ind{k}" for k in range(8)] + ["blp", "bln", "tunp", "tunn", "tuni", "vs"]
@@ -59,6 +67,8 @@ def build_controller(corner, root):
                f"-Ptune_controller_cosim.UNIT_CYCLES={UNIT_CYCLES}",
                f"-Ptune_controller_cosim.PRECHARGE_CYCLES={PRECHARGE_CYCLES}",
                f"-Ptune_controller_cosim.SETTLE_CYCLES={SETTLE_CYCLES}",
+               f"-Ptune_controller_cosim.SETUP_CYCLES={SETUP_CYCLES}",
+               f"-Ptune_controller_cosim.STROBE_CYCLES={STROBE_CYCLES}",
                str(root / "rtl/tune_controller.sv"), str(root / "rtl/tune_controller_cosim.sv")]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode or not image.exists():
@@ -70,7 +80,7 @@ def body(corner, charges, image, cell, stop, target):
     """The column under the controller, with every floating-gate charge measured before and after."""
     name, row = cell
     digital = {PIN_OF[bit]: f"{bit}_a" for bit in PIN_OF}
-    lines = [column.harness(charges, digital=digital, target=target, ramp=True, norton=True)]
+    lines = [column.harness(charges, digital=digital, target=target, norton=True)]
     lines += [
         f"VRESET RESET_SOURCE 0 PWL(0 0 {START - 10e-6:.9g} 0 {START - 10e-6 + 20e-9:.9g} {{vdd}})",
         f"VSTART START_SOURCE 0 PWL(0 0 {START:.9g} 0 {START + 20e-9:.9g} {{vdd}} {START + 3e-6:.9g} {{vdd}} {START + 3.02e-6:.9g} 0)",
@@ -91,16 +101,91 @@ def body(corner, charges, image, cell, stop, target):
     lines += [".options reltol=1e-5", column.SOLVER]
     lines += saved_nodes(column.CELLS)
     # Pause at DONE or FAIL, then run on only until the last measure, not to the stop time
-    lines += [".control", f"set xtrtol={TRUNCATION_TOLERANCE}", "stop when v(done_a) > 0.9", "stop when v(fail_a) > 0.9",
-              f"tran 100n {stop:.9g}"]
+    lines += [".control", f"set xtrtol={TRUNCATION_TOLERANCE}", "stop when v(done_a) gt 0.9", "stop when v(fail_a) gt 0.9",
+              f"tran {SEQUENCE_STEP:.9g} {stop:.9g} 0 {STEP_LIMIT:.9g}"]
+    lines += stop_state()
+    lines.append("if finished gt 0.5")
     lines.append("meas tran done_at when v(done_a)=0.9 rise=1")
-    lines.append(f"let t_end = done_at + 20e-6")
-    lines.append(f"let t_count = done_at + 5e-6")
-    lines += ["let t_last = t_end + 1e-6", "delete all", "stop when time > t_last", "resume"]
+    lines.append("let t_end = done_at + 20e-6")
+    lines.append("let t_count = done_at + 5e-6")
+    lines += ["let t_last = t_end + 1e-6", "delete all", "stop when time gt t_last", "resume"]
     lines.append(f"let t_start = {START - 12e-6:.9g}")
     lines += control_measures(column.CELLS)
+    lines.append("end")
+    lines += [f"linearize {' '.join(f'v({net})' for net in SEQUENCE_NETS)}",
+              f"wrdata {SEQUENCE_FILE} {' '.join(f'v({net})' for net in SEQUENCE_NETS)}"]
     lines.append(".endc")
     return "\n".join(lines)
+
+
+# Controller outputs and COMP on a grid of an eighth of the unit time, for the sequence report
+SEQUENCE_STEP = UNIT_TIME / 8
+SEQUENCE_NETS = ["pulse_a", "mode1_a", "mode0_a", "strobe_a", "comp"]
+SEQUENCE_FILE = "sequence.txt"
+
+
+def read_sequence(path):
+    """Time and the SEQUENCE_NETS columns of the run's wrdata file."""
+    if not path.exists():
+        raise ngspice.SimulationError(f"the run wrote no {path.name}")
+    values = sweeps.read_columns(path, len(SEQUENCE_NETS))
+    time = [float(line.split()[0]) for line in path.read_text().splitlines() if line.strip()]
+    return [time] + values
+
+
+def sequence(columns, unit_time, vdd):
+    """Pulses of a tune run as (polarity, code, COMP after the next strobe), from the grid columns.
+
+    columns holds time and then one list per net of SEQUENCE_NETS. A pulse's code is its width over the
+    unit time, less one. COMP is read on the last grid point at which that verify's STROBE is high.
+    """
+    time, pulse, mode1, mode0, strobe, comp = columns
+    high = lambda value: value > vdd / 2
+    if not time or any(len(values) != len(time) for values in columns[1:]):
+        raise ValueError("the sequence needs equal columns of time, PULSE, MODE1, MODE0, STROBE and COMP")
+    step = time[1] - time[0] if len(time) > 1 else 0.0
+    pulses, start = [], None
+    for k in range(len(time)):
+        if high(pulse[k]) and start is None:
+            start = k
+        elif not high(pulse[k]) and start is not None:
+            modes = {(high(mode1[j]), high(mode0[j])) for j in range(start, k)}
+            if modes not in ({(True, False)}, {(True, True)}):
+                raise ValueError(f"pulse at {time[start] * 1e6:.1f} us is neither program nor erase")
+            polarity = "program" if modes == {(True, False)} else "erase"
+            code = round((k - start) * step / unit_time) - 1
+            if code < 0:
+                raise ValueError(f"pulse at {time[start] * 1e6:.1f} us is shorter than one unit")
+            strobed = [j for j in range(k, len(time)) if high(strobe[j])]
+            if not strobed:
+                raise ValueError(f"no strobe follows the pulse at {time[start] * 1e6:.1f} us")
+            last = strobed[0]
+            while last + 1 < len(time) and high(strobe[last + 1]):
+                last += 1
+            pulses.append((polarity, code, high(comp[last])))
+            start = None
+    return pulses
+
+
+def stop_state():
+    """Whether the first stop was DONE, FAIL or the stop time, and the controller's count there."""
+    lines = ["let last = length(time) - 1", "let finished = v(done_a)[last] gt 0.9", "let failed = v(fail_a)[last] gt 0.9"]
+    lines.append("let count_at_stop = " + " + ".join(f"{2 ** k} * (v(cycle{k}_a)[last] gt 0.9)" for k in range(8)))
+    lines.append("let stop_time = time[last]")
+    lines.append("print finished failed count_at_stop stop_time")
+    return lines
+
+
+def outcome(found):
+    """Raise unless the controller reached DONE; FAIL or a run to the stop time gives no figure."""
+    finished = ngspice.single(found, "finished")
+    if finished > 0.5:
+        return
+    count = int(round(ngspice.single(found, "count_at_stop")))
+    at = ngspice.single(found, "stop_time") * 1e6
+    if ngspice.single(found, "failed") > 0.5:
+        raise ngspice.SimulationError(f"the controller stopped with FAIL after {count} cycles, at {at:.1f} us")
+    raise ngspice.SimulationError(f"the controller reached neither DONE nor FAIL by {at:.1f} us, after {count} cycles")
 
 
 def saved_nodes(cells):
@@ -128,7 +213,7 @@ def control_measures(cells):
         lines += [f"let dq_{label} = {terms}", f"print dq_{label}"]
     for k in range(8):
         lines += [f"meas tran count{k} find v(cycle{k}_a) at=$&t_count"]
-    lines.append("let cycles = " + " + ".join(f"{2 ** k} * (count{k} > 0.9)" for k in range(8)))
+    lines.append("let cycles = " + " + ".join(f"{2 ** k} * (count{k} gt 0.9)" for k in range(8)))
     lines.append("print cycles")
     for pin in column.PINS:
         lines.append(f"meas tran high_{pin.lower()} max v({pin}) from={START:.9g} to=$&done_at")

@@ -1,6 +1,6 @@
 // Cell tuning controller
 // The time scale matches the d_cosim wrapper, whose shim ticks at the finest precision in the image.
-`timescale 100ns / 100ns
+`timescale 1us / 1us
 
 module tune_controller #(
   parameter int MAX_CYCLES = 100,

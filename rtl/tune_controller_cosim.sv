@@ -1,16 +1,18 @@
 // Tune controller for d_cosim
-`timescale 100ns / 100ns
+`timescale 1us / 1us
 
 // One input and one output vector, because d_cosim maps ports by position. The clock runs here, so
-// only output edges reach the analog solver. The 100 ns time step is deliberate: the Icarus shim cannot
-// go back in time, and ngspice rejects analog steps of up to about 70 ns after it has advanced the
-// digital side to a clock edge. Shorter rejections stay within one tick and are harmless, because the
-// outputs change only on clock edges.
+// only output edges reach the analog solver. The 1 us time unit is deliberate: the Icarus shim cannot
+// go back in time, and ngspice rejects an analog step after it has advanced the digital side past a clock
+// edge. A rejection within one tick is harmless, because the outputs change only on clock edges, so the
+// tick bounds the analog step that the transient may take. The clock period is two ticks.
 module tune_controller_cosim #(
-  parameter int HALF_PERIOD = 5,
-  parameter int UNIT_CYCLES = 2,
-  parameter int PRECHARGE_CYCLES = 2,
-  parameter int SETTLE_CYCLES = 4
+  parameter int HALF_PERIOD = 1,
+  parameter int UNIT_CYCLES = 1,
+  parameter int PRECHARGE_CYCLES = 1,
+  parameter int SETTLE_CYCLES = 2,
+  parameter int SETUP_CYCLES = 1,
+  parameter int STROBE_CYCLES = 1
 ) (
   input  logic [6:0]  control,
   output logic [23:0] status
@@ -26,7 +28,10 @@ module tune_controller_cosim #(
   always #(HALF_PERIOD) clk = ~clk;
 
   // control is {column, row_address[2:0], comp, start, rst_n}
-  tune_controller controller (
+  tune_controller #(
+    .SETUP_CYCLES(SETUP_CYCLES),
+    .STROBE_CYCLES(STROBE_CYCLES)
+  ) controller (
     .clk(clk),
     .rst_n(control[0]),
     .start(control[1]),

@@ -113,7 +113,6 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `make test` | Runs the unit tests of the measurement code and the controller's Icarus self-test |
 | `make sim BENCH=function CORNER=tt` | Runs one bench at one corner through `signoff sim` |
 | `make signoff` | Runs the whole sign-off, as CI does |
-| `make tune-transient CORNER=tt` | Runs the whole tune sequence of one cell under the controller, which takes hours of CPU and is not part of the sign-off |
 | `make results` | Writes the results tables of this README and the datasheet from the last sign-off run |
 | `make plots` | Draws the datasheet plots from the last sign-off run |
 | `make review` | Runs by hand, at tt, the extra benches that feed no row (slope map, channel fit, read path, drivers' levels, d_cosim demonstration); CI does not run them |
