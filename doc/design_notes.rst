@@ -334,6 +334,13 @@ microsecond at the 100 ns step limit. With the controller's 1 us tick (see the n
 limit is 1 us. The same 360 us at tt then took 51,300 Newton iterations against 62,700, with no reversal,
 and the tuned cell's charge at each of the eight strobes agreed within 10 uV.
 
+In the first whole sign-off with the tune sequence at every corner, the five tune runs took 86.5 minutes
+between their first and last files (23.0 at ff_hot with 93 cycles, 18.3 at tt, 17.9 at sf_cold, 13.8 at
+ss_cold, 13.4 at fs_cold), about 13 CPU seconds a cycle, against the plan's 8 minutes a corner. The whole
+of ``.ci/run`` took 198.3 CPU minutes with the build, which leaves almost no room under the 200 of the
+plan. A step limit of one level time in the linearity staircase, instead of a fifth of it, would have
+saved about 5 minutes but moved the nominal figure at tt from 0.794% to 0.829%, so it was not taken.
+
 Tune read error from the supply ramp
 ------------------------------------
 
@@ -350,12 +357,27 @@ full supply, so the transient and the reads share one frame. At ss_cold the read
 Half-selected cell disturbed in tuning (open)
 ---------------------------------------------
 
-Over a whole tune sequence the other cell on the tuned row, N2, gains 0.69 mV of programmed charge at
-ss_cold and 1.43 mV at ff_hot, 1.4% and 2.1% of its 1 uA read against the 0.5% disturb limit, while every
-cell off that row moves by less than 0.24 mV. N2 shares the selected row's control gate at VCGP_SEL in every
-program pulse and is inhibited only by its bit line at VS, so a channel current while its bit line lags VS
-on the ramps, or during the dip of VS at the start of each pulse, would inject into it. Neither has been
-traced yet.
+In the tune runs with the controller's earlier 100 ns tick and 100 ns step limit, the other cell on the tuned
+row, N2, gained 0.69 mV of programmed charge over the sequence at ss_cold and 1.43 mV at ff_hot, 1.4% and
+2.1% of its 1 uA read against the 0.5% disturb limit, while every cell off that row moved by less than
+0.24 mV. With the 1 us tick and step limit of the sign-off, N2 moved by +0.09 mV at ss_cold and -0.13 mV at
+ff_hot, and the disturb figure is 0.05% to 0.25% at the five corners. The sequence, its timing and the
+pulse levels are the same in both, so the difference is the simulation's. The two-cycle comparison in the
+note on the tune transient's CPU already showed N2's charge moving by -3 uV to +18 uV between solver
+settings, where cells off the row agreed within 0.2 uV. N2 shares the selected control gate at VCGP_SEL
+in every program pulse and is inhibited only by its bit line at VS, so its charge follows the few tens of
+nanoseconds in which that bit line lags VS, which the solver resolves differently at each setting. Which
+figure is closer has not been settled. A run of the whole sequence at trtol 7 and a 100 ns step limit at
+ss_cold and ff_hot, about an hour of CPU each, would bound it.
+
+Start-up figure from trapezoidal ringing
+----------------------------------------
+
+With the charge tolerance at 1e-14 C the start-up bench gave 59 us at ss_cold against 2.4 us before. IOUT,
+the current of the bench's 0.8 V output source, had settled within 4 us but then alternated by 1.7% from
+one time point to the next until the end of the record, the point-to-point ringing of trapezoidal
+integration, and the settling band of 1% never held. The bench now integrates with Gear's method, which
+gave 2.39 us at ss_cold, against 2.40 us with the old charge tolerance and trapezoidal integration.
 
 Input pin lifted on row selection
 ---------------------------------

@@ -258,7 +258,10 @@ def startup_body(charges, start, stop, values):
     lines = [text]
     for pin, value in values.items():
         lines.append(f"VC_{pin} CTRL_{pin} 0 PWL(0 0 {start} 0 {start + 10e-9} {value * 1e6:.9g})")
-    lines += [column.SOLVER, f".tran 10n {stop}", ".control", "run", "wrdata startup.txt i(VIOUT)", "echo startup_done = 1", ".endc"]
+    # Gear integration, because trapezoidal integration left IOUT, the current of the bench's output source,
+    # alternating by 1.7% from one time point to the next at ss_cold
+    lines += [column.SOLVER, ".options method=gear", f".tran 10n {stop}", ".control", "run", "wrdata startup.txt i(VIOUT)",
+              "echo startup_done = 1", ".endc"]
     return "\n".join(lines)
 
 

@@ -144,7 +144,7 @@ def sequence(columns, unit_time, vdd):
     if not time or any(len(values) != len(time) for values in columns[1:]):
         raise ValueError("the sequence needs equal columns of time, PULSE, MODE1, MODE0, STROBE and COMP")
     step = time[1] - time[0] if len(time) > 1 else 0.0
-    pulses, start = [], None
+    found, start = [], None
     for k in range(len(time)):
         if high(pulse[k]) and start is None:
             start = k
@@ -162,9 +162,9 @@ def sequence(columns, unit_time, vdd):
             last = strobed[0]
             while last + 1 < len(time) and high(strobe[last + 1]):
                 last += 1
-            pulses.append((polarity, code, high(comp[last])))
+            found.append((polarity, code, high(comp[last])))
             start = None
-    return pulses
+    return found
 
 
 def stop_state():
