@@ -108,7 +108,7 @@ their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 14e9d59, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -123,36 +123,36 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
      - Status
    * - Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array)
      - at most 3
-     - 1.8903
+     - 1.8918
      - %
      - sf_cold sample 4
-     - 0.94234
-     - 1.8903
+     - 0.96241
+     - 1.8918
      - met on the schematic
    * - Tune/read cycles to take one cell from erased to 100 nA
      - at most 100
+     - 93
      -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - ff_hot
+     - 56
+     - 93
+     - met on the schematic
    * - Final read error of the tuned cell against 100 nA
      - at most 2
-     -  
+     - 1.6179
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - ff_hot
+     - 0.016994
+     - 1.6179
+     - met on the schematic
    * - Largest read-current change of any other cell during that tuning sequence
      - at most 0.5
-     -  
+     - 0.24658
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - sf_cold
+     - 0.046776
+     - 0.24658
+     - met on the schematic
    * - Worst error of all 16 weights trimmed to 10 nA (model under the controller)
      - at most 5
      -  
@@ -219,12 +219,12 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
      - met on the schematic
    * - Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA
      - at most 2
-     -  
+     - 1.9978
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - ff_hot
+     - 0.76957
+     - 1.9978
+     - met on the schematic
    * - Bit-line clamp loop phase margin, worst over the bit-line current range of read and tune modes
      - at least 60
      - 67.713
@@ -235,11 +235,11 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
      - met on the schematic
    * - Time from zero bit-line current to the output within 1% of its final value
      - at most 20
-     - 2.9768
+     - 2.9744
      - us
      - ff_hot
-     - 2.3994
-     - 2.9768
+     - 2.3908
+     - 2.9744
      - met on the schematic
    * - Model output current against the transistor column, same weights and inputs
      - at most 3
@@ -307,28 +307,28 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
      - met on the schematic
    * - Read-current change of a 100 nA cell after one code-0 program pulse (R3)
      - at most 0.5
-     -  
+     - 0.24912
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - sf_cold
+     - 0.12142
+     - 0.24912
+     - met on the schematic
    * - Smallest erase step over smallest program step on a 100 nA cell (R3)
      - at least 0.5, at most 2
+     - 11.892
      -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - ss_cold
+     - 2.4971
+     - 11.892
+     - missed on the schematic
    * - Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1)
      - at most 0
-     -  
+     - 0
      - mV
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met on the schematic
    * - Level shifter driven from a real 1.8 V inverter switches (R4)
      - at least 1
      - 1
@@ -339,51 +339,51 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
      - met on the schematic
    * - Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5)
      - at least 0
-     -  
+     - 7.6235
      - mV
-     -  
-     -  
-     -  
-     - not measured
+     - ss_cold
+     - 7.6235
+     - 291
+     - met on the schematic
    * - Highest voltage on the 1.8 V side of the read path over the tune sequence (R5)
      - at most 1.98
-     -  
+     - 2.0392
      - V
-     -  
-     -  
-     -  
-     - not measured
+     - ff_hot
+     - 1.7113
+     - 2.0392
+     - missed on the schematic
    * - Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
      - at least -3.8, at most 3.8
-     - 0.3245
+     - 0.32445
      - %
      - ff_hot, 3sigma of 5 samples
-     - 0.076556
-     - 0.3245
+     - 0.063029
+     - 0.32445
      - met on the schematic
    * - Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7)
      - at least -1.5, at most 1.5
-     - 0.12583
+     - 0.12593
      - %
      - tt, 3sigma of 5 samples
-     - -0.057043
-     - 0.12583
+     - -0.074491
+     - 0.12593
      - met on the schematic
    * - Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
      - at least -0.6, at most 0.6
-     - -0.11536
+     - -0.13849
      - %
      - ss_cold, 3sigma of 5 samples
-     - -0.11536
-     - 0.10517
+     - -0.13849
+     - 0.081141
      - met on the schematic
    * - Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7)
      - at least -0.51, at most 0.51
-     - -0.046724
+     - -0.051657
      - %
      - ss_cold, 3sigma of 5 samples
-     - -0.046724
-     - 0.016922
+     - -0.051657
+     - 0.019762
      - met on the schematic
    * - Highest VDD seen while the supplies come up in either order (R8)
      - at most 1.98
@@ -406,23 +406,23 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
      - 0.10426
      - %
      - ss_cold
-     - 0
+     - 0.0016779
      - 0.10426
      - missed on the schematic
    * - Read-current change of an unselected cell after ten 5 V control-gate pulses
      - at most 0.05
-     - 0.00020905
+     - 0.0014178
      - %
      - tt
-     - 0.00020905
-     - 0.00020905
+     - 0.0014178
+     - 0.0014178
      - met on the schematic
    * - Operating points of the whole column that needed gmin or source stepping (V3)
      - at most 0
      - 7
      -  
      - ss_cold
-     - 5
+     - 4
      - 7
      - missed on the schematic
    * - Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA
@@ -435,19 +435,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 1.069
+     - 0.9049
      - s
      - tt
-     - 1.069
-     - 1.069
+     - 0.9049
+     - 0.9049
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 73.63
+     - 28.24
      - s
      - tt
-     - 73.63
-     - 73.63
+     - 28.24
+     - 28.24
      - measured on the schematic (stretch)
 
 .. end of results

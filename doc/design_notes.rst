@@ -238,7 +238,7 @@ at 89.5 us (rising edge of the second verify) as the saved nodes or the integrat
 stays low there and no line of the array moves. The solver names VINH's branch, VSS's branch with the
 level pins as current sources, and the output meter in gear integration, so the stiff event is the latch
 itself. With the latch now reset while STROBE is low, STROBE held high until MODE changes, the new
-precharge-buffer enables and the input charge of -0.32 V, the make target ``tune-transient`` at tt stops
+precharge-buffer enables and the input charge of -0.32 V, the whole tune transient at tt stopped
 earlier, at 56.6 us, where the controller's timing puts its first strobe, and the solver names VPROG's
 branch.
 
@@ -277,7 +277,7 @@ verify at trtol 7 the second pulse moved the tuned cell by -222 uV and N2 by les
 is known to be the closer one, so a pulse's charge in this transient is uncertain by tens of microvolts at
 either setting. A run at trtol 1 and reltol 1e-6 to the first verify would settle which.
 
-The make target ``tune-transient`` at tt with trtol 7 was still running without a stop after 65 CPU minutes
+The whole tune transient at tt with trtol 7 was still running without a stop after 65 CPU minutes
 of its transient, about twenty times the CPU that the stop at 56.6 us had taken, and it was then ended
 unfinished, so how far it got is not known.
 
@@ -337,8 +337,9 @@ and the tuned cell's charge at each of the eight strobes agreed within 10 uV.
 In the first whole sign-off with the tune sequence at every corner, the five tune runs took 86.5 minutes
 between their first and last files (23.0 at ff_hot with 93 cycles, 18.3 at tt, 17.9 at sf_cold, 13.8 at
 ss_cold, 13.4 at fs_cold), about 13 CPU seconds a cycle, against the plan's 8 minutes a corner. The whole
-of ``.ci/run`` took 198.3 CPU minutes with the build, which leaves almost no room under the 200 of the
-plan. A step limit of one level time in the linearity staircase, instead of a fifth of it, would have
+of ``.ci/run`` took 198.3 CPU minutes with the build while six other bench runs shared the machine for part
+of the time, and 147.6 CPU minutes in the next run, with nothing else running (the tune runs 8.8 to 16.3
+minutes each). A step limit of one level time in the linearity staircase, instead of a fifth of it, would have
 saved about 5 minutes but moved the nominal figure at tt from 0.794% to 0.829%, so it was not taken.
 
 Tune read error from the supply ramp

@@ -38,14 +38,14 @@ not yet built are in `signoff/pending` with their reasons, and `signoff` prints 
 
 <!-- results: written by scripts/results.py -->
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 14e9d59, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array) | at most 3 | 1.8903 | % | sf_cold sample 4 | 0.94234 | 1.8903 | met on the schematic |
-| Tune/read cycles to take one cell from erased to 100 nA | at most 100 |  |  |  |  |  | not measured |
-| Final read error of the tuned cell against 100 nA | at most 2 |  | % |  |  |  | not measured |
-| Largest read-current change of any other cell during that tuning sequence | at most 0.5 |  | % |  |  |  | not measured |
+| Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array) | at most 3 | 1.8918 | % | sf_cold sample 4 | 0.96241 | 1.8918 | met on the schematic |
+| Tune/read cycles to take one cell from erased to 100 nA | at most 100 | 93 |  | ff_hot | 56 | 93 | met on the schematic |
+| Final read error of the tuned cell against 100 nA | at most 2 | 1.6179 | % | ff_hot | 0.016994 | 1.6179 | met on the schematic |
+| Largest read-current change of any other cell during that tuning sequence | at most 0.5 | 0.24658 | % | sf_cold | 0.046776 | 0.24658 | met on the schematic |
 | Worst error of all 16 weights trimmed to 10 nA (model under the controller) | at most 5 |  | % |  |  |  | not measured |
 | Worst error of all 16 weights trimmed to 1 uA (model under the controller) | at most 2 |  | % |  |  |  | not measured |
 | Stretch: all 16 weights within 1% at 1 uA (model) | at most 1 |  | % |  |  |  | not measured (stretch) |
@@ -54,9 +54,9 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
 | Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array) | at least 300000 | 7.0902e+06 | Hz | ff_hot | 7.0902e+06 | 9.9311e+06 | met on the schematic |
 | Read power from every supply at 1.8 V and 27 C with every cell at 1 uA | at most 90 | 54.135 | uW | tt | 54.135 | 54.135 | met on the schematic |
 | Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical) | at most 2 | 1.1905 | % | tt | 1.1905 | 1.1905 | met on the schematic |
-| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA | at most 2 |  | % |  |  |  | not measured |
+| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA | at most 2 | 1.9978 | % | ff_hot | 0.76957 | 1.9978 | met on the schematic |
 | Bit-line clamp loop phase margin, worst over the bit-line current range of read and tune modes | at least 60 | 67.713 | deg | ss_cold | 67.713 | 80.399 | met on the schematic |
-| Time from zero bit-line current to the output within 1% of its final value | at most 20 | 2.9768 | us | ff_hot | 2.3994 | 2.9768 | met on the schematic |
+| Time from zero bit-line current to the output within 1% of its final value | at most 20 | 2.9744 | us | ff_hot | 2.3908 | 2.9744 | met on the schematic |
 | Model output current against the transistor column, same weights and inputs | at most 3 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Controller outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
@@ -65,33 +65,32 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 050ad1e, on 
 | Worst hold slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1) | at most 0.1 | 3.0807e-10 | nA | ff_hot | 1.9599e-19 | 3.0807e-10 | met on the schematic |
 | Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2) | at most 10 | 9.0459 | % | ff_hot | 7.4518 | 9.0459 | met on the schematic |
-| Read-current change of a 100 nA cell after one code-0 program pulse (R3) | at most 0.5 |  | % |  |  |  | not measured |
-| Smallest erase step over smallest program step on a 100 nA cell (R3) | at least 0.5, at most 2 |  |  |  |  |  | not measured |
-| Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1) | at most 0 |  | mV |  |  |  | not measured |
+| Read-current change of a 100 nA cell after one code-0 program pulse (R3) | at most 0.5 | 0.24912 | % | sf_cold | 0.12142 | 0.24912 | met on the schematic |
+| Smallest erase step over smallest program step on a 100 nA cell (R3) | at least 0.5, at most 2 | 11.892 |  | ss_cold | 2.4971 | 11.892 | missed on the schematic |
+| Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1) | at most 0 | 0 | mV | tt | 0 | 0 | met on the schematic |
 | Level shifter driven from a real 1.8 V inverter switches (R4) | at least 1 | 1 |  | fs_cold | 1 | 1 | met on the schematic |
-| Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5) | at least 0 |  | mV |  |  |  | not measured |
-| Highest voltage on the 1.8 V side of the read path over the tune sequence (R5) | at most 1.98 |  | V |  |  |  | not measured |
-| Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -3.8, at most 3.8 | 0.3245 | % | ff_hot, 3sigma of 5 samples | 0.076556 | 0.3245 | met on the schematic |
-| Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7) | at least -1.5, at most 1.5 | 0.12583 | % | tt, 3sigma of 5 samples | -0.057043 | 0.12583 | met on the schematic |
-| Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.6, at most 0.6 | -0.11536 | % | ss_cold, 3sigma of 5 samples | -0.11536 | 0.10517 | met on the schematic |
-| Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.51, at most 0.51 | -0.046724 | % | ss_cold, 3sigma of 5 samples | -0.046724 | 0.016922 | met on the schematic |
+| Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5) | at least 0 | 7.6235 | mV | ss_cold | 7.6235 | 291 | met on the schematic |
+| Highest voltage on the 1.8 V side of the read path over the tune sequence (R5) | at most 1.98 | 2.0392 | V | ff_hot | 1.7113 | 2.0392 | missed on the schematic |
+| Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -3.8, at most 3.8 | 0.32445 | % | ff_hot, 3sigma of 5 samples | 0.063029 | 0.32445 | met on the schematic |
+| Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7) | at least -1.5, at most 1.5 | 0.12593 | % | tt, 3sigma of 5 samples | -0.074491 | 0.12593 | met on the schematic |
+| Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.6, at most 0.6 | -0.13849 | % | ss_cold, 3sigma of 5 samples | -0.13849 | 0.081141 | met on the schematic |
+| Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.51, at most 0.51 | -0.051657 | % | ss_cold, 3sigma of 5 samples | -0.051657 | 0.019762 | met on the schematic |
 | Highest VDD seen while the supplies come up in either order (R8) | at most 1.98 | 1.9798 | V | ff_hot | 1.6199 | 1.9798 | met on the schematic |
 | Largest current through both source switches at once during power-up (R8) | at most 1e-08 | 1.0231e-06 | A | ff_hot | 4.5821e-14 | 1.0231e-06 | missed on the schematic |
-| Largest read-current change of any cell after every pulse with no row selected | at most 0.05 | 0.10426 | % | ss_cold | 0 | 0.10426 | missed on the schematic |
-| Read-current change of an unselected cell after ten 5 V control-gate pulses | at most 0.05 | 0.00020905 | % | tt | 0.00020905 | 0.00020905 | met on the schematic |
-| Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | ss_cold | 5 | 7 | missed on the schematic |
+| Largest read-current change of any cell after every pulse with no row selected | at most 0.05 | 0.10426 | % | ss_cold | 0.0016779 | 0.10426 | missed on the schematic |
+| Read-current change of an unselected cell after ten 5 V control-gate pulses | at most 0.05 | 0.0014178 | % | tt | 0.0014178 | 0.0014178 | met on the schematic |
+| Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | ss_cold | 4 | 7 | missed on the schematic |
 | Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA | at least 0 | 0.2472 | V | sf_cold | 0.2472 | 0.444 | met on the schematic |
-| CPU seconds of one operating point of the whole column (R10) | no limit | 1.069 | s | tt | 1.069 | 1.069 | measured on the schematic (stretch) |
-| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 73.63 | s | tt | 73.63 | 73.63 | measured on the schematic (stretch) |
+| CPU seconds of one operating point of the whole column (R10) | no limit | 0.9049 | s | tt | 0.9049 | 0.9049 | measured on the schematic (stretch) |
+| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 28.24 | s | tt | 28.24 | 28.24 | measured on the schematic (stretch) |
 
 <!-- end of results -->
 
-Where one corner gave no figure, the table shows the whole row as not measured. In the same run the other
-corners gave these figures. The function error was 1.19% at tt, 0.77% at ss_cold, 1.998% at ff_hot and
-1.91% at sf_cold, and no figure at fs_cold, where a trim's operating point failed. The smallest program step
-was 0.12% to 0.25% and the step ratio 2.5 to 12 at those four corners, so the ratio misses its 0.5 to 2.
-The tune rows have no figure because the sign-off runs only the channel fit and trim of the tune bench
-(see `signoff/pending`).
+Every transistor row gives a figure at every corner that it names. The tune rows come from the whole tune
+sequence of cell P2, from erased to 100 nA under the controller in d_cosim, at each corner. It took 56 to 93
+cycles, left a final read error of 0.017% to 1.62% and a disturb of 0.05% to 0.25%. The disturb figure rests
+on the sign-off's solver settings: runs with the controller's earlier 100 ns tick gave 1.4% at ss_cold and
+2.1% at ff_hot from the same sequence, and which is closer is not settled (see the design notes).
 
 ## Using the IP
 
@@ -139,27 +138,29 @@ reruns of the planted faults are not counted.
 
 | Bench | Runs | Mean s | Longest s | Corners and samples |
 |---|---|---|---|---|
-| ac | 5 | 92 | 97 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| anchor | 1 | 5 | 5 | tt |
-| clamp_loop | 5 | 3 | 3 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| column_speed | 5 | 28 | 89 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| comparator | 25 | 86 | 103 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| function | 5 | 252 | 547 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| inhibit | 3 | 6 | 7 | ff_hot, fs_cold, sf_cold |
-| linearity | 25 | 193 | 259 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| noise | 10 | 48 | 56 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
-| null | 5 | 424 | 446 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| power | 1 | 44 | 44 | tt |
-| powerup | 2 | 6 | 6 | ff_hot, fs_cold |
+| ac | 5 | 60 | 66 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| anchor | 1 | 2 | 2 | tt |
+| clamp_loop | 5 | 2 | 2 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| column_speed | 5 | 17 | 38 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| comparator | 25 | 19 | 23 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| function | 5 | 119 | 140 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| inhibit | 3 | 4 | 4 | ff_hot, fs_cold, sf_cold |
+| linearity | 25 | 101 | 115 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| noise | 10 | 35 | 41 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
+| null | 5 | 145 | 157 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| power | 1 | 34 | 34 | tt |
+| powerup | 2 | 4 | 5 | ff_hot, fs_cold |
 | shifter_contention | 1 | 1 | 1 | fs_cold |
-| startup | 5 | 55 | 59 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| steps | 5 | 229 | 276 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| tune | 5 | 36 | 50 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| startup | 5 | 29 | 35 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| steps | 5 | 48 | 59 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| tune | 5 | 714 | 978 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 
-Added up, the runs took 219 minutes. That sum counts time spent waiting for a core as well, so it
+Added up, the runs took 151 minutes. That sum counts time spent waiting for a core as well, so it
 is an upper bound on their CPU time, which the whole sign-off must keep within 200 minutes.
 
 <!-- end of cpu -->
 
-The same run of `.ci/run`, build and tests included, took 30.4 minutes of wall time and 192.5 minutes of
-user CPU time on 8 cores, as its own `time` reported.
+The same run of `.ci/run`, build and tests included, took 21.5 minutes of wall time and 147.6 minutes of
+user CPU time on 8 cores, as its own `time` reported. The run of the commit before it, while six other bench runs
+shared the machine for part of the time, took 198.3 minutes, so the margin to the plan's 200 depends on
+what else the machine runs.
