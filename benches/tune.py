@@ -31,8 +31,11 @@ try:
     text = text.replace(f'.include "{corner.root / "circuits/fgcell.spice"}"', f'.include "{corner.root / "circuits/fgcell.spice"}"\n.include "{fitted}"')
     found = ngspice.run(corner, "tune", text, timeout=5400)
     columns = tune.read_sequence(corner.folder / tune.SEQUENCE_FILE)
-    for number, (polarity, code, above) in enumerate(tune.sequence(columns, tune.UNIT_TIME, corner.vdd), start=1):
-        print(f"  cycle {number}: {polarity} code {code}, COMP {'high' if above else 'low'}")
+    cycles_seen = tune.sequence(columns, tune.UNIT_TIME, corner.vdd)
+    for number, (polarity, code, above, held) in enumerate(cycles_seen, start=1):
+        print(f"  cycle {number}: {polarity} code {code}, COMP {'high' if above else 'low'}"
+              + ("" if held else ", then changed while STROBE was high"))
+    comp_changes = sum(1 for *_, held in cycles_seen if not held)
     tune.outcome(found)
     cycles = int(round(ngspice.single(found, "cycles")))
     changes = {cell: ngspice.single(found, f"dq_{cell[0]}{cell[1]}") for cell in column.CELLS}
@@ -59,6 +62,7 @@ highest = max(line_highs, key=line_highs.get)
 lowest = min(line_lows, key=line_lows.get)
 print(f"  lines from {line_lows[lowest]:.3f} V ({lowest}) to {line_highs[highest]:.3f} V ({highest}), VPROG {corner.vprog:g} V")
 print(f"cycles = {cycles}")
+print(f"comp_changes = {comp_changes}")
 print(f"read_err_pct = {read_error:.6g}")
 print(f"disturb_pct = {disturb:.6g}")
 print(f"pin_high_v = {max(pins):.6g}")

@@ -371,6 +371,18 @@ nanoseconds in which that bit line lags VS, which the solver resolves differentl
 figure is closer has not been settled. A run of the whole sequence at trtol 7 and a 100 ns step limit at
 ss_cold and ff_hot, about an hour of CPU each, would bound it.
 
+COMP does not hold through the strobe at ff_hot (open)
+------------------------------------------------------
+
+The tune bench's sequence report reads COMP on the step grid through every verify. At ff_hot, in 9 of the 93
+verify windows of the sequence, COMP resolved high when STROBE rose and fell back low 2 to 4 us later while
+STROBE was still high, in each case with the tuned cell near its target. The controller samples COMP
+through two flip-flops and decides two clocks after STROBE rises, so at ff_hot its decision depends on when
+COMP falls. The DONE that ended the sequence came from a sample taken at 9529.5 us, just before COMP fell at
+about 9529.7 us, and the cell then read 98.4 nA. At the other four corners COMP held through every window.
+The latch is meant to keep COMP until STROBE falls (design review D3). Which node lets it go at 85 C, near
+balance, is not traced yet. The project row comp_hold counts such windows.
+
 Start-up figure from trapezoidal ringing
 ----------------------------------------
 

@@ -134,10 +134,11 @@ def read_sequence(path):
 
 
 def sequence(columns, unit_time, vdd):
-    """Pulses of a tune run as (polarity, code, COMP after the next strobe), from the grid columns.
+    """Pulses of a tune run as (polarity, code, COMP after the next strobe, COMP held), from the grid columns.
 
     columns holds time and then one list per net of SEQUENCE_NETS. A pulse's code is its width over the
-    unit time, less one. COMP is read on the last grid point at which that verify's STROBE is high.
+    unit time, less one. COMP is read on the second grid point of the verify's STROBE window, after the
+    latch has resolved, and it is held when it keeps that value until STROBE falls.
     """
     time, pulse, mode1, mode0, strobe, comp = columns
     high = lambda value: value > vdd / 2
@@ -162,7 +163,10 @@ def sequence(columns, unit_time, vdd):
             last = strobed[0]
             while last + 1 < len(time) and high(strobe[last + 1]):
                 last += 1
-            found.append((polarity, code, high(comp[last])))
+            window = [high(comp[j]) for j in range(strobed[0] + 1, last + 1)]
+            if len(window) < 2:
+                raise ValueError(f"the strobe after the pulse at {time[start] * 1e6:.1f} us is shorter than two grid steps")
+            found.append((polarity, code, window[0], len(set(window)) == 1))
             start = None
     return found
 

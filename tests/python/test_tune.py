@@ -84,13 +84,17 @@ def test_missing_stop_state_fails():
 
 
 def grid(pulses, step=1e-6, vdd=1.8):
-    """Step-grid columns for a run of (polarity, width in grid steps, COMP) pulses, each followed by a verify."""
+    """Grid columns for (polarity, width in grid points, COMP, COMP held) pulses, each followed by a verify.
+
+    The STROBE window has four points: the edge itself with COMP still low, then three with COMP at its
+    decision, the last of which drops to low when COMP is not held.
+    """
     columns = [[] for _ in range(6)]
     def add(pulse, mode1, mode0, strobe, comp):
         columns[0].append(len(columns[0]) * step)
         for index, value in enumerate((pulse, mode1, mode0, strobe, comp), start=1):
             columns[index].append(value * vdd)
-    for polarity, width, above in pulses:
+    for polarity, width, above, held in pulses:
         mode0 = 1 if polarity == "erase" else 0
         add(0, 1, mode0, 0, 0)
         for _ in range(width):
@@ -98,27 +102,35 @@ def grid(pulses, step=1e-6, vdd=1.8):
         add(0, 0, 1, 0, 0)
         add(0, 0, 1, 1, 0)
         add(0, 0, 1, 1, int(above))
+        add(0, 0, 1, 1, int(above))
+        add(0, 0, 1, 1, int(above and held))
         add(0, 0, 0, 0, 0)
     return columns
 
 
 def test_sequence_known_answer():
     # 2 us unit on a 0.25 us grid: widths of 8, 17 and 7 points are codes 0, 1 and 0
-    runs = [("program", 8, False), ("program", 17, True), ("erase", 7, False)]
+    runs = [("program", 8, False, True), ("program", 17, True, True), ("erase", 7, False, True)]
     found = tune.sequence(grid(runs, step=0.25e-6), 2e-6, 1.8)
-    assert found == [("program", 0, False), ("program", 1, True), ("erase", 0, False)]
+    assert found == [("program", 0, False, True), ("program", 1, True, True), ("erase", 0, False, True)]
 
 
 def test_sequence_code_follows_the_unit():
-    found = tune.sequence(grid([("program", 8, False)]), 4e-6, 1.8)
-    assert found == [("program", 1, False)]
+    found = tune.sequence(grid([("program", 8, False, True)]), 4e-6, 1.8)
+    assert found == [("program", 1, False, True)]
+
+
+def test_sequence_finds_comp_that_falls_while_strobed():
+    runs = [("program", 2, True, False), ("program", 2, True, True), ("erase", 2, True, False)]
+    found = tune.sequence(grid(runs), 2e-6, 1.8)
+    assert found == [("program", 0, True, False), ("program", 0, True, True), ("erase", 0, True, False)]
 
 
 def test_sequence_garbled_input_fails():
-    columns = grid([("program", 2, False)])
+    columns = grid([("program", 2, False, True)])
     with pytest.raises(ValueError):
         tune.sequence([columns[0][:-1]] + columns[1:], 2e-6, 1.8)
-    unstrobed = grid([("program", 2, False)])
+    unstrobed = grid([("program", 2, False, True)])
     unstrobed[4] = [0.0] * len(unstrobed[4])
     with pytest.raises(ValueError):
         tune.sequence(unstrobed, 2e-6, 1.8)

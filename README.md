@@ -90,7 +90,9 @@ Every transistor row gives a figure at every corner that it names. The tune rows
 sequence of cell P2, from erased to 100 nA under the controller in d_cosim, at each corner. It took 56 to 93
 cycles, left a final read error of 0.017% to 1.62% and a disturb of 0.05% to 0.25%. The disturb figure rests
 on the sign-off's solver settings: runs with the controller's earlier 100 ns tick gave 1.4% at ss_cold and
-2.1% at ff_hot from the same sequence, and which is closer is not settled (see the design notes).
+2.1% at ff_hot from the same sequence, and which is closer is not settled (see the design notes). At ff_hot
+COMP fell back low while STROBE was still high in 9 of the 93 verify windows, so the controller's decisions
+there depend on when it samples (row comp_hold, pending).
 
 ## Using the IP
 
