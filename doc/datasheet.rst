@@ -108,7 +108,7 @@ their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 14e9d59, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -425,6 +425,14 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 14e9d59, on 
      - 4
      - 7
      - missed on the schematic
+   * - Verify windows of the tune sequence in which COMP changed while STROBE was high (D3)
+     - at most 0
+     - 9
+     -  
+     - ff_hot
+     - 0
+     - 9
+     - missed on the schematic
    * - Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA
      - at least 0
      - 0.2472
@@ -435,19 +443,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 14e9d59, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 0.9049
+     - 0.9301
      - s
      - tt
-     - 0.9049
-     - 0.9049
+     - 0.9301
+     - 0.9301
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 28.24
+     - 23.2
      - s
      - tt
-     - 28.24
-     - 28.24
+     - 23.2
+     - 23.2
      - measured on the schematic (stretch)
 
 .. end of results

@@ -338,8 +338,8 @@ In the first whole sign-off with the tune sequence at every corner, the five tun
 between their first and last files (23.0 at ff_hot with 93 cycles, 18.3 at tt, 17.9 at sf_cold, 13.8 at
 ss_cold, 13.4 at fs_cold), about 13 CPU seconds a cycle, against the plan's 8 minutes a corner. The whole
 of ``.ci/run`` took 198.3 CPU minutes with the build while six other bench runs shared the machine for part
-of the time, and 147.6 CPU minutes in the next run, with nothing else running (the tune runs 8.8 to 16.3
-minutes each). A step limit of one level time in the linearity staircase, instead of a fifth of it, would have
+of the time, then 147.6 and 178.6 CPU minutes in two more runs with nothing else of this project running
+(the tune runs 8.8 to 16.3 and 11.2 to 20.4 minutes each), with the same figures in all three. A step limit of one level time in the linearity staircase, instead of a fifth of it, would have
 saved about 5 minutes but moved the nominal figure at tt from 0.794% to 0.829%, so it was not taken.
 
 Tune read error from the supply ramp

@@ -38,7 +38,7 @@ not yet built are in `signoff/pending` with their reasons, and `signoff` prints 
 
 <!-- results: written by scripts/results.py -->
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 14e9d59, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -80,9 +80,10 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 14e9d59, on 
 | Largest read-current change of any cell after every pulse with no row selected | at most 0.05 | 0.10426 | % | ss_cold | 0.0016779 | 0.10426 | missed on the schematic |
 | Read-current change of an unselected cell after ten 5 V control-gate pulses | at most 0.05 | 0.0014178 | % | tt | 0.0014178 | 0.0014178 | met on the schematic |
 | Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | ss_cold | 4 | 7 | missed on the schematic |
+| Verify windows of the tune sequence in which COMP changed while STROBE was high (D3) | at most 0 | 9 |  | ff_hot | 0 | 9 | missed on the schematic |
 | Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA | at least 0 | 0.2472 | V | sf_cold | 0.2472 | 0.444 | met on the schematic |
-| CPU seconds of one operating point of the whole column (R10) | no limit | 0.9049 | s | tt | 0.9049 | 0.9049 | measured on the schematic (stretch) |
-| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 28.24 | s | tt | 28.24 | 28.24 | measured on the schematic (stretch) |
+| CPU seconds of one operating point of the whole column (R10) | no limit | 0.9301 | s | tt | 0.9301 | 0.9301 | measured on the schematic (stretch) |
+| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 23.2 | s | tt | 23.2 | 23.2 | measured on the schematic (stretch) |
 
 <!-- end of results -->
 
@@ -140,29 +141,29 @@ reruns of the planted faults are not counted.
 
 | Bench | Runs | Mean s | Longest s | Corners and samples |
 |---|---|---|---|---|
-| ac | 5 | 60 | 66 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| anchor | 1 | 2 | 2 | tt |
-| clamp_loop | 5 | 2 | 2 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| column_speed | 5 | 17 | 38 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| comparator | 25 | 19 | 23 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| function | 5 | 119 | 140 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| inhibit | 3 | 4 | 4 | ff_hot, fs_cold, sf_cold |
-| linearity | 25 | 101 | 115 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| noise | 10 | 35 | 41 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
-| null | 5 | 145 | 157 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| power | 1 | 34 | 34 | tt |
-| powerup | 2 | 4 | 5 | ff_hot, fs_cold |
+| ac | 5 | 69 | 72 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| anchor | 1 | 3 | 3 | tt |
+| clamp_loop | 5 | 2 | 3 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| column_speed | 5 | 17 | 34 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| comparator | 25 | 23 | 27 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| function | 5 | 155 | 177 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| inhibit | 3 | 5 | 5 | ff_hot, fs_cold, sf_cold |
+| linearity | 25 | 123 | 142 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| noise | 10 | 35 | 42 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
+| null | 5 | 143 | 151 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| power | 1 | 32 | 32 | tt |
+| powerup | 2 | 5 | 6 | ff_hot, fs_cold |
 | shifter_contention | 1 | 1 | 1 | fs_cold |
-| startup | 5 | 29 | 35 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| steps | 5 | 48 | 59 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| tune | 5 | 714 | 978 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| startup | 5 | 39 | 42 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| steps | 5 | 68 | 80 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| tune | 5 | 886 | 1223 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 
-Added up, the runs took 151 minutes. That sum counts time spent waiting for a core as well, so it
+Added up, the runs took 183 minutes. That sum counts time spent waiting for a core as well, so it
 is an upper bound on their CPU time, which the whole sign-off must keep within 200 minutes.
 
 <!-- end of cpu -->
 
-The same run of `.ci/run`, build and tests included, took 21.5 minutes of wall time and 147.6 minutes of
-user CPU time on 8 cores, as its own `time` reported. The run of the commit before it, while six other bench runs
-shared the machine for part of the time, took 198.3 minutes, so the margin to the plan's 200 depends on
-what else the machine runs.
+The same run of `.ci/run`, build and tests included, took 26.8 minutes of wall time and 178.6 minutes of
+user CPU time on 8 cores, as its own `time` reported. The two runs before it gave 147.6 minutes with
+nothing else running and 198.3 minutes while six other bench runs shared the machine for part of the time,
+with the same figures, so the margin to the plan's 200 minutes depends on the load of the machine.
