@@ -314,7 +314,7 @@ chgtol 1e-18, trtol 7, 100 ns step limit    23,772    177    -322.0     -0.3    
 chgtol 1e-14, trtol 7, 100 ns step limit    5,928     66     -326.5     +3.8       +0.9
 chgtol 1e-14, trtol 50, 100 ns step limit   3,528     46     -338.1     -2.8       +0.9
 chgtol 1e-14, reltol 1e-4, 1 us step limit  2,423     23     -200.7     +154.6     +14.8
-chgtol 1e-14, trtol 7, device bypass on     5,222     31     -325.2     +9.8       -117.6
+chgtol 1e-14, trtol 7, bypass, 1 us limit   5,222     31     -325.2     +9.8       -117.6
 ==========================================  ========  =====  =========  =========  =========
 
 The last two rows show why reltol stays at 1e-5 and device bypass stays off. In each of the first three

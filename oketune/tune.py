@@ -23,7 +23,7 @@ START = 30e-6
 
 # Truncation error tolerance. ngspice drops trtol from 7 to 1 whenever a circuit holds XSPICE devices, so
 # it is set here. At 50, as in the linearity staircase, two cycles at tt took 40% fewer time points than
-# at 7, the neighbours' charge moved by less than 0.2 uV and the tuned cell's first step by 3.5%.
+# at 7, the neighbours' charge moved by less than 0.2 uV and the tuned cell's charge over two pulses by 3.5%.
 TRUNCATION_TOLERANCE = 50
 
 # Step limit, one tick of the controller. The Icarus shim of d_cosim cannot go back in time, so a step
