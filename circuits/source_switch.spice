@@ -14,6 +14,11 @@ XM19 VS keep_gate VDD VS sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 p
 XM2 VS gate_program VSP VPROG sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ under 10 mV at 100 uA of injection current
 XC2 VS gate_program sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ sets the rising slope of VS with XM11
 
+* VS reservoir
+* With every cell off, as in a program pulse with no row selected, VS carries little more than junctions. The
+* switch gate that lets go would then kick it through its Miller capacitor, by up to 1.4 V above VSP.
+XC3 VS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ about 3.6 pF, holds those kicks near 0.3 V
+
 * read gate driver, enabled once the program switch is off
 XM3 read_enable_inv PROGB VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
 XM4 read_enable_inv program_off VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
