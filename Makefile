@@ -6,7 +6,7 @@ CONFIG := signoff/column.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all osdi controller test test-python test-controller sim signoff review results plots clean
+.PHONY: all osdi controller test test-python test-controller sim signoff review crossed results plots clean
 
 all: osdi controller
 
@@ -42,6 +42,10 @@ signoff: all
 # extra benches that feed no row, at the typical corner
 review: all
 	sh scripts/review.sh
+
+# shortest bench of each block at the crossed corners of tests/cases/crossed.toml, by hand
+crossed: all
+	sh scripts/crossed.sh
 
 # results tables and run times from the last sign-off run
 results:

@@ -118,6 +118,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `make results` | Writes the results tables of this README and the datasheet from the last sign-off run |
 | `make plots` | Draws the datasheet plots from the last sign-off run |
 | `make review` | Runs by hand, at tt, the extra benches that feed no row (slope map, channel fit, read path, drivers' levels, d_cosim demonstration); CI does not run them |
+| `make crossed` | Runs by hand each block's shortest bench at the crossed corners of `tests/cases/crossed.toml` (slow and hot, fast at low supply, passives against transistors); CI does not run it |
 
 The test command is `make test`. CI runs `.ci/run`, which installs the packages, builds everything, runs
 `make test`, runs `signoff run` on `signoff/column.toml` and prints `signoff/pending`.
