@@ -3,13 +3,14 @@
 
 import sys
 
-from oketune import column, ngspice, pulses, slope, trim, weights
+from oketune import column, fit, ngspice, pulses, slope, trim, weights
 
 PULSE_WIDTH = 20e-6
 
 corner = ngspice.Corner()
 print(f"null bench at {corner.name}", flush=True)
 try:
+    fitted = fit.prepare(corner)
     points = slope.measure(corner)
     charges, reads = trim.trim(corner, points, weights.targets("S3"), "s3")
     sequence = pulses.Sequence(corner.vdd, {})
@@ -26,7 +27,8 @@ try:
     body = [column.harness(charges, waveforms=sequence.waveforms()), ".options reltol=1e-5", column.SOLVER,
             f".tran 100n {sequence.time:.9g}"]
     body += pulses.charge_measures(column.CELLS, start, end)
-    found = ngspice.run(corner, "null", ngspice.deck(corner, "null pulses", "\n".join(body), column.INCLUDES))
+    text = fit.with_fit(corner, ngspice.deck(corner, "null pulses", "\n".join(body), column.INCLUDES), fitted)
+    found = ngspice.run(corner, "null", text)
     changes = pulses.charge_changes(found, column.CELLS)
     after = trim.read_cells(corner, {cell: charges[cell] + changes[cell] for cell in column.CELLS}, "after")
 except (ngspice.SimulationError, ValueError) as error:

@@ -4,7 +4,7 @@
 import math
 import sys
 
-from oketune import column, ngspice, pulses, slope, trim, tune
+from oketune import column, fit, ngspice, pulses, slope, trim, tune
 
 # The controller's unit pulse, the smallest step it can take
 UNIT = tune.UNIT_TIME
@@ -13,6 +13,7 @@ CELL = ("p", 2)
 corner = ngspice.Corner()
 print(f"step bench at {corner.name}", flush=True)
 try:
+    fitted = fit.prepare(corner)
     points = slope.measure(corner)
     targets = {cell: 100e-9 for cell in column.CELLS}
     charges, reads = trim.trim(corner, points, targets, "all_100n")
@@ -28,7 +29,8 @@ try:
             f".tran 100n {sequence.time:.9g}"]
     body += pulses.charge_measures([CELL], marks[0], marks[1], "program")
     body += pulses.charge_measures([CELL], marks[1], marks[2], "erase")
-    found = ngspice.run(corner, "steps", ngspice.deck(corner, "smallest steps", "\n".join(body), column.INCLUDES))
+    text = fit.with_fit(corner, ngspice.deck(corner, "smallest steps", "\n".join(body), column.INCLUDES), fitted)
+    found = ngspice.run(corner, "steps", text)
     program = pulses.charge_changes(found, [CELL], "program")[CELL]
     erase = pulses.charge_changes(found, [CELL], "erase")[CELL]
     gain = slope.log_slope(points, reads[CELL])

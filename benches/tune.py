@@ -14,21 +14,14 @@ STOP = 15e-3
 corner = ngspice.Corner()
 print(f"tune bench at {corner.name}", flush=True)
 try:
-    parameters, fit_error = fit.measure(corner)
-    print(f"channel fit: {fit.parameter_lines(parameters)}, worst error {fit_error:.2f}%", flush=True)
-    print(f"fit_err_pct = {fit_error:.6g}", flush=True)
-    if fit_error > fit.LIMIT_PCT:
-        raise ngspice.SimulationError(f"the channel fit is {fit_error:.1f}% off, above the {fit.LIMIT_PCT:g}% that injection may rest on")
-    fitted = corner.folder / "fitted.spice"
-    fitted.write_text(fit.parameter_lines(parameters) + "\n")
+    fitted = fit.prepare(corner)
 
     points = slope.measure(corner)
     targets = {cell: NEIGHBOURS for cell in column.CELLS} | {CELL: ERASED}
     charges, before = tune.erased_start(corner, points, targets, CELL, "start")
     print(f"erased cell reads {before[CELL] * 1e9:.3f} nA", flush=True)
     image = tune.build_controller(corner, corner.root)
-    text = ngspice.deck(corner, "tune transient", tune.body(corner, charges, image, CELL, STOP, TARGET), column.INCLUDES)
-    text = text.replace(f'.include "{corner.root / "circuits/fgcell.spice"}"', f'.include "{corner.root / "circuits/fgcell.spice"}"\n.include "{fitted}"')
+    text = fit.with_fit(corner, ngspice.deck(corner, "tune transient", tune.body(corner, charges, image, CELL, STOP, TARGET), column.INCLUDES), fitted)
     found = ngspice.run(corner, "tune", text, timeout=5400)
     columns = tune.read_sequence(corner.folder / tune.SEQUENCE_FILE)
     cycles_seen = tune.sequence(columns, tune.UNIT_TIME, corner.vdd)

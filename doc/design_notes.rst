@@ -758,16 +758,67 @@ VTUN_SEL by about 0.3 V would bring tt back near 1, but the spread over the corn
 than the fourfold window, so one fixed erase level cannot serve every corner. The erase level, or the erase
 unit time, needs a temperature dependence, or the program step must follow the erase step more closely.
 
-Null pulses moved the largest cells at ss_cold (open)
------------------------------------------------------
+Attempts on the step ratio
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The ratio spreads over the corners because the two steps move apart. In charge, the program step is
+50 uV at ss_cold and 133 uV at ff_hot, since VCGP_SEL is a fixed level and the selected cell's overdrive
+follows its threshold. The erase step is 580 uV at ss_cold and 300 uV at ff_hot, since the cell's gate sits
+0.16 V higher in an erase pulse at ff_hot. About a fifth of that comes from VDD through the source and
+drain coupling, and most of the rest from the strongly inverted channel, which couples the gate to VS
+more than the read-bias ratios say. The two spreads multiply, so the ratio moves fivefold from ss_cold to
+ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Step ratio
+     - Outcome
+   * - VTUN_SEL at 4.6 V, as built
+     - 11.9 at ss_cold, 7.3 at tt, 5.9 and 5.8 at sf_cold and fs_cold, 2.5 at ff_hot
+     - Missed at every corner, tune_cycles met (56 to 93)
+   * - VTUN_SEL at 4.3 V, which cuts the erase step about sixfold
+     - 2.07 at ss_cold and 0.36 at ff_hot, with the fitted channel in the step bench
+     - Rejected. The tune bench at ff_hot stopped with FAIL after 100 cycles, 80 of approach, 14 of
+       back-off and 6 of finish, because the smaller erase step needs more back-off cycles after the
+       approach's largest program pulse
+   * - A 3.6 pF reservoir on VS, and the step bench on the fitted channel
+     - 2.07 to 0.36 with VTUN_SEL at 4.3 V, program step within 10% of the unfitted one
+     - No change to the spread, which is set by the levels and not by the VS edges
+
+Any fixed erase level leaves one end of the corners outside the fourfold window, and any centring that
+meets ss_cold costs ff_hot its tune cycles. The row needs an erase condition that does not follow VDD
+and the channel's inversion, for example VS and the bit lines of an erase pulse on a fixed pin rather than
+on VDD, or a program level that tracks the input device's threshold. VTUN_SEL stays at 4.6 V.
+
+Null pulses moved the largest cells at ss_cold
+----------------------------------------------
 
 The null bench applies one program and one erase pulse to each column with no row selected. At ss_cold
 the cells at 1 uA lost 51 uV of stored charge, the cells at 300 nA 18 uV, at 30 nA 1.4 uV and at 10 nA
-0.35 uV, so the read current moved by up to 0.104% against 0.05%. The loss follows each cell's read
-current, which points to hot-electron injection from a channel that conducts at some point of the pulses,
-not to tunnelling. In the tune transient at tt VS was seen to dip to about 0.9 V for about 100 ns at the
-start of each program pulse, which is one candidate. It is not traced yet. At tt, sf_cold and fs_cold the
-null bench reads 0.0017% to 0.012%.
+0.35 uV, so the read current moved by up to 0.104% against 0.05%. Integrating the injection law over the
+saved waveforms put 60 uV of it into the 0.3 us after each program pulse and nothing anywhere else.
+
+With no row selected no cell conducts in a program pulse, and VS then carries little more than junctions.
+When PULSE fell, the program switch's gate rose past its plateau with VS floating, and its Miller capacitor
+kicked VS from VSP up to 5.43 V, where the switch's drain-to-well diode on VPROG stopped it. The cells of
+the selected column, with their bit line still on VDP_SEL and their gates at 4.3 V, conducted with 5 V
+across them for about 100 ns. The read switch's gate did the same at the start of each pulse and pulled
+VS down to 0.63 V. In the tune sequence the selected cell conducts and loads VS, so the tune bench never
+showed the kick.
+
+A 3.6 pF MIM capacitor from VS to VSS in the source switch now takes the kick. It does not change the
+ramp, which the Miller capacitors set whatever the load, and the switches carry its 80 uA of ramp current
+easily. The drivers' bench at ff_hot gives VS slopes of 24.0 V/us rising and 22.3 V/us falling, against
+24.2 and 22.5 without it, and the same lead and lag of the levels within 1 ns. At ss_cold VS now peaks at
+4.56 V after a program pulse and dips to 1.19 V before one, every cell moves by 0.1 to 0.2 uV, and the
+null bench reads 0.0026%. The program step at ss_cold and ff_hot is unchanged to within 1%.
+
+In the same run the selected bit line still went to -0.39 V for about 100 ns when the control-gate lines
+fell at the end of the pulse, beyond the VSS - 0.3 V that the plan allows during any edge. The bit line is
+released from VDP_SEL while the lines that couple into it still move. The tune bench, whose selected
+cell holds the bit line, stays above -0.06 V.
 
 Bench sinks carry mismatch
 --------------------------
@@ -787,3 +838,13 @@ sign-off run with the changes above that current was 3.1e-10 nA at ff_hot, again
 before them (the cause of the drop was not traced), and the sign-off failed the row, because a figure so
 far below its limit looks like one printed in the wrong unit. An inhibited channel does carry attoamperes,
 so the inhibit bench now lists the figure as printed as it is.
+
+Step and null benches injected through the unfitted channel
+-----------------------------------------------------------
+
+The plan has every bench that injects fit the cell's channel estimate at its own corner before it
+injects. Only the tune bench did. The step and null benches injected through the model's default channel
+(vt0 1.0 V, n 1.5, ispec 1 uA), so their program steps rested on no fit. Both now fit first, through one
+helper that the tune bench uses too, and stop if the fit is worse than 10%. With VTUN_SEL at 4.3 V the
+program step moved from 48.5 to 50.4 uV of charge at ss_cold (fit 7.5%) and from 121 to 133 uV at ff_hot
+(fit 9.0%).

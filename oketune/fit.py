@@ -96,3 +96,23 @@ def measure(corner):
 
 def parameter_lines(parameters):
     return ".param " + " ".join(f"{name}={value:.6g}" for name, value in zip(NAMES, parameters))
+
+
+def prepare(corner, log=print):
+    """Fit the channel estimate at this corner and write it beside the decks; fails above LIMIT_PCT."""
+    parameters, error = measure(corner)
+    log(f"channel fit: {parameter_lines(parameters)}, worst error {error:.2f}%", flush=True)
+    log(f"fit_err_pct = {error:.6g}", flush=True)
+    if error > LIMIT_PCT:
+        raise ngspice.SimulationError(f"the channel fit is {error:.1f}% off, above the {LIMIT_PCT:g}% that injection may rest on")
+    fitted = corner.folder / "fitted.spice"
+    fitted.write_text(parameter_lines(parameters) + "\n")
+    return fitted
+
+
+def with_fit(corner, text, fitted):
+    """A deck that reads the fitted channel parameters right after the cell model's defaults."""
+    model = f'.include "{corner.root / "circuits/fgcell.spice"}"'
+    if model not in text:
+        raise ValueError("the deck does not include the floating-gate cell model")
+    return text.replace(model, f'{model}\n.include "{fitted}"')

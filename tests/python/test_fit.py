@@ -40,3 +40,18 @@ def test_read_sweep_refuses_a_garbled_file(tmp_path):
     path.write_text("0 1\n")
     with pytest.raises(Exception):
         fit.read_sweep(path)
+
+
+def test_fitted_parameters_follow_the_cell_model(tmp_path):
+    corner = type("Corner", (), {"root": tmp_path})()
+    model = f'.include "{tmp_path / "circuits/fgcell.spice"}"'
+    deck = f"* deck\n{model}\n.tran 1n 1u\n"
+    text = fit.with_fit(corner, deck, tmp_path / "fitted.spice")
+    lines = text.splitlines()
+    assert lines[lines.index(model) + 1] == f'.include "{tmp_path / "fitted.spice"}"'
+
+
+def test_deck_without_the_cell_model_fails(tmp_path):
+    corner = type("Corner", (), {"root": tmp_path})()
+    with pytest.raises(ValueError):
+        fit.with_fit(corner, "* deck\n.tran 1n 1u\n", tmp_path / "fitted.spice")
