@@ -6,9 +6,12 @@ CONFIG := signoff/column.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all osdi controller test test-python test-controller sim signoff review results plots clean
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
 
-all: osdi controller
+.PHONY: all osdi controller layout test test-python test-controller sim signoff review results plots clean
+
+all: osdi controller layout
 
 # floating-gate device
 osdi: build/fgdev.osdi
@@ -22,6 +25,12 @@ controller: build/tune_controller_cosim.vvp
 
 build/tune_controller_cosim.vvp: rtl/tune_controller.sv rtl/tune_controller_cosim.sv scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
+
+# drawn array, from the kit's device generators
+layout: build/layout/vmm_array.gds
+
+build/layout/vmm_array.gds: layout/vmm_array.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
 
 # unit tests of the measurements and the controller
 test: test-python test-controller

@@ -7,7 +7,6 @@
 + FGN0 FGN1 FGN2 FGN3 FGN4 FGN5 FGN6 FGN7
 + FGI0 FGI1 FGI2 FGI3 FGI4 FGI5 FGI6 FGI7
 
-
 * row 0
 XMI0 IND0 FGI0 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ W/L 8 keeps 1 uA in moderate inversion, IC near 1
 XCI0 FGI0 CG0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 128 fF sets kcg near 0.89
@@ -18,7 +17,6 @@ XTP0 TUNP FGP0 TUNP TUNP sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.
 XMN0 BLN FGN0 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN0 FGN0 CG0 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XTN0 TUNN FGN0 TUNN TUNN sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.98 ps=1.98
-CW_CG0 CG0 VSS 25f  $ wire estimate, control-gate line on metal 3
 
 * row 1
 XMI1 IND1 FGI1 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -30,7 +28,6 @@ XTP1 TUNP FGP1 TUNP TUNP sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.
 XMN1 BLN FGN1 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN1 FGN1 CG1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XTN1 TUNN FGN1 TUNN TUNN sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.98 ps=1.98
-CW_CG1 CG1 VSS 25f  $ wire estimate, control-gate line on metal 3
 
 * row 2
 XMI2 IND2 FGI2 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -42,7 +39,6 @@ XTP2 TUNP FGP2 TUNP TUNP sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.
 XMN2 BLN FGN2 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN2 FGN2 CG2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XTN2 TUNN FGN2 TUNN TUNN sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.98 ps=1.98
-CW_CG2 CG2 VSS 25f  $ wire estimate, control-gate line on metal 3
 
 * row 3
 XMI3 IND3 FGI3 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -54,7 +50,6 @@ XTP3 TUNP FGP3 TUNP TUNP sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.
 XMN3 BLN FGN3 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN3 FGN3 CG3 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XTN3 TUNN FGN3 TUNN TUNN sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.98 ps=1.98
-CW_CG3 CG3 VSS 25f  $ wire estimate, control-gate line on metal 3
 
 * row 4
 XMI4 IND4 FGI4 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -66,7 +61,6 @@ XTP4 TUNP FGP4 TUNP TUNP sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.
 XMN4 BLN FGN4 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN4 FGN4 CG4 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XTN4 TUNN FGN4 TUNN TUNN sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.98 ps=1.98
-CW_CG4 CG4 VSS 25f  $ wire estimate, control-gate line on metal 3
 
 * row 5
 XMI5 IND5 FGI5 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -78,7 +72,6 @@ XTP5 TUNP FGP5 TUNP TUNP sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.
 XMN5 BLN FGN5 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN5 FGN5 CG5 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XTN5 TUNN FGN5 TUNN TUNN sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.98 ps=1.98
-CW_CG5 CG5 VSS 25f  $ wire estimate, control-gate line on metal 3
 
 * row 6
 XMI6 IND6 FGI6 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -90,7 +83,6 @@ XTP6 TUNP FGP6 TUNP TUNP sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.
 XMN6 BLN FGN6 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN6 FGN6 CG6 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XTN6 TUNN FGN6 TUNN TUNN sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.98 ps=1.98
-CW_CG6 CG6 VSS 25f  $ wire estimate, control-gate line on metal 3
 
 * row 7
 XMI7 IND7 FGI7 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -102,13 +94,5 @@ XTP7 TUNP FGP7 TUNP TUNP sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.
 XMN7 BLN FGN7 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XCN7 FGN7 CG7 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XTN7 TUNN FGN7 TUNN TUNN sky130_fd_pr__pfet_01v8 w=0.7 l=0.7 ad=0.2 as=0.2 pd=1.98 ps=1.98
-CW_CG7 CG7 VSS 25f  $ wire estimate, control-gate line on metal 3
 
-* wire estimates of the column lines
-CW_BLP BLP VSS 40f  $ wire estimate, bit line on metal 2
-CW_BLN BLN VSS 40f  $ wire estimate
-CW_TUNP TUNP VSS 30f  $ wire estimate, tunnel line and well edge
-CW_TUNN TUNN VSS 30f  $ wire estimate
-CW_TUNI TUNI VSS 30f  $ wire estimate
-CW_VS VS VSS 200f  $ wire estimate, source and well grid
 .ends vmm_array
