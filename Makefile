@@ -9,7 +9,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all osdi controller layout test test-python test-controller sim signoff review results plots clean
+.PHONY: all osdi controller layout layout-png test test-python test-controller sim signoff review results plots clean
 
 all: osdi controller layout
 
@@ -31,6 +31,10 @@ layout: build/layout/vmm_array.gds
 
 build/layout/vmm_array.gds: layout/vmm_array.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+# picture of the drawn array for the documents
+layout-png: build/layout/vmm_array.gds
+	$(PYTHON) scripts/layout_png.py
 
 # unit tests of the measurements and the controller
 test: test-python test-controller
