@@ -77,13 +77,17 @@ RFGI7 SFG FGI7 1T
 set kcg_min = 1
 set kcg_max = 0
 set cross_max = 0
+set measured = 0
 foreach row 0 1 2 3 4 5 6 7
   alter vcg$row acmag = 1
   ac lin 1 10k 10k
   foreach other 0 1 2 3 4 5 6 7
     foreach column p n i
+      unlet gain
       let gain = mag(v(fg$column$other))
       if $other = $row
+        let count = $measured + length(gain)
+        set measured = $&count
         if gain < $kcg_min
           set kcg_min = $&gain
         end
@@ -99,10 +103,15 @@ foreach row 0 1 2 3 4 5 6 7
   end
   alter vcg$row acmag = 0
 end
-let kcg_min = $kcg_min
-let kcg_max = $kcg_max
-let cross_max = $cross_max
-let kcg_spread_pct = 200 * (kcg_max - kcg_min) / (kcg_max + kcg_min)
-print kcg_min kcg_max kcg_spread_pct cross_max
+* print nothing unless every floating gate was read
+if $measured = 24
+  let kcg_min = $kcg_min
+  let kcg_max = $kcg_max
+  let cross_max = $cross_max
+  let kcg_spread_pct = 200 * (kcg_max - kcg_min) / (kcg_max + kcg_min)
+  print kcg_min kcg_max kcg_spread_pct cross_max
+else
+  echo "coupling: $measured of 24 floating gates read"
+end
 .endc
 .end
