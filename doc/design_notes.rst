@@ -787,3 +787,69 @@ sign-off run with the changes above that current was 3.1e-10 nA at ff_hot, again
 before them (the cause of the drop was not traced), and the sign-off failed the row, because a figure so
 far below its limit looks like one printed in the wrong unit. An inhibited channel does carry attoamperes,
 so the inhibit bench now lists the figure as printed as it is.
+
+Drawn array
+-----------
+
+The array is drawn by ``layout/vmm_array.tcl``, which places the kit's own Magic generators (the same
+sizes as the schematic) and paints straight wires between them. Each cell is one tile of 16 um by 18 um.
+The read pFET stands upright at its left, the 8 um by 8 um coupling capacitor at its right, and the
+tunnelling pFET in its own n-well above, between the two. Five columns of tiles (dummy, P, I, N, dummy)
+cross ten rows (dummy, rows 0 to 7, dummy), so each row's input device sits between its row's two cells,
+and a p-tap ring labelled VSS surrounds the whole. The block is 86.8 um by 189.1 um (16,419 um2).
+
+==========================  ============  =============================================================
+Net                         Layer         Route
+==========================  ============  =============================================================
+CG0 to CG7                  metal 3       along each row through the capacitors' bottom plates
+BLP, BLN                    metal 2       along columns P and N over the read pFETs' drains
+TUNP, TUNN, TUNI            metal 2       along each column, to a tap on each tunnelling pFET
+VS                          metal 2       along every column over the sources, joined above and below
+IND0 to IND7                metal 2       one stub on each input device's drain
+FGP, FGN, FGI               metal 1, 4    gate contact to tunnelling gate, then a via stack to the top
+                                          plate, labelled on metal 4
+==========================  ============  =============================================================
+
+Every floating-gate pFET has the same orientation, and the tiles repeat without mirroring, so every cell
+and input device sees the same neighbours. The outer ring of 26 tiles holds dummy devices with every
+terminal on VS, which LVS drops as shorted dummies. The capacitor's top plate is the floating gate and its
+bottom plate the control gate, so the bottom plate shields the gate from the substrate.
+
+Extraction (capacitance only) adds the following to each floating gate: 6.6 fF to its own control gate
+beside the 128 fF capacitor, 1.9 fF to the substrate, 1.5 fF to VS, 0.8 fF to its bit line and 0.8 fF to
+its tunnel line. Between rows it adds 25 aF from a floating gate to the one above or below it and 9 aF to
+the next row's control gate. Each control-gate line carries 35 fF, each bit line 34 fF, each tunnel line
+37 fF and VS 572 fF, of which 459 fF is the n-wells to the substrate. The schematic had estimated 25 fF,
+40 fF, 30 fF and 200 fF.
+
+The coupling bench (``layout/coupling.sp``) drives each control-gate line in turn at read bias and reads
+every floating gate. On the extracted array the smallest coupling ratio is 0.858 at tt, 0.888 at ss_cold
+and 0.829 at ff_hot, against 0.881 at tt on the schematic. The columns differ by 0.33% (0.858 in P, 0.859
+in N, 0.861 in I, where the drain stub is shorter than a bit line). A floating gate follows another row's
+control-gate line by at most 1.9e-4, mostly through that row's floating gate beside it, so a 1 V step on
+one line moves the neighbouring rows' gates by about 0.19 mV.
+
+First tile of the array left out
+--------------------------------
+
+The first drawing had 147 device instances instead of 150. After the generators had drawn the last
+device cell, Magic's box still belonged to that cell, so the first three placements in the array cell
+were refused ("The box is in cell vmm_array_tunnel"). DRC passed, because a missing tile leaves nothing to
+break. The script now sets the box in the array cell before it places anything, and LVS counts every
+device.
+
+Coupling bench read zero from every gate
+----------------------------------------
+
+The coupling bench first stepped the control-gate sources with ``alter @vcg$row[acmag]``. ngspice reads
+``$row[acmag]`` as an index into the variable, so no source changed and every gate read zero. The bench
+now writes ``alter vcg$row acmag``, counts the gates that it read, and prints nothing unless all 24 were
+read.
+
+Line resistors of the coupling bench faked coupling between rows
+----------------------------------------------------------------
+
+With 100 ohm on VS, the bit lines and the input drains, the read currents that the signal modulates moved
+those lines, and every floating gate on another row followed at about 5e-4, on the schematic as well.
+These lines are now held through 1 ohm, which leaves 4e-6 on the schematic and 1.9e-4 on the extracted
+array, where it comes from the drawn wiring.

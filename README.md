@@ -104,23 +104,26 @@ The column is the subcircuit `column` in `circuits/column.spice`, whose ports ar
 
 ## Tools
 
-The project needs ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog, Python 3 with the packages of
-`requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that is installed
+The project needs ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog, Magic, Python 3 with the
+packages of `requirements.txt` (KLayout's module among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that is installed
 on these machines. `signoff` judges every row of the specification; only its last line SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make all` | Compiles `fgdev` to `build/fgdev.osdi` and the controller image for d_cosim |
+| `make all` | Compiles `fgdev` to `build/fgdev.osdi`, the controller image for d_cosim, and draws the array to `build/layout/vmm_array.gds` |
 | `make test` | Runs the unit tests of the measurement code and the controller's Icarus self-test |
 | `make sim BENCH=function CORNER=tt` | Runs one bench at one corner through `signoff sim` |
 | `make signoff` | Runs the whole sign-off, as CI does |
 | `make results` | Writes the results tables of this README and the datasheet from the last sign-off run |
 | `make plots` | Draws the datasheet plots from the last sign-off run |
+| `make layout-png` | Draws `doc/plots/vmm_array_layout.png` from the built GDS of the array |
 | `make review` | Runs by hand, at tt, the extra benches that feed no row (slope map, channel fit, read path, drivers' levels, d_cosim demonstration); CI does not run them |
 
 The test command is `make test`. CI runs `.ci/run`, which installs the packages, builds everything, runs
-`make test`, runs `signoff run` on `signoff/column.toml` and prints `signoff/pending`.
+`make test`, runs `signoff run` on `signoff/column.toml` and on `signoff/vmm_array.toml` (DRC, LVS and
+extraction of the drawn array) and prints `signoff/pending`. The column's benches simulate the array as
+extracted from its layout.
 
 ## Documents
 
