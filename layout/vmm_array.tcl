@@ -26,6 +26,8 @@ device_cell vmm_array_read sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1}
 device_cell vmm_array_coupling sky130_fd_pr__cap_mim_m3_1 {w 8 l 8}
 device_cell vmm_array_tunnel sky130_fd_pr__pfet_01v8 {w 0.7 l 0.7}
 
+# Array cell
+# The box still belongs to the last device cell after loading, which refuses the first placements.
 cellname create vmm_array
 load vmm_array
 box values 0 0 0 0
