@@ -829,13 +829,37 @@ in N, 0.861 in I, where the drain stub is shorter than a bit line). A floating g
 control-gate line by at most 1.9e-4, mostly through that row's floating gate beside it, so a 1 V step on
 one line moves the neighbouring rows' gates by about 0.19 mV.
 
+The column's benches simulate the extracted array through its layout key. Each floating-gate port of
+the extracted netlist keeps its ``fgdev`` instance from the column top. The table compares runs at tt made
+here on the schematic array (with its wire estimates) and on the extracted array, with the user CPU
+seconds that ``time`` gave for each ``signoff sim`` run, two runs at a time on a shared machine.
+
+==============================  ===============  ===============  =============  =============
+Bench at tt                     Schematic array  Extracted array  CPU s, schem.  CPU s, extr.
+==============================  ===============  ===============  =============  =============
+ac, bandwidth                   9.41 MHz         7.93 MHz         75             111
+linearity, nominal sample       0.783%           0.847%           150            154
+function                        1.1905%          1.1905%          141            233
+==============================  ===============  ===============  =============  =============
+
+The function figure does not move, because its reads are operating points, where the charge anchor holds
+each gate at its fixed ratios. The bandwidth falls by 16%. In the ac deck of weight set S1 at ff_hot the
+wiring takes the bandwidth from 9.58 MHz with no wiring capacitance to 7.63 MHz, where the schematic's
+estimates gave 8.03 MHz. No one group of nets dominates: leaving out the capacitance of the floating
+gates, of the control-gate lines or of VS alone gives back 0.86, 0.77 and 0.49 MHz.
+
+The 78 dummy devices are simulated too, since only LVS drops them. In that ac deck they took 0.7 of 5.4
+CPU seconds. The other CPU differences in the table are larger than that and did not repeat in a single
+deck (5.4 s extracted against 6.5 s schematic), so they come mostly from the operating points' gmin
+stepping, whose cost varies from run to run.
+
 First tile of the array left out
 --------------------------------
 
 The first drawing had 147 device instances instead of 150. After the generators had drawn the last
 device cell, Magic's box still belonged to that cell, so the first three placements in the array cell
-were refused ("The box is in cell vmm_array_tunnel"). DRC passed, because a missing tile leaves nothing to
-break. The script now sets the box in the array cell before it places anything, and LVS counts every
+were refused ("The box is in cell vmm_array_tunnel"). A count of the instances in the written GDS showed
+it. The script now sets the box in the array cell before it places anything, and LVS counts every
 device.
 
 Coupling bench read zero from every gate
@@ -850,6 +874,6 @@ Line resistors of the coupling bench faked coupling between rows
 ----------------------------------------------------------------
 
 With 100 ohm on VS, the bit lines and the input drains, the read currents that the signal modulates moved
-those lines, and every floating gate on another row followed at about 5e-4, on the schematic as well.
+those lines, and every floating gate on another row of the extracted array followed at 3.4e-4 to 5.5e-4.
 These lines are now held through 1 ohm, which leaves 4e-6 on the schematic and 1.9e-4 on the extracted
 array, where it comes from the drawn wiring.
