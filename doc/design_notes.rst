@@ -837,10 +837,16 @@ seconds that ``time`` gave for each ``signoff sim`` run, two runs at a time on a
 ==============================  ===============  ===============  =============  =============
 Bench at tt                     Schematic array  Extracted array  CPU s, schem.  CPU s, extr.
 ==============================  ===============  ===============  =============  =============
-ac, bandwidth                   9.41 MHz         7.93 MHz         75             111
+ac, bandwidth                   9.41 MHz         7.93 MHz         75             129, 111
 linearity, nominal sample       0.783%           0.847%           150            154
-function                        1.1905%          1.1905%          141            233
+function                        1.1905%          1.1905%          141            233, 217
 ==============================  ===============  ===============  =============  =============
+
+At the other corners the extracted array gave a bandwidth of 9.53 MHz at ss_cold, 6.80 MHz at ff_hot,
+9.43 MHz at sf_cold and 9.51 MHz at fs_cold (the last sign-off run on the schematic gave 7.09 MHz to
+9.93 MHz over the corners), and a nominal linearity of 1.004% at ss_cold and 0.767% at ff_hot. Linearity
+at sf_cold and fs_cold, the mismatch samples and the function bench away from tt were not run on the
+extracted array.
 
 The function figure does not move, because its reads are operating points, where the charge anchor holds
 each gate at its fixed ratios. The bandwidth falls by 16%. In the ac deck of weight set S1 at ff_hot the
@@ -849,9 +855,13 @@ estimates gave 8.03 MHz. No one group of nets dominates: leaving out the capacit
 gates, of the control-gate lines or of VS alone gives back 0.86, 0.77 and 0.49 MHz.
 
 The 78 dummy devices are simulated too, since only LVS drops them. In that ac deck they took 0.7 of 5.4
-CPU seconds. The other CPU differences in the table are larger than that and did not repeat in a single
-deck (5.4 s extracted against 6.5 s schematic), so they come mostly from the operating points' gmin
-stepping, whose cost varies from run to run.
+CPU seconds, and in a read deck of the function bench (nine operating points) no difference showed. The
+function bench took 217 and 233 CPU seconds in two runs on the extracted array against 141 on the
+schematic. Its read deck, run side by side in pairs, took 13.0 to 17.2 s on the extracted array, 10.2 to
+12.6 s on the extracted array without its capacitors and 11.4 to 14.1 s on the schematic. The machine's
+load average was 10 to 13 on 8 cores throughout, which inflates and scatters user CPU time, so how much
+CPU the extracted array adds to the whole sign-off is not settled. A run on a quiet machine would settle
+it, because the sign-off's budget of 200 CPU-minutes had only 17 minutes to spare.
 
 First tile of the array left out
 --------------------------------
