@@ -22,6 +22,7 @@ proc device_cell {cell type params} {
     property parameters $params
 }
 
+puts "vmm_array: drawing the device cells"
 device_cell vmm_array_read sky130_fd_pr__pfet_g5v0d10v5 {w 8 l 1}
 device_cell vmm_array_coupling sky130_fd_pr__cap_mim_m3_1 {w 8 l 8}
 device_cell vmm_array_tunnel sky130_fd_pr__pfet_01v8 {w 0.7 l 0.7}
@@ -110,6 +111,7 @@ proc dummy_wiring {x y} {
 }
 
 # Place every tile
+puts "vmm_array: placing [expr {[llength $columns] * ($rows + 2)}] tiles"
 set top [expr {($rows + 2) * $tile_height}]
 for {set k 0} {$k < [llength $columns]} {incr k} {
     set column [lindex $columns $k]
