@@ -844,9 +844,9 @@ function                        1.1905%          1.1905%          141           
 
 At the other corners the extracted array gave a bandwidth of 9.53 MHz at ss_cold, 6.80 MHz at ff_hot,
 9.43 MHz at sf_cold and 9.51 MHz at fs_cold (the last sign-off run on the schematic gave 7.09 MHz to
-9.93 MHz over the corners), and a nominal linearity of 1.004% at ss_cold and 0.767% at ff_hot. Linearity
-at sf_cold and fs_cold, the mismatch samples and the function bench away from tt were not run on the
-extracted array.
+9.93 MHz over the corners), and a nominal linearity of 1.004% at ss_cold, 0.767% at ff_hot, 1.064% at
+sf_cold and 0.998% at fs_cold. The mismatch samples of the linearity bench and the function bench away
+from tt were not run on the extracted array.
 
 The function figure does not move, because its reads are operating points, where the charge anchor holds
 each gate at its fixed ratios. The bandwidth falls by 16%. In the ac deck of weight set S1 at ff_hot the
