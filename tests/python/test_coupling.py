@@ -1,7 +1,6 @@
 """Coupling deck of the drawn array, on stand-in arrays of capacitors."""
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -11,9 +10,6 @@ DECK = Path(__file__).resolve().parents[2] / "layout" / "coupling.sp"
 PORTS = ("VS VSS TUNP TUNN TUNI BLP BLN " + " ".join(f"CG{r}" for r in range(8)) + " "
          + " ".join(f"IND{r}" for r in range(8)) + " "
          + " ".join(f"FG{c}{r}" for c in "PNI" for r in range(8)))
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
-
 
 def stand_in(coupling, extra=""):
     """An array whose gates couple to their own control gate by coupling[gate] of 100 fF."""
