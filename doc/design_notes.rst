@@ -848,3 +848,103 @@ injects. Only the tune bench did. The step and null benches injected through the
 helper that the tune bench uses too, and stop if the fit is worse than 10%. With VTUN_SEL at 4.3 V the
 program step moved from 48.5 to 50.4 uV of charge at ss_cold (fit 7.5%) and from 121 to 133 uV at ff_hot
 (fit 9.0%).
+
+Drawn array
+-----------
+
+The array is drawn by ``layout/vmm_array.tcl``, which places the kit's own Magic generators (the same
+sizes as the schematic) and paints straight wires between them. Each cell is one tile of 16 um by 18 um.
+The read pFET stands upright at its left, the 8 um by 8 um coupling capacitor at its right, and the
+tunnelling pFET in its own n-well above, between the two. Five columns of tiles (dummy, P, I, N, dummy)
+cross ten rows (dummy, rows 0 to 7, dummy), so each row's input device sits between its row's two cells,
+and a p-tap ring labelled VSS surrounds the whole. The block is 86.8 um by 189.1 um (16,419 um2).
+
+==========================  ============  =============================================================
+Net                         Layer         Route
+==========================  ============  =============================================================
+CG0 to CG7                  metal 3       along each row through the capacitors' bottom plates
+BLP, BLN                    metal 2       along columns P and N over the read pFETs' drains
+TUNP, TUNN, TUNI            metal 2       along each column, to a tap on each tunnelling pFET
+VS                          metal 2       along every column over the sources, joined above and below
+IND0 to IND7                metal 2       one stub on each input device's drain
+FGP, FGN, FGI               metal 1, 4    gate contact to tunnelling gate, then a via stack to the top
+                                          plate, labelled on metal 4
+==========================  ============  =============================================================
+
+Every floating-gate pFET has the same orientation, and the tiles repeat without mirroring, so every cell
+and input device sees the same neighbours. The outer ring of 26 tiles holds dummy devices with every
+terminal on VS, which LVS drops as shorted dummies. The capacitor's top plate is the floating gate and its
+bottom plate the control gate, so the bottom plate shields the gate from the substrate.
+
+Extraction (capacitance only) adds the following to each floating gate: 6.6 fF to its own control gate
+beside the 128 fF capacitor, 1.9 fF to the substrate, 1.5 fF to VS, 0.8 fF to its bit line and 0.8 fF to
+its tunnel line. Between rows it adds 25 aF from a floating gate to the one above or below it and 9 aF to
+the next row's control gate. Each control-gate line carries 35 fF, each bit line 34 fF, each tunnel line
+37 fF and VS 572 fF, of which 459 fF is the n-wells to the substrate. The schematic had estimated 25 fF,
+40 fF, 30 fF and 200 fF.
+
+The coupling bench (``layout/coupling.sp``) drives each control-gate line in turn at read bias and reads
+every floating gate. On the extracted array the smallest coupling ratio is 0.858 at tt, 0.888 at ss_cold
+and 0.829 at ff_hot, against 0.881 at tt on the schematic. The columns differ by 0.33% (0.858 in P, 0.859
+in N, 0.861 in I, where the drain stub is shorter than a bit line). A floating gate follows another row's
+control-gate line by at most 1.9e-4, mostly through that row's floating gate beside it, so a 1 V step on
+one line moves the neighbouring rows' gates by about 0.19 mV.
+
+The column's benches simulate the extracted array through its layout key. Each floating-gate port of
+the extracted netlist keeps its ``fgdev`` instance from the column top. The table compares runs at tt made
+here on the schematic array (with its wire estimates) and on the extracted array, with the user CPU
+seconds that ``time`` gave for each ``signoff sim`` run, two runs at a time on a shared machine.
+
+==============================  ===============  ===============  =============  =============
+Bench at tt                     Schematic array  Extracted array  CPU s, schem.  CPU s, extr.
+==============================  ===============  ===============  =============  =============
+ac, bandwidth                   9.41 MHz         7.93 MHz         75             129, 111
+linearity, nominal sample       0.783%           0.847%           150            154
+function                        1.1905%          1.1905%          141            233, 217
+==============================  ===============  ===============  =============  =============
+
+At the other corners the extracted array gave a bandwidth of 9.53 MHz at ss_cold, 6.80 MHz at ff_hot,
+9.43 MHz at sf_cold and 9.51 MHz at fs_cold (the last sign-off run on the schematic gave 7.09 MHz to
+9.93 MHz over the corners), and a nominal linearity of 1.004% at ss_cold, 0.767% at ff_hot, 1.064% at
+sf_cold and 0.998% at fs_cold. The mismatch samples of the linearity bench and the function bench away
+from tt were not run on the extracted array.
+
+The function figure does not move, because its reads are operating points, where the charge anchor holds
+each gate at its fixed ratios. The bandwidth falls by 16%. In the ac deck of weight set S1 at ff_hot the
+wiring takes the bandwidth from 9.58 MHz with no wiring capacitance to 7.63 MHz, where the schematic's
+estimates gave 8.03 MHz. No one group of nets dominates: leaving out the capacitance of the floating
+gates, of the control-gate lines or of VS alone gives back 0.86, 0.77 and 0.49 MHz.
+
+The 78 dummy devices are simulated too, since only LVS drops them. In that ac deck they took 0.7 of 5.4
+CPU seconds, and in a read deck of the function bench (nine operating points) no difference showed. The
+function bench took 217 and 233 CPU seconds in two runs on the extracted array against 141 on the
+schematic. Its read deck, run side by side in pairs, took 13.0 to 17.2 s on the extracted array, 10.2 to
+12.6 s on the extracted array without its capacitors and 11.4 to 14.1 s on the schematic. The machine's
+load average was 10 to 13 on 8 cores throughout, which inflates and scatters user CPU time, so how much
+CPU the extracted array adds to the whole sign-off is not settled. A run on a quiet machine would settle
+it, because the sign-off's budget of 200 CPU-minutes had only 17 minutes to spare.
+
+First tile of the array left out
+--------------------------------
+
+The first drawing had 147 device instances instead of 150. After the generators had drawn the last
+device cell, Magic's box still belonged to that cell, so the first three placements in the array cell
+were refused ("The box is in cell vmm_array_tunnel"). A count of the instances in the written GDS showed
+it. The script now sets the box in the array cell before it places anything, and LVS counts every
+device.
+
+Coupling bench read zero from every gate
+----------------------------------------
+
+The coupling bench first stepped the control-gate sources with ``alter @vcg$row[acmag]``. ngspice reads
+``$row[acmag]`` as an index into the variable, so no source changed and every gate read zero. The bench
+now writes ``alter vcg$row acmag``, counts the gates that it read, and prints nothing unless all 24 were
+read.
+
+Line resistors of the coupling bench faked coupling between rows
+----------------------------------------------------------------
+
+With 100 ohm on VS, the bit lines and the input drains, the read currents that the signal modulates moved
+those lines, and every floating gate on another row of the extracted array followed at 3.4e-4 to 5.5e-4.
+These lines are now held through 1 ohm, which leaves 4e-6 on the schematic and 1.9e-4 on the extracted
+array, where it comes from the drawn wiring.
