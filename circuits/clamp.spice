@@ -25,11 +25,11 @@ XML LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XMO GATE LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * lag-lead load
-* About 2.9 Mohm to LOAD at DC for accuracy, 0.48 Mohm above about 1 MHz for phase margin at 10 uA, where
+* About 3 Mohm to LOAD at DC for accuracy, 0.48 Mohm above about 1 MHz for phase margin at 10 uA, where
 * fast devices with high-sheet poly at -40 C leave the least. The large resistor sits behind the small
 * one, so its parasitic capacitance stays off GATE.
 XRH GATE LAG VSS sky130_fd_pr__res_high_po_0p35 l=480
-XRD LAG LOAD VSS sky130_fd_pr__res_high_po_0p35 l=2400
+XRD LAG LOAD VSS sky130_fd_pr__res_high_po_0p35 l=2500
 XCH LAG LOAD sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 .ends clamp_amplifier
 
