@@ -1,5 +1,5 @@
 drivers_levels
-* Line levels of one row, both columns, the program driver and the source switch
+* Line levels of one row, both columns, the program driver and the source switch, input erase included
 
 .include $ROOT/circuits/mode_driver.spice
 .include $ROOT/circuits/row_driver.spice
@@ -21,12 +21,13 @@ VPRE vpre_source 0 {vdd-0.25}
 RPRE vpre_source vpre 10k
 
 * controller outputs, through kit inverters
-VMODE0 mode0_source 0 pwl(0 0 5u 0 5.002u {vdd} 15u {vdd} 15.002u 0 19.8u 0 19.802u {vdd} 22u {vdd} 22.002u 0 27u 0 27.002u {vdd} 40u {vdd} 40.002u 0)
-VMODE1 mode1_source 0 pwl(0 0 15u 0 15.002u {vdd} 19.8u {vdd} 19.802u 0 22u 0 22.002u {vdd} 37u {vdd} 37.002u 0)
-VROWSEL rowsel_source 0 pwl(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0 15u 0 15.002u {vdd} 22u {vdd} 22.002u 0 27u 0 27.002u {vdd} 32u {vdd} 32.002u 0 37u 0 37.002u {vdd})
-VPULSE pulse_source 0 pwl(0 0 16u 0 16.002u {vdd} 19u {vdd} 19.002u 0 23u 0 23.002u {vdd} 26u {vdd} 26.002u 0 28u 0 28.002u {vdd} 31u {vdd} 31.002u 0 33u 0 33.002u {vdd} 36u {vdd} 36.002u 0)
+VMODE0 mode0_source 0 pwl(0 0 5u 0 5.002u {vdd} 15u {vdd} 15.002u 0 19.8u 0 19.802u {vdd} 22u {vdd} 22.002u 0 27u 0 27.002u {vdd} 40u {vdd} 40.002u 0 46u 0 46.002u {vdd} 53u {vdd} 53.002u 0)
+VMODE1 mode1_source 0 pwl(0 0 15u 0 15.002u {vdd} 19.8u {vdd} 19.802u 0 22u 0 22.002u {vdd} 37u {vdd} 37.002u 0 46u 0 46.002u {vdd} 53u {vdd} 53.002u 0)
+VROWSEL rowsel_source 0 pwl(0 0 5u 0 5.002u {vdd} 10u {vdd} 10.002u 0 15u 0 15.002u {vdd} 22u {vdd} 22.002u 0 27u 0 27.002u {vdd} 32u {vdd} 32.002u 0 37u 0 37.002u {vdd} 45u {vdd} 45.002u 0)
+VPULSE pulse_source 0 pwl(0 0 16u 0 16.002u {vdd} 19u {vdd} 19.002u 0 23u 0 23.002u {vdd} 26u {vdd} 26.002u 0 28u 0 28.002u {vdd} 31u {vdd} 31.002u 0 33u 0 33.002u {vdd} 36u {vdd} 36.002u 0 47u 0 47.002u {vdd} 50u {vdd} 50.002u 0)
 VPRECHARGE precharge_source 0 pwl(0 0 19.9u 0 19.902u {vdd} 21.5u {vdd} 21.502u 0 37.5u 0 37.502u {vdd} 39.5u {vdd} 39.502u 0)
 VCOL col_source 0 0
+VERASEI erasei_source 0 pwl(0 0 46u 0 46.002u {vdd} 53u {vdd} 53.002u 0)
 XI1 mode0_mid mode0_source vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI2 mode0_mid mode0_source 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI3 mode0 mode0_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -52,19 +53,23 @@ XI21 colsel_plus col_source vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 XI22 colsel_plus col_source 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI23 colsel_minus colsel_plus vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI24 colsel_minus colsel_plus 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI25 erasei_mid erasei_source vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI26 erasei_mid erasei_source 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI27 erasei erasei_mid vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI28 erasei erasei_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * drivers
 XGOOD vdd 0 vprog hold vdd_good
-XMODE vdd 0 vprog hold mode0 mode1 pulse_in precharge colsel_plus colsel_minus vinh vcgp_sel source_read
+XMODE vdd 0 vprog hold mode0 mode1 pulse_in precharge erasei colsel_plus colsel_minus vinh vcgp_sel source_read
 + read_mode window windowb program_level program_levelb erase_level erase_levelb prog progb
-+ cg_other cg_selected bl_connect select_plus select_minus prechargeb mode_driver
-XPROGRAM 0 vprog vsp tuni windowb program_levelb erase_level program_driver
++ cg_other cg_selected bl_connect select_plus select_minus prechargeb input_erase input_eraseb mode_driver
+XPROGRAM 0 vprog vsp vtun_sel tuni windowb program_levelb erase_level input_eraseb program_driver
 XSOURCE vdd_switch 0 vprog vsp vs prog progb source_read source_switch
-XROW vdd 0 vprog vs cg ind pin rowsel read_mode window windowb cg_other cg_selected row_driver
+XROW vdd 0 vprog vs cg ind pin rowsel read_mode window windowb cg_other cg_selected input_erase row_driver
 XPLUS vdd 0 vprog vs bl_plus blc_plus tun_plus vdp_sel vtun_sel vinh vsp vpre select_plus select_minus
-+ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb column_driver
++ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_erase column_driver
 XMINUS vdd 0 vprog vs bl_minus blc_minus tun_minus vdp_sel vtun_sel vinh vsp vpre select_minus select_plus
-+ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb column_driver
++ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_erase column_driver
 
 * the other seven rows, as a load on the level lines
 CROWS cg_other 0 5.6p $ seven control-gate lines at 0.8 pF
@@ -99,14 +104,14 @@ XCLAMPM 0 clamp_gate blc_minus vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=
 
 .save i(VPROG) v(vdd) v(vsp) v(vcgp_sel) v(vdp_sel) v(vtun_sel) v(vinh) v(vprog) v(vs) v(cg) v(ind) v(pin) v(bl_plus) v(bl_minus)
 .save v(blc_plus) v(blc_minus) v(tun_plus) v(tun_minus) v(tuni) v(vpre) v(prechargeb) v(bl_connect) v(cg_other) v(cg_selected)
-.save v(read_mode) v(windowb) v(program_levelb) v(erase_levelb) v(progb) v(xrow.enableb)
+.save v(read_mode) v(windowb) v(program_levelb) v(erase_levelb) v(progb) v(xrow.enableb) v(input_eraseb)
 .save @m.xsource.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xsource.xm19.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xsource.xm2.msky130_fd_pr__pfet_g5v0d10v5[id]
 * No floating gate here, so the kit's charge tolerance serves, four times faster than 1e-18 C.
 .option chgtol=1e-14
-.tran 10n 46u 0 50n
+.tran 10n 58u 0 50n
 
 .control
-echo "drivers_levels: transient of 46 us"
+echo "drivers_levels: transient of 58 us"
 run
 let vdd_level = v(vdd)[0]
 let vsp_level = v(vsp)[0]
@@ -364,6 +369,78 @@ let worst_level_error = max(worst_level_error, read_again_tun_minus_error)
 let read_again_tuni_error = abs(read_again_tuni - 0)
 let worst_level_error = max(worst_level_error, read_again_tuni_error)
 print read_again_vs_error read_again_cg_error read_again_ind_error read_again_pin_error read_again_bl_plus_error read_again_bl_minus_error read_again_tun_plus_error read_again_tun_minus_error read_again_tuni_error
+echo "drivers_levels: input_erase at 49.5 us"
+meas tran input_erase_vs find v(vs) at=49.5u
+meas tran input_erase_cg find v(cg) at=49.5u
+meas tran input_erase_ind find v(ind) at=49.5u
+meas tran input_erase_pin find v(pin) at=49.5u
+meas tran input_erase_bl_plus find v(bl_plus) at=49.5u
+meas tran input_erase_bl_minus find v(bl_minus) at=49.5u
+meas tran input_erase_tun_plus find v(tun_plus) at=49.5u
+meas tran input_erase_tun_minus find v(tun_minus) at=49.5u
+meas tran input_erase_tuni find v(tuni) at=49.5u
+meas tran input_erase_blc_plus find v(blc_plus) at=49.5u
+meas tran input_erase_blc_minus find v(blc_minus) at=49.5u
+let input_erase_vs_error = abs(input_erase_vs - vdd_level)
+let worst_level_error = max(worst_level_error, input_erase_vs_error)
+let input_erase_cg_error = abs(input_erase_cg - 0)
+let worst_level_error = max(worst_level_error, input_erase_cg_error)
+let input_erase_ind_error = abs(input_erase_ind - input_erase_vs)
+let worst_level_error = max(worst_level_error, input_erase_ind_error)
+let input_erase_pin_error = max(max(0.4 - input_erase_pin, input_erase_pin - vdd_level + 0.25), 0)
+let worst_level_error = max(worst_level_error, input_erase_pin_error)
+let input_erase_bl_plus_error = abs(input_erase_bl_plus - input_erase_vs)
+let worst_level_error = max(worst_level_error, input_erase_bl_plus_error)
+let input_erase_bl_minus_error = abs(input_erase_bl_minus - input_erase_vs)
+let worst_level_error = max(worst_level_error, input_erase_bl_minus_error)
+let input_erase_tun_plus_error = abs(input_erase_tun_plus - vinh_level)
+let worst_level_error = max(worst_level_error, input_erase_tun_plus_error)
+let input_erase_tun_minus_error = abs(input_erase_tun_minus - vinh_level)
+let worst_level_error = max(worst_level_error, input_erase_tun_minus_error)
+let input_erase_tuni_error = abs(input_erase_tuni - vtun_level)
+let worst_level_error = max(worst_level_error, input_erase_tuni_error)
+print input_erase_vs_error input_erase_cg_error input_erase_ind_error input_erase_pin_error input_erase_bl_plus_error input_erase_bl_minus_error input_erase_tun_plus_error input_erase_tun_minus_error input_erase_tuni_error
+let input_erase_level_error = input_erase_vs_error
+let input_erase_level_error = max(input_erase_level_error, input_erase_cg_error)
+let input_erase_level_error = max(input_erase_level_error, input_erase_ind_error)
+let input_erase_level_error = max(input_erase_level_error, input_erase_pin_error)
+let input_erase_level_error = max(input_erase_level_error, input_erase_bl_plus_error)
+let input_erase_level_error = max(input_erase_level_error, input_erase_bl_minus_error)
+let input_erase_level_error = max(input_erase_level_error, input_erase_tun_plus_error)
+let input_erase_level_error = max(input_erase_level_error, input_erase_tun_minus_error)
+let input_erase_level_error = max(input_erase_level_error, input_erase_tuni_error)
+print input_erase_level_error
+echo "drivers_levels: read_last at 57.5 us"
+meas tran read_last_vs find v(vs) at=57.5u
+meas tran read_last_cg find v(cg) at=57.5u
+meas tran read_last_ind find v(ind) at=57.5u
+meas tran read_last_pin find v(pin) at=57.5u
+meas tran read_last_bl_plus find v(bl_plus) at=57.5u
+meas tran read_last_bl_minus find v(bl_minus) at=57.5u
+meas tran read_last_tun_plus find v(tun_plus) at=57.5u
+meas tran read_last_tun_minus find v(tun_minus) at=57.5u
+meas tran read_last_tuni find v(tuni) at=57.5u
+meas tran read_last_blc_plus find v(blc_plus) at=57.5u
+meas tran read_last_blc_minus find v(blc_minus) at=57.5u
+let read_last_vs_error = abs(read_last_vs - vdd_level)
+let worst_level_error = max(worst_level_error, read_last_vs_error)
+let read_last_cg_error = abs(read_last_cg - read_last_ind)
+let worst_level_error = max(worst_level_error, read_last_cg_error)
+let read_last_ind_error = abs(read_last_ind - read_last_pin)
+let worst_level_error = max(worst_level_error, read_last_ind_error)
+let read_last_pin_error = abs(read_last_pin - read_last_ind)
+let worst_level_error = max(worst_level_error, read_last_pin_error)
+let read_last_bl_plus_error = abs(read_last_bl_plus - read_last_blc_plus)
+let worst_level_error = max(worst_level_error, read_last_bl_plus_error)
+let read_last_bl_minus_error = abs(read_last_bl_minus - read_last_blc_minus)
+let worst_level_error = max(worst_level_error, read_last_bl_minus_error)
+let read_last_tun_plus_error = abs(read_last_tun_plus - 0)
+let worst_level_error = max(worst_level_error, read_last_tun_plus_error)
+let read_last_tun_minus_error = abs(read_last_tun_minus - 0)
+let worst_level_error = max(worst_level_error, read_last_tun_minus_error)
+let read_last_tuni_error = abs(read_last_tuni - 0)
+let worst_level_error = max(worst_level_error, read_last_tuni_error)
+print read_last_vs_error read_last_cg_error read_last_ind_error read_last_pin_error read_last_bl_plus_error read_last_bl_minus_error read_last_tun_plus_error read_last_tun_minus_error read_last_tuni_error
 print worst_level_error
 
 echo "drivers_levels: source switch overlap"
@@ -425,9 +502,15 @@ meas tran window_low find v(windowb) at=18.5u
 meas tran program_level_low find v(program_levelb) at=18.5u
 meas tran source_low find v(progb) at=18.5u
 meas tran erase_level_low find v(erase_levelb) at=30.5u
+meas tran input_erase_low find v(input_eraseb) at=49.5u
+meas tran input_erase_enable_low find v(xrow.enableb) at=49.5u
 let shifter_low_worst = max(max(read_mode_low, enable_low), max(window_low, program_level_low))
 let shifter_low_worst = max(shifter_low_worst, max(source_low, erase_level_low))
+let shifter_low_worst = max(shifter_low_worst, max(input_erase_low, input_erase_enable_low))
 print shifter_low_worst
+meas tran input_erase_idle_min min v(input_eraseb) from=1u to=45u
+let input_erase_idle_drop = vprog_level - input_erase_idle_min
+print input_erase_idle_drop
 
 echo "drivers_levels: 5 V nodes"
 let high = max(max(v(cg), v(ind)), max(v(vs), v(tuni)))

@@ -1,6 +1,6 @@
 * Vector-by-matrix column top
 * Row 2k carries INP(k+1) and row 2k+1 carries INN(k+1). Column P holds w+ and column N holds w-.
-.subckt column VDD VSS VPROG INP1 INP2 INP3 INP4 INN1 INN2 INN3 INN4 IOUT IBIAS ITGT VSP VCGP_SEL VDP_SEL VTUN_SEL VINH ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 COL MODE0 MODE1 PULSE PRECHARGE STROBE COMP
+.subckt column VDD VSS VPROG INP1 INP2 INP3 INP4 INN1 INN2 INN3 INN4 IOUT IBIAS ITGT VSP VCGP_SEL VDP_SEL VTUN_SEL VINH ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7 COL MODE0 MODE1 PULSE PRECHARGE STROBE ERASEI COMP
 + params: vq_p0=0 vq_p1=0 vq_p2=0 vq_p3=0 vq_p4=0 vq_p5=0 vq_p6=0 vq_p7=0 vq_n0=0 vq_n1=0 vq_n2=0 vq_n3=0 vq_n4=0 vq_n5=0 vq_n6=0 vq_n7=0 vq_i0=0 vq_i1=0 vq_i2=0 vq_i3=0 vq_i4=0 vq_i5=0 vq_i6=0 vq_i7=0
 
 * array
@@ -40,28 +40,28 @@ NFI7 FGI7 CG7 TUNI VS IND7 fgcell vq={vq_i7}
 
 * supplies of the array
 Xgood VDD VSS VPROG HOLD vdd_good
-Xmode VDD VSS VPROG HOLD MODE0 MODE1 PULSE PRECHARGE COLP COLN VINH VCGP_SEL SOURCE_READ
+Xmode VDD VSS VPROG HOLD MODE0 MODE1 PULSE PRECHARGE ERASEI COLP COLN VINH VCGP_SEL SOURCE_READ
 + READ_MODE WINDOW WINDOWB PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PROG PROGB
-+ CG_OTHER CG_SELECTED BL_CONNECT SELECTP SELECTN PRECHARGEB mode_driver
-Xprogram VSS VPROG VSP TUNI WINDOWB PROGRAM_LEVELB ERASE_LEVEL program_driver
++ CG_OTHER CG_SELECTED BL_CONNECT SELECTP SELECTN PRECHARGEB INPUT_ERASE INPUT_ERASEB mode_driver
+Xprogram VSS VPROG VSP VTUN_SEL TUNI WINDOWB PROGRAM_LEVELB ERASE_LEVEL INPUT_ERASEB program_driver
 Xsource VDD VSS VPROG VSP VS PROG PROGB SOURCE_READ source_switch
 
 * row drivers
-Xrow0 VDD VSS VPROG VS CG0 IND0 INP1 ROW0 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver
-Xrow1 VDD VSS VPROG VS CG1 IND1 INN1 ROW1 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver
-Xrow2 VDD VSS VPROG VS CG2 IND2 INP2 ROW2 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver
-Xrow3 VDD VSS VPROG VS CG3 IND3 INN2 ROW3 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver
-Xrow4 VDD VSS VPROG VS CG4 IND4 INP3 ROW4 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver
-Xrow5 VDD VSS VPROG VS CG5 IND5 INN3 ROW5 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver
-Xrow6 VDD VSS VPROG VS CG6 IND6 INP4 ROW6 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver
-Xrow7 VDD VSS VPROG VS CG7 IND7 INN4 ROW7 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED row_driver
+Xrow0 VDD VSS VPROG VS CG0 IND0 INP1 ROW0 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE row_driver
+Xrow1 VDD VSS VPROG VS CG1 IND1 INN1 ROW1 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE row_driver
+Xrow2 VDD VSS VPROG VS CG2 IND2 INP2 ROW2 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE row_driver
+Xrow3 VDD VSS VPROG VS CG3 IND3 INN2 ROW3 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE row_driver
+Xrow4 VDD VSS VPROG VS CG4 IND4 INP3 ROW4 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE row_driver
+Xrow5 VDD VSS VPROG VS CG5 IND5 INN3 ROW5 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE row_driver
+Xrow6 VDD VSS VPROG VS CG6 IND6 INP4 ROW6 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE row_driver
+Xrow7 VDD VSS VPROG VS CG7 IND7 INN4 ROW7 READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE row_driver
 
 * column drivers
 Xdecode VDD VSS MODE0 MODE1 COL READ READB COLP COLN SENSEP SENSEPB SENSEN SENSENB mode_decoder
 Xcolp VDD VSS VPROG VS BLP BLCP TUNP VDP_SEL VTUN_SEL VINH VSP VPRE SELECTP SELECTN
-+ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB column_driver
++ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB INPUT_ERASE column_driver
 Xcoln VDD VSS VPROG VS BLN BLCN TUNN VDP_SEL VTUN_SEL VINH VSP VPRE SELECTN SELECTP
-+ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB column_driver
++ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB INPUT_ERASE column_driver
 
 * read path
 Xbias VDD VSS IBIAS READ READB BLCP BLCN VBN VREF VCN VPRE bias

@@ -1,11 +1,13 @@
 * Row driver
-.subckt row_driver VDD VSS VPROG VS CG IND PIN ROWSEL READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED
+.subckt row_driver VDD VSS VPROG VS CG IND PIN ROWSEL READ_MODE WINDOW WINDOWB CG_OTHER CG_SELECTED INPUT_ERASE
 
 * row enable
-* Read mode enables every row. XM1 is off in read mode, so only a selected row outside read draws its current.
+* Read mode and the input erase enable every row. XM1 is off in read mode, so only an enabled row outside read
+* draws its current. In the input erase every control gate then takes CG_SELECTED, which is VSS in an erase.
 XM1 enableb READ_MODE VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, a few uA in the selected row outside read mode
 XM2 enableb ROWSEL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ beats XM1 from 1.62 V
 XM3 enableb READ_MODE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XM18 enableb INPUT_ERASE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its gate swings to VPROG
 XM4 enable enableb VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives three switch gates in a few ns
 XM5 enable enableb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives three switch gates in a few ns
 

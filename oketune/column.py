@@ -50,7 +50,7 @@ def charges_text(charges):
 SOURCE_RESISTANCE = "80meg"
 
 
-LOGIC_PINS = [f"ROW{r}" for r in range(8)] + ["COL", "MODE0", "MODE1", "PULSE", "PRECHARGE", "STROBE"]
+LOGIC_PINS = [f"ROW{r}" for r in range(8)] + ["COL", "MODE0", "MODE1", "PULSE", "PRECHARGE", "STROBE", "ERASEI"]
 
 
 RAMP = 2e-6
@@ -60,7 +60,7 @@ def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=Fal
             norton=False):
     """Sources, sinks and the column, with static logic levels and input sink controls in uA per volt.
 
-    logic maps pin names (ROW0..7, COL, MODE0, MODE1, PULSE, PRECHARGE, STROBE) to 0 or 1.
+    logic maps pin names (ROW0..7, COL, MODE0, MODE1, PULSE, PRECHARGE, STROBE, ERASEI) to 0 or 1.
     controls maps PINS to the sink's control voltage (1 V per uA) or to a node name.
     ideal_sources puts noiseless current sources with a noiseless source resistance on the inputs and
     IBIAS, for .noise, so that the output noise is the column's own.
@@ -115,7 +115,7 @@ def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=Fal
     lines += [f"VC_ITGT CTRL_ITGT 0 {target * 1e6:.9g}", "XS_ITGT ITGT CTRL_ITGT VSS bench_sink"]
     lines.append("XCOL VDD VSS VPROG INP1 INP2 INP3 INP4 INN1 INN2 INN3 INN4 IOUT IBIAS ITGT")
     lines.append("+ VSP VCGP_SEL VDP_SEL VTUN_SEL VINH ROW0 ROW1 ROW2 ROW3 ROW4 ROW5 ROW6 ROW7")
-    lines.append("+ COL MODE0 MODE1 PULSE PRECHARGE STROBE COMP column")
+    lines.append("+ COL MODE0 MODE1 PULSE PRECHARGE STROBE ERASEI COMP column")
     lines.append("+ " + charges_text(charges))
     return "\n".join(lines)
 
