@@ -72,9 +72,110 @@ Ports
    * - PULSE, PRECHARGE, STROBE
      - 1.8 V logic in
      - Tune pulse, bit-line precharge after a pulse, latch clock
+   * - ERASEI
+     - 1.8 V logic in
+     - Turns an erase pulse into the input erase; low in every other mode
    * - COMP
      - 1.8 V logic out
      - Latched decision, high when the cell exceeds ITGT; valid while STROBE is high, low while STROBE is low
+
+Modes
+-----
+
+MODE[1:0] and ERASEI set the levels of the array lines. The levels of a pulse are applied from one phase
+delay after PULSE rises until VS is back on VDD after PULSE falls. Between pulses every line rests in read
+or verify.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Read (00)
+     - Verify (01)
+     - Program pulse (10)
+     - Erase pulse (11)
+     - Input erase pulse (11, ERASEI high)
+   * - VS, sources and wells
+     - VDD
+     - VDD
+     - VSP
+     - VDD
+     - VDD
+   * - Control gate, selected row
+     - input device diode
+     - input device diode
+     - VCGP_SEL
+     - VSS
+     - VSS on every row
+   * - Control gate, other rows
+     - input device diode
+     - VINH
+     - VPROG
+     - VINH
+     - VSS on every row
+   * - Bit line, selected column
+     - clamp
+     - clamp, to the comparator
+     - VDP_SEL
+     - VS
+     - VS
+   * - Bit line, other column
+     - clamp
+     - clamp, to the mirror
+     - VS
+     - VS
+     - VS
+   * - Tunnel line, selected column
+     - VSS
+     - VSS
+     - VSP
+     - VTUN_SEL
+     - VINH
+   * - Tunnel line, other column
+     - VSS
+     - VSS
+     - VSP
+     - VINH
+     - VINH
+   * - Input device drains
+     - inputs
+     - own row input, others VS
+     - VS
+     - VS
+     - VS
+   * - Input tunnel line TUNI
+     - VSS
+     - VSS
+     - VSP
+     - VSS
+     - VTUN_SEL
+
+The input erase sets the eight input devices alike. It erases them together through TUNI, while every
+cell is inhibited by its tunnel line at VINH, about 2.4 V across a cell's oxide against 4.7 V to 5.1 V across
+an input device's. Fowler-Nordheim erasure slows as a gate rises, so the device that holds the most
+electrons erases fastest and the spread of the input charges shrinks with every pulse. Use it once, before
+the cells are tuned, because every read is taken against its row's input device and moves with it. Keep
+ERASEI low in every other mode. It acts only inside the level phase of an erase pulse, so ERASEI high in
+read, verify or program changes no line.
+
+In the input-erase bench (schematic) the input devices start 0.1 V apart in stored charge, from -0.80 V
+to -0.70 V, with the cells at weight set S3. Four input-erase pulses of 120 us at VTUN_SEL = 4.6 V then
+give the figures below. The bench applies at most four pulses, and stops early after a pulse that shrinks
+the spread by less than 5%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Spread after
+     - Mean charge after
+     - Control-gate lines, 300 nA to 700 nA
+     - Largest cell charge change
+   * - tt
+     - 16.0 mV
+     - -0.338 V
+     - 1.091 V to 1.157 V
+     - 0.53 uV
 
 Weights
 -------

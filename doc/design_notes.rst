@@ -403,7 +403,8 @@ Tunnel line of the input devices drifted in erase
 -------------------------------------------------
 
 TUNI moved 6 mV during erase pulses because its only pull-down was gated by the isolation window. An extra
-pull-down on the erase level phase holds it at VSS.
+pull-down on the erase level phase holds it at VSS in a cell erase. In the input erase INPUT_ERASEB opens
+that pull-down, whose two devices in series keep the strength of the single one before.
 
 Long nFETs fail the operating point at ss_cold
 ----------------------------------------------
@@ -787,3 +788,58 @@ sign-off run with the changes above that current was 3.1e-10 nA at ff_hot, again
 before them (the cause of the drop was not traced), and the sign-off failed the row, because a figure so
 far below its limit looks like one printed in the wrong unit. An inhibited channel does carry attoamperes,
 so the inhibit bench now lists the figure as printed as it is.
+
+Input erase
+-----------
+
+An erase pulse with ERASEI high is the input erase. A ratioed shifter in the mode driver pulls
+INPUT_ERASEB low when ERASEI, MODE0 and the level phase are high together, under the same power-good hold
+as the other commands, so ERASEI acts only inside the level phase of an erase. Its buffered output
+INPUT_ERASE enables every row driver, and an enabled row outside a program pulse takes CG_SELECTED, which
+is VSS in any erase, so every control gate goes to VSS through the path that a selected row already
+used. In each column driver INPUT_ERASE opens the VTUN_SEL stack and joins VINH to the inhibit stack, so
+both cell tunnel lines sit at VINH whatever COL selects. In the program driver INPUT_ERASEB opens the
+erase pull-down of TUNI and turns on a pFET from VTUN_SEL. The bit lines follow VS through their erase
+switches and the input drains through their park switches, as in a cell erase.
+
+With ERASEI low no added device conducts. The VTUN_SEL stack of a column driver has a third pFET in
+series, and its three devices are 3 um wide instead of two of 2 um, so the selected tunnel line keeps its
+resistance in a cell erase. The drivers' levels bench applies one input-erase pulse to its row while
+ROW is low, and checks every line against the mode table.
+
+The input-erase bench starts the input devices 0.1 V apart, from -0.80 V to -0.70 V, with the cells
+at weight set S3, and applies four pulses of 120 us. It reads the input devices' charges in read mode,
+where each diode loop holds its floating gate at the level of 500 nA and only the control gate moves,
+so the charge follows from the linear coupling capacitor. The cells' charges are read in verify with no
+row selected, a few microseconds after a precharge of the bit lines, so every terminal of a cell sits at
+the same level at both readings.
+
+===========  ============  ============  ====================  ==========  =====
+Corner       Spread after  Mean after    Control-gate lines    Cell change CPU s
+===========  ============  ============  ====================  ==========  =====
+tt           16.0 mV       -0.338 V      1.091 V to 1.157 V    0.53 uV     88
+===========  ============  ============  ====================  ==========  =====
+
+Fowler-Nordheim erasure converges slowly. The spread fell from 100 mV to 43, 27, 20 and 16 mV over the
+four pulses at tt, and a 6 mV spread would take about ten times the erase time. The lowest input device
+starts with about 5.1 V across its tunnel oxide (VTUN_SEL minus a floating gate at -0.5 V), above the
+4.6 V of operation and near the 5.25 V that the oxide is assumed to survive. A chip whose input devices
+hold more stray charge needs a lower VTUN_SEL for its first pulses.
+
+Cell charge read from a floating bit line
+-----------------------------------------
+
+The first input-erase bench read the cells' charges in verify with no row selected and without a
+precharge. Every cell is then off, so nothing holds the comparator-side bit line, which sat at 1.01 V
+after the operating point and at 1.48 V after the pulses. The drain coupling of 0.012 in the charge
+formula turned that step into an apparent change of -0.33 mV to -0.50 mV on the P cells, above the
+0.19 mV budget, while the N cells on the clamped mirror side read under 0.12 mV. The bench now
+precharges the bit lines before both readings, and the largest change at tt is 0.53 uV.
+
+Input erase bench too slow
+--------------------------
+
+Six pulses of 80 us with a 1 us step limit took 216 CPU seconds in the transient at tt. Four pulses of
+120 us, a 2 us step limit and saving only the measured nets give the same spread and mean after the
+erase in 88 seconds for the whole bench. Which of the three changes saved most was not measured.
+

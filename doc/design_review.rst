@@ -92,9 +92,10 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
      - Nothing can erase an input device, so a chip whose input gate holds stray charge has a row that can
        be neither used nor repaired.
      - Blocks a row on a real chip
-     - Not built yet. An input-erase state is needed that puts TUNI at VTUN_SEL with every control gate at
-       VSS.
-     - Listed in ``signoff/pending``
+     - An erase pulse with ERASEI high puts TUNI at VTUN_SEL, every control gate at VSS and both cell
+       tunnel lines at VINH.
+     - ``drivers_levels`` bench (row input_erase_levels); ``input_erase`` bench (rows input_erase_spread and
+       input_erase_lines)
    * - C2
      - Linearity from DC sweeps follows the fixed coupling ratios of the charge anchor, so extracted
        coupling and capacitor mismatch cannot move the main figure.
@@ -148,9 +149,8 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
      - An input-erase bench that judged cell disturb by read current would hide real disturb behind the
        intended shift of every read.
      - Disturb in input erase unmeasured
-     - Not built yet, with the input erase itself. Cell disturb will be judged on stored charge against
-       0.19 mV.
-     - Listed in ``signoff/pending``
+     - Cell disturb in input erase is the change of each cell's stored charge, against 0.19 mV.
+     - ``input_erase`` bench (row input_erase_disturb)
    * - D2
      - A ceiling of 240 CPU-minutes equals CI's 120 minutes on two cores and leaves nothing for the build.
      - CI refuses landings

@@ -98,3 +98,11 @@ def test_plan_measures_every_input_after_every_pulse():
     assert sum(name.startswith("dq_pulse") for name in names) == 3 * 8
     assert sum(name.startswith("dq_cells_") for name in names) == len(column.CELLS)
     assert sum(name.startswith("line") for name in names) == 16
+
+
+def test_plan_saves_every_measured_net():
+    plan = input_erase.Plan(1.8, count=1, width=50e-6)
+    saved = set(plan.saves().split()[1:])
+    read = {word[word.index("v(xcol."):word.index(")") + 1] for line in plan.measures() for word in line.split()
+            if "v(xcol." in word}
+    assert read and read <= saved
