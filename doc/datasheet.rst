@@ -159,9 +159,11 @@ ERASEI low in every other mode. It acts only inside the level phase of an erase 
 read, verify or program changes no line.
 
 In the input-erase bench (schematic) the input devices start 0.1 V apart in stored charge, from -0.80 V
-to -0.70 V, with the cells at weight set S3. Four input-erase pulses of 120 us at VTUN_SEL = 4.6 V then
-give the figures below. The bench applies at most four pulses, and stops early after a pulse that shrinks
-the spread by less than 5%.
+to -0.70 V, with the cells at weight set S3. Four input-erase pulses of 150 us at VTUN_SEL = 4.6 V then
+give the figures below, each from one run of the bench at its corner with the schematic (not from a
+whole sign-off run). The bench applies at most four pulses, and stops early after a pulse that shrinks
+the spread by less than 5%. The control-gate lines stay inside 0.4 V to VDD - 0.25 V at every corner, and
+no cell's stored charge moves by more than 4.2 uV against the 0.19 mV disturb budget.
 
 .. list-table::
    :header-rows: 1
@@ -172,10 +174,30 @@ the spread by less than 5%.
      - Control-gate lines, 300 nA to 700 nA
      - Largest cell charge change
    * - tt
-     - 16.0 mV
-     - -0.338 V
-     - 1.091 V to 1.157 V
-     - 0.53 uV
+     - 13.4 mV
+     - -0.298 V
+     - 1.048 V to 1.112 V
+     - 0.45 uV
+   * - ss_cold
+     - 10.8 mV
+     - -0.247 V
+     - 0.642 V to 0.693 V
+     - 4.17 uV
+   * - ff_hot
+     - 18.2 mV
+     - -0.360 V
+     - 1.454 V to 1.530 V
+     - 1.77 uV
+   * - sf_cold
+     - 10.0 mV
+     - -0.256 V
+     - 0.590 V to 0.642 V
+     - 1.71 uV
+   * - fs_cold
+     - 11.4 mV
+     - -0.268 V
+     - 0.798 V to 0.851 V
+     - 1.79 uV
 
 Weights
 -------

@@ -805,26 +805,37 @@ switches and the input drains through their park switches, as in a cell erase.
 With ERASEI low no added device conducts. The VTUN_SEL stack of a column driver has a third pFET in
 series, and its three devices are 3 um wide instead of two of 2 um, so the selected tunnel line keeps its
 resistance in a cell erase. The drivers' levels bench applies one input-erase pulse to its row while
-ROW is low, and checks every line against the mode table.
+ROW is low, and checks every line against the mode table. Its largest level error in that pulse is 2.8 mV
+at tt and 2.7 mV at fs_cold. After the change the null bench read 0.0020% at tt against 0.0017% from the
+same bench on the unchanged drivers, with every cell's charge change within 0.3 uV in both runs, so the
+difference lies in the reads. The function bench read 1.19% at tt, as before, and the step bench a
+program step of 0.1223% and a ratio of 7.286 against 0.1221% and 7.291 on the unchanged drivers.
 
 The input-erase bench starts the input devices 0.1 V apart, from -0.80 V to -0.70 V, with the cells
-at weight set S3, and applies four pulses of 120 us. It reads the input devices' charges in read mode,
+at weight set S3, and applies four pulses of 150 us. It reads the input devices' charges in read mode,
 where each diode loop holds its floating gate at the level of 500 nA and only the control gate moves,
 so the charge follows from the linear coupling capacitor. The cells' charges are read in verify with no
 row selected, a few microseconds after a precharge of the bit lines, so every terminal of a cell sits at
 the same level at both readings.
 
-===========  ============  ============  ====================  ==========  =====
-Corner       Spread after  Mean after    Control-gate lines    Cell change CPU s
-===========  ============  ============  ====================  ==========  =====
-tt           16.0 mV       -0.338 V      1.091 V to 1.157 V    0.53 uV     88
-===========  ============  ============  ====================  ==========  =====
+===========  ============  ============  ====================  ===========  =====
+Corner       Spread after  Mean after    Control-gate lines    Cell change  CPU s
+===========  ============  ============  ====================  ===========  =====
+tt           13.4 mV       -0.298 V      1.048 V to 1.112 V    0.45 uV      142
+ss_cold      10.8 mV       -0.247 V      0.642 V to 0.693 V    4.17 uV      157
+ff_hot       18.2 mV       -0.360 V      1.454 V to 1.530 V    1.77 uV      148
+sf_cold      10.0 mV       -0.256 V      0.590 V to 0.642 V    1.71 uV      135
+fs_cold      11.4 mV       -0.268 V      0.798 V to 0.851 V    1.79 uV      179
+===========  ============  ============  ====================  ===========  =====
 
-Fowler-Nordheim erasure converges slowly. The spread fell from 100 mV to 43, 27, 20 and 16 mV over the
-four pulses at tt, and a 6 mV spread would take about ten times the erase time. The lowest input device
-starts with about 5.1 V across its tunnel oxide (VTUN_SEL minus a floating gate at -0.5 V), above the
-4.6 V of operation and near the 5.25 V that the oxide is assumed to survive. A chip whose input devices
-hold more stray charge needs a lower VTUN_SEL for its first pulses.
+Fowler-Nordheim erasure converges slowly. The spread fell from 100 mV to 37, 23, 17 and 13 mV over the
+four pulses at tt, and a 5 mV spread would take several times the erase time. The erase also ends at a
+level that depends on the corner, because VDD on the sources and drains and the capacitor corner set the
+input gates' level during the pulse. The input charge of the other benches, -0.32 V, lies within the
+range that the table shows. The lowest input device starts with about 5.1 V across its tunnel oxide
+(VTUN_SEL minus a floating gate at -0.5 V), above the 4.6 V of operation and near the 5.25 V that the
+oxide is assumed to survive. A chip whose input devices hold more stray charge needs a lower VTUN_SEL for
+its first pulses.
 
 Cell charge read from a floating bit line
 -----------------------------------------
@@ -834,12 +845,24 @@ precharge. Every cell is then off, so nothing holds the comparator-side bit line
 after the operating point and at 1.48 V after the pulses. The drain coupling of 0.012 in the charge
 formula turned that step into an apparent change of -0.33 mV to -0.50 mV on the P cells, above the
 0.19 mV budget, while the N cells on the clamped mirror side read under 0.12 mV. The bench now
-precharges the bit lines before both readings, and the largest change at tt is 0.53 uV.
+precharges the bit lines before both readings, and the largest change over the five corners is 4.2 uV.
+
+Input erase spread missed at ff_hot
+-----------------------------------
+
+With four pulses of 120 us the spread after the erase was 21.5 mV at ff_hot, against the bench's limit of
+20 mV, while tt gave 16.0 mV and ss_cold 13.0 mV. At ff_hot VDD is 1.98 V and the capacitors are at their
+low corner, so the input gates sit higher during the pulse and erase more slowly. The erase then ended at
+-0.398 V instead of -0.288 V at ss_cold, with less of the spread taken out. Pulses of 150 us give 18.2 mV
+at ff_hot. The longer erase moves every corner's final charge about 40 mV up, which lowers the
+control-gate lines by as much, and the lines keep at least 0.19 V of margin at every corner.
 
 Input erase bench too slow
 --------------------------
 
 Six pulses of 80 us with a 1 us step limit took 216 CPU seconds in the transient at tt. Four pulses of
-120 us, a 2 us step limit and saving only the measured nets give the same spread and mean after the
-erase in 88 seconds for the whole bench. Which of the three changes saved most was not measured.
+120 us, a 2 us step limit and saving only the measured nets gave the same spread and mean after the
+erase in 88 seconds for the whole bench. Which of the three changes saved most was not measured. With
+pulses of 150 us the bench took 135 to 179 CPU seconds a corner, while other simulations shared the
+machine, and the transient alone 138 seconds at tt.
 

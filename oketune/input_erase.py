@@ -15,7 +15,7 @@ START_SPREAD = 0.1
 # Fowler-Nordheim erasure slows as each gate rises, so the lowest device erases fastest and the spread
 # shrinks with every pulse. The count is fixed, and a pulse that shrinks the spread by less than
 # STOP_SHRINK of its value ends the erase early.
-PULSE_WIDTH = 120e-6
+PULSE_WIDTH = 150e-6
 PULSE_COUNT = 4
 STOP_SHRINK = 0.05
 
