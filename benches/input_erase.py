@@ -20,8 +20,8 @@ def transient(corner, charges, plan):
     return ngspice.run(corner, name, ngspice.deck(corner, f"input erase, {plan.count} pulses", "\n".join(body), column.INCLUDES))
 
 
-def input_charges(found, start, pulse):
-    changes = pulses.charge_changes(found, [("i", row) for row in range(8)], f"pulse{pulse}_")
+def input_charges(found, start, tag):
+    changes = pulses.charge_changes(found, [("i", row) for row in range(8)], tag)
     return {row: start[row] + changes[("i", row)] for row in range(8)}
 
 
@@ -38,16 +38,17 @@ try:
     found = transient(corner, charges, plan)
     spreads = [input_erase.spread(start)]
     for pulse in range(1, plan.count + 1):
-        spreads.append(input_erase.spread(input_charges(found, start, pulse)))
-        print(f"  pulse {pulse}: spread {spreads[-1] * 1e3:.2f} mV, mean "
-              f"{sum(input_charges(found, start, pulse).values()) / 8:.4f} V", flush=True)
+        after = input_charges(found, start, f"pulse{pulse}_")
+        spreads.append(input_erase.spread(after))
+        print(f"  pulse {pulse}: spread {spreads[-1] * 1e3:.2f} mV, mean {sum(after.values()) / 8:.4f} V "
+              "(in erase mode, for the stop rule)", flush=True)
     stop = input_erase.stop_pulse(spreads)
     if stop < plan.count:
         print(f"  the spread stopped shrinking at pulse {stop}, so the erase is run again with {stop} pulses", flush=True)
         plan = input_erase.Plan(corner.vdd, count=stop)
         found = transient(corner, charges, plan)
 
-    final = input_charges(found, start, plan.count)
+    final = input_charges(found, start, "read_")
     for row in range(8):
         print(f"  input device {row}: {start[row]:+.4f} V to {final[row]:+.4f} V", flush=True)
     changes = pulses.charge_changes(found, column.CELLS, "cells_")

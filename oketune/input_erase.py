@@ -7,7 +7,7 @@ from . import column, pulses
 
 # Stored charge of the input devices before the input erase, volts
 # They start 0.1 V apart, evenly spaced. The lowest start lies about 0.45 V below the input charge of
-# every other bench, so that the pulses below end near it at every corner.
+# every other bench, so that the pulses below end within about 0.1 V of it at every corner.
 START_LOWEST = -0.80
 START_SPREAD = 0.1
 
@@ -83,10 +83,12 @@ def largest_change(changes):
 class Plan:
     """Logic and input waveforms of one input-erase transient, and the instants at which it is measured.
 
-    The input devices are measured in read, where each diode loop holds its floating gate at the level of
-    500 nA, so only the linear coupling capacitor moves. The cells are measured in verify with no row
-    selected and the bit lines just precharged, so that every terminal of a cell is driven to the same level
-    at both instants.
+    The input devices are measured in read before and after the erase, where each diode loop holds its
+    floating gate at the level of 500 nA, so only the linear coupling capacitor moves. Between pulses the
+    column rests in erase mode with PULSE low, where every line is driven (control gates at VINH), and the
+    input charges taken there serve only the stop rule, because the input gates then move through the
+    depletion range of their pFETs. The cells are measured in verify with no row selected and the bit lines
+    just precharged, so that every terminal of a cell is driven to the same level at both instants.
     """
 
     def __init__(self, vdd, count=PULSE_COUNT, width=PULSE_WIDTH):
@@ -95,23 +97,27 @@ class Plan:
         self.cells_before = self._precharge(sequence)
         sequence.set(MODE0=0)
         sequence.wait(SETTLE)
-        self.inputs = [sequence.time - 2e-6]
+        self.read_before = sequence.time - 2e-6
+
+        # pulses, with rests in erase mode between them
+        sequence.set(MODE1=1, MODE0=1, ERASEI=1)
+        sequence.wait(SETTLE / 2)
+        self.rests = [sequence.time - 1e-6]
         for _ in range(count):
-            sequence.set(MODE1=1, MODE0=1, ERASEI=1)
-            sequence.wait(2e-6)
             sequence.set(PULSE=1)
             sequence.wait(width)
             sequence.set(PULSE=0)
-            sequence.wait(2e-6)
-            sequence.set(MODE1=0, MODE0=0, ERASEI=0)
-            sequence.wait(SETTLE)
-            self.inputs.append(sequence.time - 2e-6)
-        sequence.set(MODE0=1)
+            sequence.wait(SETTLE / 2)
+            self.rests.append(sequence.time - 1e-6)
+
+        sequence.set(MODE1=0, MODE0=1, ERASEI=0)
         sequence.wait(SETTLE / 2)
         self.cells_after = self._precharge(sequence)
+        sequence.set(MODE0=0)
+        sequence.wait(SETTLE)
+        self.read_after = sequence.time - 2e-6
 
         # read with every input half at each end of its range
-        sequence.set(MODE0=0)
         control = [(0.0, 0.5), (sequence.time, 0.5)]
         self.lines_at = {}
         for half in column.HALF_RANGE:
@@ -134,11 +140,12 @@ class Plan:
         return sequence.time - 1e-6
 
     def measures(self):
-        """.meas lines of the input charges after each pulse, the cell charges, and the control-gate lines."""
+        """.meas lines of the input charges, after each pulse and over the erase, the cell charges, and the lines."""
         lines = []
         inputs = [("i", row) for row in range(8)]
         for pulse in range(1, self.count + 1):
-            lines += pulses.charge_measures(inputs, self.inputs[0], self.inputs[pulse], f"pulse{pulse}_")
+            lines += pulses.charge_measures(inputs, self.rests[0], self.rests[pulse], f"pulse{pulse}_")
+        lines += pulses.charge_measures(inputs, self.read_before, self.read_after, "read_")
         lines += pulses.charge_measures(column.CELLS, self.cells_before, self.cells_after, "cells_")
         for half, time in self.lines_at.items():
             for row in range(8):

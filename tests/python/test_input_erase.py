@@ -78,17 +78,29 @@ def test_input_charges_refuse_a_missing_row_or_harness_value():
         input_erase.with_input_charges("XCOL a b column vq_i0=0", {row: -0.5 for row in range(8)})
 
 
-def test_plan_raises_erasei_only_around_each_pulse():
+def level_at(wave, time):
+    """Level of a piecewise-linear waveform text at a time."""
+    words = [float(word) for word in wave.split()]
+    points = list(zip(words[::2], words[1::2]))
+    level = points[0][1]
+    for when, value in points:
+        if when <= time:
+            level = value
+    return level
+
+
+def test_plan_holds_erasei_high_around_the_pulses_only():
     plan = input_erase.Plan(1.8, count=2, width=50e-6)
     waves = plan.sequence.waveforms()
-    erasei = [float(word) for word in waves["ERASEI"].split()]
     pulse = [float(word) for word in waves["PULSE"].split()]
-    high_erasei = [erasei[k] for k in range(0, len(erasei), 2) if erasei[k + 1] > 0]
     high_pulse = [pulse[k] for k in range(0, len(pulse), 2) if pulse[k + 1] > 0]
-    assert len(high_pulse) == 4 and len(high_erasei) == 4
-    assert min(high_erasei) < min(high_pulse) and max(high_erasei) > max(high_pulse)
-    assert plan.inputs[0] < plan.inputs[1] < plan.inputs[2] < plan.cells_after
-    assert plan.cells_before < plan.inputs[0]
+    assert len(high_pulse) == 4
+    assert all(level_at(waves["ERASEI"], time) > 0 for time in high_pulse)
+    assert all(level_at(waves["ERASEI"], time) == 0 for time in (plan.read_before, plan.cells_after, plan.read_after))
+    assert level_at(waves["MODE1"], plan.rests[1]) > 0 and level_at(waves["MODE0"], plan.rests[1]) > 0
+    assert level_at(waves["PULSE"], plan.rests[1]) == 0
+    assert plan.read_before < plan.rests[0] < plan.rests[1] < plan.rests[2] < plan.cells_after < plan.read_after
+    assert plan.cells_before < plan.read_before
     assert list(plan.lines_at) == list(column.HALF_RANGE)
 
 
@@ -96,6 +108,7 @@ def test_plan_measures_every_input_after_every_pulse():
     plan = input_erase.Plan(1.8, count=3, width=50e-6)
     names = [line.split()[2] for line in plan.measures()]
     assert sum(name.startswith("dq_pulse") for name in names) == 3 * 8
+    assert sum(name.startswith("dq_read_i") for name in names) == 8
     assert sum(name.startswith("dq_cells_") for name in names) == len(column.CELLS)
     assert sum(name.startswith("line") for name in names) == 16
 
