@@ -163,7 +163,7 @@ to -0.70 V, with the cells at weight set S3. Four input-erase pulses of 150 us a
 give the figures below, each from one run of the bench at its corner with the schematic (not from a
 whole sign-off run). The bench applies at most four pulses, and stops early after a pulse that shrinks
 the spread by less than 5%. The control-gate lines stay inside 0.4 V to VDD - 0.25 V at every corner, and
-no cell's stored charge moves by more than 4.2 uV against the 0.19 mV disturb budget.
+no cell's stored charge moves by more than 1.8 uV against the 0.19 mV disturb budget.
 
 .. list-table::
    :header-rows: 1
@@ -177,27 +177,27 @@ no cell's stored charge moves by more than 4.2 uV against the 0.19 mV disturb bu
      - 13.4 mV
      - -0.298 V
      - 1.048 V to 1.112 V
-     - 0.45 uV
+     - 1.62 uV
    * - ss_cold
      - 10.8 mV
      - -0.247 V
      - 0.642 V to 0.693 V
-     - 4.17 uV
+     - 1.58 uV
    * - ff_hot
      - 18.2 mV
      - -0.360 V
      - 1.454 V to 1.530 V
-     - 1.77 uV
+     - 1.79 uV
    * - sf_cold
      - 10.0 mV
      - -0.256 V
      - 0.590 V to 0.642 V
-     - 1.71 uV
+     - 0.85 uV
    * - fs_cold
      - 11.4 mV
      - -0.268 V
      - 0.798 V to 0.851 V
-     - 1.79 uV
+     - 0.46 uV
 
 Weights
 -------

@@ -795,47 +795,51 @@ Input erase
 An erase pulse with ERASEI high is the input erase. A ratioed shifter in the mode driver pulls
 INPUT_ERASEB low when ERASEI, MODE0 and the level phase are high together, under the same power-good hold
 as the other commands, so ERASEI acts only inside the level phase of an erase. Its buffered output
-INPUT_ERASE enables every row driver, and an enabled row outside a program pulse takes CG_SELECTED, which
-is VSS in any erase, so every control gate goes to VSS through the path that a selected row already
-used. In each column driver INPUT_ERASE opens the VTUN_SEL stack and joins VINH to the inhibit stack, so
-both cell tunnel lines sit at VINH whatever COL selects. In the program driver INPUT_ERASEB opens the
-erase pull-down of TUNI and turns on a pFET from VTUN_SEL. The bit lines follow VS through their erase
-switches and the input drains through their park switches, as in a cell erase.
+INPUT_ERASE enables every row driver, and an enabled row takes CG_SELECTED while the pulse window is
+open, which is VSS in any erase, so every control gate goes to VSS through the path that a selected row
+already used. In each column driver INPUT_ERASE opens the VTUN_SEL stack and joins VINH to the inhibit
+stack, so both cell tunnel lines sit at VINH whatever COL selects. In the program driver INPUT_ERASEB
+opens the erase pull-down of TUNI and turns on a pFET from VTUN_SEL. The bit lines follow VS through
+their erase switches and the input drains through their park switches, as in a cell erase.
 
 With ERASEI low no added device conducts. The VTUN_SEL stack of a column driver has a third pFET in
 series, and its three devices are 3 um wide instead of two of 2 um, so the selected tunnel line keeps its
-resistance in a cell erase. The drivers' levels bench applies one input-erase pulse to its row while
-ROW is low, and checks every line against the mode table. Its largest level error in that pulse is 2.8 mV
-at tt and 2.7 mV at fs_cold. After the change the null bench read 0.0020% at tt against 0.0017% from the
-same bench on the unchanged drivers, with every cell's charge change within 0.3 uV in both runs, so the
-difference lies in the reads. The function bench read 1.19% at tt, as before, and the step bench a
+resistance in a cell erase. The drivers' levels bench applies one input-erase pulse to its row while the
+row's select is low, and checks every line against the mode table. Its largest level error in that pulse
+is 2.8 mV at tt and 2.7 mV at fs_cold. After the change the null bench read 0.0020% at tt against 0.0017%
+from the same bench on the unchanged drivers, with every cell's charge change within 0.3 uV in both runs,
+so the difference lies in the reads. The function bench read 1.19% at tt, as before, and the step bench a
 program step of 0.1223% and a ratio of 7.286 against 0.1221% and 7.291 on the unchanged drivers.
 
 The input-erase bench starts the input devices 0.1 V apart, from -0.80 V to -0.70 V, with the cells
-at weight set S3, and applies four pulses of 150 us. It reads the input devices' charges in read mode,
-where each diode loop holds its floating gate at the level of 500 nA and only the control gate moves,
-so the charge follows from the linear coupling capacitor. The cells' charges are read in verify with no
-row selected, a few microseconds after a precharge of the bit lines, so every terminal of a cell sits at
-the same level at both readings.
+at weight set S3, and applies four pulses of 150 us. It reads the input devices' charges in read mode
+before and after the erase, where each diode loop holds its floating gate at the level of 500 nA and only
+the control gate moves, so the charge follows from the linear coupling capacitor. Between pulses the
+column rests in erase mode with PULSE low, where every line is driven, and the spread taken there only
+feeds the stop rule. It reads about 2 mV lower than in read (11.5 mV against 13.4 mV after the fourth
+pulse at tt), because the input gates then lie in the depletion range of their pFETs, whose capacitance
+the fixed coupling ratios do not follow. The cells' charges are read in verify with no row selected, a
+few microseconds after a precharge of the bit lines, so every terminal of a cell sits at the same level
+at both readings. The table gives one run of the bench at each corner (schematic).
 
 ===========  ============  ============  ====================  ===========  =====
 Corner       Spread after  Mean after    Control-gate lines    Cell change  CPU s
 ===========  ============  ============  ====================  ===========  =====
-tt           13.4 mV       -0.298 V      1.048 V to 1.112 V    0.45 uV      142
-ss_cold      10.8 mV       -0.247 V      0.642 V to 0.693 V    4.17 uV      157
-ff_hot       18.2 mV       -0.360 V      1.454 V to 1.530 V    1.77 uV      148
-sf_cold      10.0 mV       -0.256 V      0.590 V to 0.642 V    1.71 uV      135
-fs_cold      11.4 mV       -0.268 V      0.798 V to 0.851 V    1.79 uV      179
+tt           13.4 mV       -0.298 V      1.048 V to 1.112 V    1.62 uV      70
+ss_cold      10.8 mV       -0.247 V      0.642 V to 0.693 V    1.58 uV      79
+ff_hot       18.2 mV       -0.360 V      1.454 V to 1.530 V    1.79 uV      80
+sf_cold      10.0 mV       -0.256 V      0.590 V to 0.642 V    0.85 uV      82
+fs_cold      11.4 mV       -0.268 V      0.798 V to 0.851 V    0.46 uV      73
 ===========  ============  ============  ====================  ===========  =====
 
-Fowler-Nordheim erasure converges slowly. The spread fell from 100 mV to 37, 23, 17 and 13 mV over the
-four pulses at tt, and a 5 mV spread would take several times the erase time. The erase also ends at a
-level that depends on the corner, because VDD on the sources and drains and the capacitor corner set the
-input gates' level during the pulse. The input charge of the other benches, -0.32 V, lies within the
-range that the table shows. The lowest input device starts with about 5.1 V across its tunnel oxide
-(VTUN_SEL minus a floating gate at -0.5 V), above the 4.6 V of operation and near the 5.25 V that the
-oxide is assumed to survive. A chip whose input devices hold more stray charge needs a lower VTUN_SEL for
-its first pulses.
+Fowler-Nordheim erasure converges slowly. The spread fell from 100 mV to 36, 21, 15 and 11 mV over the
+four pulses at tt (in erase mode), and a 5 mV spread would take several times the erase time. The erase
+also ends at a level that depends on the corner, because VDD on the sources and drains and the capacitor
+corner set the input gates' level during the pulse. The input charge of the other benches, -0.32 V, lies
+within the range that the table shows. The lowest input device starts with about 5.1 V across its tunnel
+oxide (VTUN_SEL minus a floating gate at -0.5 V), above the 4.6 V of operation and near the 5.25 V that
+the oxide is assumed to survive. A chip whose input devices hold more stray charge needs a lower VTUN_SEL
+for its first pulses.
 
 Cell charge read from a floating bit line
 -----------------------------------------
@@ -845,7 +849,7 @@ precharge. Every cell is then off, so nothing holds the comparator-side bit line
 after the operating point and at 1.48 V after the pulses. The drain coupling of 0.012 in the charge
 formula turned that step into an apparent change of -0.33 mV to -0.50 mV on the P cells, above the
 0.19 mV budget, while the N cells on the clamped mirror side read under 0.12 mV. The bench now
-precharges the bit lines before both readings, and the largest change over the five corners is 4.2 uV.
+precharges the bit lines before both readings, and the largest change over the five corners is 1.8 uV.
 
 Input erase spread missed at ff_hot
 -----------------------------------
@@ -862,7 +866,8 @@ Input erase bench too slow
 
 Six pulses of 80 us with a 1 us step limit took 216 CPU seconds in the transient at tt. Four pulses of
 120 us, a 2 us step limit and saving only the measured nets gave the same spread and mean after the
-erase in 88 seconds for the whole bench. Which of the three changes saved most was not measured. With
-pulses of 150 us the bench took 135 to 179 CPU seconds a corner, while other simulations shared the
-machine, and the transient alone 138 seconds at tt.
-
+erase in 88 seconds for the whole bench, and pulses of 150 us took 135 to 179 CPU seconds a corner, each
+pulse framed by a change to read and back. The time points of that transient at tt, 8,363 in all, lay
+300 to 500 at each change of MODE or PULSE and about 75 in each 150 us pulse. The bench now rests in
+erase mode between pulses, which removes two of the four changes around each pulse, and takes 70 to 82
+CPU seconds a corner with the same figures for the input devices after the erase.
