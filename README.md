@@ -11,7 +11,7 @@ from a 1.62 V to 1.98 V supply and tunes from a 5 V rail, over -40 C to 85 C.
      |    |        |    |              |
   +--v----v--------v----v--+    +------v---------------------------+
   | row drivers (8)        |<---| mode driver, level shifters,     |<-- MODE[1:0] PULSE
-  | 5 V switches, park     |    | VDD-good, source switch (VS)     |    PRECHARGE ROW[7:0] COL
+  | 5 V switches, park     |    | VDD-good, source switch (VS)     |    PRECHARGE ROW[7:0] COL ERASEI
   +--+---------------------+    +------+---------------------------+
      | CG lines, input drains          | VS, tunnel lines, bit lines
   +--v---------------------------------v---+
