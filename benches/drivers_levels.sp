@@ -62,14 +62,14 @@ XI28 erasei erasei_mid 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 XGOOD vdd 0 vprog hold vdd_good
 XMODE vdd 0 vprog hold mode0 mode1 pulse_in precharge erasei colsel_plus colsel_minus vinh vcgp_sel source_read
 + read_mode window windowb program_level program_levelb erase_level erase_levelb prog progb
-+ cg_other cg_selected bl_connect select_plus select_minus prechargeb input_erase input_eraseb mode_driver
++ cg_other cg_selected bl_connect select_plus select_minus prechargeb input_erase input_eraseb input_select mode_driver
 XPROGRAM 0 vprog vsp vtun_sel tuni windowb program_levelb erase_level input_eraseb program_driver
 XSOURCE vdd_switch 0 vprog vsp vs prog progb source_read source_switch
 XROW vdd 0 vprog vs cg ind pin rowsel read_mode window windowb cg_other cg_selected input_erase row_driver
 XPLUS vdd 0 vprog vs bl_plus blc_plus tun_plus vdp_sel vtun_sel vinh vsp vpre select_plus select_minus
-+ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_erase column_driver
++ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_select column_driver
 XMINUS vdd 0 vprog vs bl_minus blc_minus tun_minus vdp_sel vtun_sel vinh vsp vpre select_minus select_plus
-+ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_erase column_driver
++ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_select column_driver
 
 * the other seven rows, as a load on the level lines
 CROWS cg_other 0 5.6p $ seven control-gate lines at 0.8 pF
@@ -104,7 +104,7 @@ XCLAMPM 0 clamp_gate blc_minus vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=
 
 .save i(VPROG) v(vdd) v(vsp) v(vcgp_sel) v(vdp_sel) v(vtun_sel) v(vinh) v(vprog) v(vs) v(cg) v(ind) v(pin) v(bl_plus) v(bl_minus)
 .save v(blc_plus) v(blc_minus) v(tun_plus) v(tun_minus) v(tuni) v(vpre) v(prechargeb) v(bl_connect) v(cg_other) v(cg_selected)
-.save v(read_mode) v(windowb) v(program_levelb) v(erase_levelb) v(progb) v(xrow.enableb) v(input_eraseb)
+.save v(read_mode) v(windowb) v(program_levelb) v(erase_levelb) v(progb) v(xrow.enableb) v(input_eraseb) v(xmode.input_selectb)
 .save @m.xsource.xm1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xsource.xm19.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xsource.xm2.msky130_fd_pr__pfet_g5v0d10v5[id]
 * No floating gate here, so the kit's charge tolerance serves, four times faster than 1e-18 C.
 .option chgtol=1e-14
@@ -409,6 +409,12 @@ let input_erase_level_error = max(input_erase_level_error, input_erase_bl_minus_
 let input_erase_level_error = max(input_erase_level_error, input_erase_tun_plus_error)
 let input_erase_level_error = max(input_erase_level_error, input_erase_tun_minus_error)
 let input_erase_level_error = max(input_erase_level_error, input_erase_tuni_error)
+* no tunnel line may pass VINH while the input erase starts or ends, or a column would see an erase
+let tunnel_pair = max(v(tun_plus), v(tun_minus))
+meas tran input_erase_tunnel_peak max tunnel_pair from=45.5u to=55u
+let input_erase_tunnel_error = max(input_erase_tunnel_peak - vinh_level, 0)
+let input_erase_level_error = max(input_erase_level_error, input_erase_tunnel_error)
+let worst_level_error = max(worst_level_error, input_erase_tunnel_error)
 print input_erase_level_error
 echo "drivers_levels: read_last at 57.5 us"
 meas tran read_last_vs find v(vs) at=57.5u
@@ -504,9 +510,11 @@ meas tran source_low find v(progb) at=18.5u
 meas tran erase_level_low find v(erase_levelb) at=30.5u
 meas tran input_erase_low find v(input_eraseb) at=49.5u
 meas tran input_erase_enable_low find v(xrow.enableb) at=49.5u
+meas tran input_select_low find v(xmode.input_selectb) at=49.5u
 let shifter_low_worst = max(max(read_mode_low, enable_low), max(window_low, program_level_low))
 let shifter_low_worst = max(shifter_low_worst, max(source_low, erase_level_low))
 let shifter_low_worst = max(shifter_low_worst, max(input_erase_low, input_erase_enable_low))
+let shifter_low_worst = max(shifter_low_worst, input_select_low)
 print shifter_low_worst
 meas tran input_erase_idle_min min v(input_eraseb) from=1u to=45u
 let input_erase_idle_drop = vprog_level - input_erase_idle_min

@@ -38,14 +38,14 @@ XI6 colsel_plus low 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XGOOD vdd 0 vprog hold vdd_good
 XMODE vdd 0 vprog hold low low low low low colsel_plus low vinh vcgp_sel source_read
 + read_mode window windowb program_level program_levelb erase_level erase_levelb prog progb
-+ cg_other cg_selected bl_connect select_plus select_minus prechargeb input_erase input_eraseb mode_driver
++ cg_other cg_selected bl_connect select_plus select_minus prechargeb input_erase input_eraseb input_select mode_driver
 XPROGRAM 0 vprog vsp vtun_sel tuni windowb program_levelb erase_level input_eraseb program_driver
 XSOURCE vdd 0 vprog vsp vs prog progb source_read source_switch
 XROW vdd 0 vprog vs cg ind pin low read_mode window windowb cg_other cg_selected input_erase row_driver
 XPLUS vdd 0 vprog vs bl_plus blc_plus tun_plus vdp_sel vtun_sel vinh vsp vpre select_plus select_minus
-+ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_erase column_driver
++ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_select column_driver
 XMINUS vdd 0 vprog vs bl_minus blc_minus tun_minus vdp_sel vtun_sel vinh vsp vpre select_minus select_plus
-+ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_erase column_driver
++ windowb bl_connect program_level program_levelb erase_level erase_levelb prechargeb input_select column_driver
 
 * the other seven rows, as a load on the level lines
 CROWS cg_other 0 5.6p $ seven control-gate lines at 0.8 pF

@@ -42,7 +42,7 @@ NFI7 FGI7 CG7 TUNI VS IND7 fgcell vq={vq_i7}
 Xgood VDD VSS VPROG HOLD vdd_good
 Xmode VDD VSS VPROG HOLD MODE0 MODE1 PULSE PRECHARGE ERASEI COLP COLN VINH VCGP_SEL SOURCE_READ
 + READ_MODE WINDOW WINDOWB PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PROG PROGB
-+ CG_OTHER CG_SELECTED BL_CONNECT SELECTP SELECTN PRECHARGEB INPUT_ERASE INPUT_ERASEB mode_driver
++ CG_OTHER CG_SELECTED BL_CONNECT SELECTP SELECTN PRECHARGEB INPUT_ERASE INPUT_ERASEB INPUT_SELECT mode_driver
 Xprogram VSS VPROG VSP VTUN_SEL TUNI WINDOWB PROGRAM_LEVELB ERASE_LEVEL INPUT_ERASEB program_driver
 Xsource VDD VSS VPROG VSP VS PROG PROGB SOURCE_READ source_switch
 
@@ -59,9 +59,9 @@ Xrow7 VDD VSS VPROG VS CG7 IND7 INN4 ROW7 READ_MODE WINDOW WINDOWB CG_OTHER CG_S
 * column drivers
 Xdecode VDD VSS MODE0 MODE1 COL READ READB COLP COLN SENSEP SENSEPB SENSEN SENSENB mode_decoder
 Xcolp VDD VSS VPROG VS BLP BLCP TUNP VDP_SEL VTUN_SEL VINH VSP VPRE SELECTP SELECTN
-+ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB INPUT_ERASE column_driver
++ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB INPUT_SELECT column_driver
 Xcoln VDD VSS VPROG VS BLN BLCN TUNN VDP_SEL VTUN_SEL VINH VSP VPRE SELECTN SELECTP
-+ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB INPUT_ERASE column_driver
++ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB INPUT_SELECT column_driver
 
 * read path
 Xbias VDD VSS IBIAS READ READB BLCP BLCN VBN VREF VCN VPRE bias

@@ -1,6 +1,6 @@
 * Column driver
 .subckt column_driver VDD VSS VPROG VS BL BLC TUN VDP_SEL VTUN_SEL VINH VSP VPRE SELECT SELECTB
-+ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB INPUT_ERASE
++ WINDOWB BL_CONNECT PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PRECHARGEB INPUT_SELECT
 
 * isolation switch, closed outside a pulse window
 XM1 BL BL_CONNECT BLC VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 mV at 10 uA inside the clamp loop
@@ -18,13 +18,13 @@ XM6 BL PROGRAM_LEVELB source_stack VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=
 XM7 source_stack SELECT VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ with XM6 follows VS down to VDD within the phase delay at -40 C
 
 * tunnel-line levels
-* In the input erase XM14 keeps VTUN_SEL off both lines and XM15 puts both on VINH.
+* While ERASEI is high XM14 keeps VTUN_SEL off both lines, and in the erase level XM15 puts both on VINH.
 XM8 TUN WINDOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ settles 0.3 pF in a few ns
 XM9 TUN PROGRAM_LEVELB VSP VPROG sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 0.3 pF in a few ns
 XM10 TUN ERASE_LEVELB tunnel_stack VPROG sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series settle 0.3 pF in a few ns
 XM11 tunnel_stack SELECTB select_stack VPROG sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series settle 0.3 pF in a few ns
-XM14 select_stack INPUT_ERASE VTUN_SEL VPROG sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series settle 0.3 pF in a few ns
+XM14 select_stack INPUT_SELECT VTUN_SEL VPROG sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three in series settle 0.3 pF in a few ns
 XM12 TUN ERASE_LEVEL inhibit_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 0.3 pF in a few ns
 XM13 inhibit_stack SELECTB VINH VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ settles 0.3 pF in a few ns
-XM15 inhibit_stack INPUT_ERASE VINH VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM13
+XM15 inhibit_stack INPUT_SELECT VINH VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM13
 .ends column_driver

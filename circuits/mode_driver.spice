@@ -1,7 +1,7 @@
 * Mode driver
 .subckt mode_driver VDD VSS VPROG HOLD MODE0 MODE1 PULSE PRECHARGE ERASEI COLP COLN VINH VCGP_SEL SOURCE_READ
 + READ_MODE WINDOW WINDOWB PROGRAM_LEVEL PROGRAM_LEVELB ERASE_LEVEL ERASE_LEVELB PROG PROGB
-+ CG_OTHER CG_SELECTED BL_CONNECT SELECTP SELECTN PRECHARGEB INPUT_ERASE INPUT_ERASEB
++ CG_OTHER CG_SELECTED BL_CONNECT SELECTP SELECTN PRECHARGEB INPUT_ERASE INPUT_ERASEB INPUT_SELECT
 
 * mode inverter
 XM1 mode0b MODE0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
@@ -77,7 +77,16 @@ XM60 input_stack1 level input_stack2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 
 XM61 input_stack2 MODE0 input_stack3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four in series beat XM58 from 1.62 V
 XM62 input_stack3 holdb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as wide as the pull-downs above it
 XM63 INPUT_ERASE INPUT_ERASEB VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives eight row enables and the tunnel switches in a few ns
-XM64 INPUT_ERASE INPUT_ERASEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives eight row enables and the tunnel switches in a few ns
+XM64 INPUT_ERASE INPUT_ERASEB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives eight row enables and the TUNI switches in a few ns
+
+* input select, high for as long as ERASEI is
+* The column drivers' tunnel switches take this rather than the input erase level. Switched with the level,
+* they raced the erase level at its end and lifted the selected tunnel line 0.23 V above VINH.
+XM65 input_selectb VSS VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to the 1.8 V pull-downs at fs_cold
+XM66 input_selectb ERASEI select_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series beat XM65 from 1.62 V
+XM67 select_stack holdb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as wide as the pull-down above it
+XM68 INPUT_SELECT input_selectb VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four tunnel switches in a few ns
+XM69 INPUT_SELECT input_selectb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives four tunnel switches in a few ns
 
 * source switch command, inside the program level
 XM38 PROGB VSS VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, loses to the 1.8 V pull-downs at fs_cold
