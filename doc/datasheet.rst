@@ -177,27 +177,27 @@ no cell's stored charge moves by more than 1.8 uV against the 0.19 mV disturb bu
      - 13.4 mV
      - -0.298 V
      - 1.048 V to 1.112 V
-     - 1.62 uV
+     - 1.77 uV
    * - ss_cold
      - 10.8 mV
      - -0.247 V
      - 0.642 V to 0.693 V
-     - 1.58 uV
+     - 1.43 uV
    * - ff_hot
      - 18.2 mV
      - -0.360 V
      - 1.454 V to 1.530 V
-     - 1.79 uV
+     - 1.75 uV
    * - sf_cold
      - 10.0 mV
      - -0.256 V
      - 0.590 V to 0.642 V
-     - 0.85 uV
+     - 0.81 uV
    * - fs_cold
      - 11.4 mV
      - -0.268 V
      - 0.798 V to 0.851 V
-     - 0.46 uV
+     - 0.36 uV
 
 Weights
 -------

@@ -794,22 +794,25 @@ Input erase
 
 An erase pulse with ERASEI high is the input erase. A ratioed shifter in the mode driver pulls
 INPUT_ERASEB low when ERASEI, MODE0 and the level phase are high together, under the same power-good hold
-as the other commands, so ERASEI acts only inside the level phase of an erase. Its buffered output
-INPUT_ERASE enables every row driver, and an enabled row takes CG_SELECTED while the pulse window is
-open, which is VSS in any erase, so every control gate goes to VSS through the path that a selected row
-already used. In each column driver INPUT_ERASE opens the VTUN_SEL stack and joins VINH to the inhibit
-stack, so both cell tunnel lines sit at VINH whatever COL selects. In the program driver INPUT_ERASEB
-opens the erase pull-down of TUNI and turns on a pFET from VTUN_SEL. The bit lines follow VS through
-their erase switches and the input drains through their park switches, as in a cell erase.
+as the other commands, so the input erase acts only inside the level phase of an erase. Its buffered
+output INPUT_ERASE enables every row driver, and an enabled row takes CG_SELECTED while the pulse window
+is open, which is VSS in any erase, so every control gate goes to VSS through the path that a selected
+row already used. A second shifter gives INPUT_SELECT, which follows ERASEI alone and acts only together
+with the erase level. In each column driver it opens the VTUN_SEL stack and joins VINH to the inhibit
+stack, so both cell tunnel lines sit at VINH in the erase level whatever COL selects. In the program
+driver INPUT_ERASEB opens the erase pull-down of TUNI and turns on a pFET from VTUN_SEL. The bit lines
+follow VS through their erase switches and the input drains through their park switches, as in a cell
+erase.
 
 With ERASEI low no added device conducts. The VTUN_SEL stack of a column driver has a third pFET in
 series, and its three devices are 3 um wide instead of two of 2 um, so the selected tunnel line keeps its
 resistance in a cell erase. The drivers' levels bench applies one input-erase pulse to its row while the
-row's select is low, and checks every line against the mode table. Its largest level error in that pulse
-is 2.8 mV at tt and 2.7 mV at fs_cold. After the change the null bench read 0.0020% at tt against 0.0017%
-from the same bench on the unchanged drivers, with every cell's charge change within 0.3 uV in both runs,
-so the difference lies in the reads. The function bench read 1.19% at tt, as before, and the step bench a
-program step of 0.1223% and a ratio of 7.286 against 0.1221% and 7.291 on the unchanged drivers.
+row's select is low, and checks every line against the mode table. Its largest level error in that pulse,
+the highest tunnel line included, is 3.3 mV at tt and 2.7 mV at fs_cold. After the change the null bench
+read 0.0020% at tt against 0.0017% from the same bench on the unchanged drivers, with every cell's charge
+change within 0.3 uV in both runs, so the difference lies in the reads. The function bench read 1.19% at
+tt, as before, and the step bench a program step of 0.1222% and a ratio of 7.293 against 0.1221% and
+7.291 on the unchanged drivers.
 
 The input-erase bench starts the input devices 0.1 V apart, from -0.80 V to -0.70 V, with the cells
 at weight set S3, and applies four pulses of 150 us. It reads the input devices' charges in read mode
@@ -825,11 +828,11 @@ at both readings. The table gives one run of the bench at each corner (schematic
 ===========  ============  ============  ====================  ===========  =====
 Corner       Spread after  Mean after    Control-gate lines    Cell change  CPU s
 ===========  ============  ============  ====================  ===========  =====
-tt           13.4 mV       -0.298 V      1.048 V to 1.112 V    1.62 uV      70
-ss_cold      10.8 mV       -0.247 V      0.642 V to 0.693 V    1.58 uV      79
-ff_hot       18.2 mV       -0.360 V      1.454 V to 1.530 V    1.79 uV      80
-sf_cold      10.0 mV       -0.256 V      0.590 V to 0.642 V    0.85 uV      82
-fs_cold      11.4 mV       -0.268 V      0.798 V to 0.851 V    0.46 uV      73
+tt           13.4 mV       -0.298 V      1.048 V to 1.112 V    1.77 uV      70
+ss_cold      10.8 mV       -0.247 V      0.642 V to 0.693 V    1.43 uV      78
+ff_hot       18.2 mV       -0.360 V      1.454 V to 1.530 V    1.75 uV      88
+sf_cold      10.0 mV       -0.256 V      0.590 V to 0.642 V    0.81 uV      70
+fs_cold      11.4 mV       -0.268 V      0.798 V to 0.851 V    0.36 uV      86
 ===========  ============  ============  ====================  ===========  =====
 
 Fowler-Nordheim erasure converges slowly. The spread fell from 100 mV to 36, 21, 15 and 11 mV over the
@@ -861,6 +864,18 @@ low corner, so the input gates sit higher during the pulse and erase more slowly
 at ff_hot. The longer erase moves every corner's final charge about 40 mV up, which lowers the
 control-gate lines by as much, and the lines keep at least 0.19 V of margin at every corner.
 
+Tunnel line lifted at the end of the input erase
+------------------------------------------------
+
+The column drivers first took the level-timed INPUT_ERASE to keep VTUN_SEL off the tunnel lines. At the
+end of the level phase INPUT_ERASE fell while ERASE_LEVELB was still rising through the same kind of weak
+pull-up, so for a few nanoseconds the whole VTUN_SEL stack of the selected column conducted, and the
+drivers' levels bench saw that tunnel line at 2.53 V, 0.23 V above VINH. The control gates were back at
+VINH by then, so no charge moved, but the same race at the start of a pulse with the gates already at VSS
+would erase a column. The tunnel switches now take INPUT_SELECT, which follows ERASEI alone and is steady
+around the whole pulse, and the bench checks the highest tunnel line over the input erase. The peak is
+now 2.303 V at tt and 2.302 V at fs_cold.
+
 Input erase bench too slow
 --------------------------
 
@@ -869,5 +884,5 @@ Six pulses of 80 us with a 1 us step limit took 216 CPU seconds in the transient
 erase in 88 seconds for the whole bench, and pulses of 150 us took 135 to 179 CPU seconds a corner, each
 pulse framed by a change to read and back. The time points of that transient at tt, 8,363 in all, lay
 300 to 500 at each change of MODE or PULSE and about 75 in each 150 us pulse. The bench now rests in
-erase mode between pulses, which removes two of the four changes around each pulse, and takes 70 to 82
+erase mode between pulses, which removes two of the four changes around each pulse, and takes 70 to 88
 CPU seconds a corner with the same figures for the input devices after the erase.
