@@ -403,7 +403,8 @@ Tunnel line of the input devices drifted in erase
 -------------------------------------------------
 
 TUNI moved 6 mV during erase pulses because its only pull-down was gated by the isolation window. An extra
-pull-down on the erase level phase holds it at VSS.
+pull-down on the erase level phase holds it at VSS in a cell erase. In the input erase INPUT_ERASEB opens
+that pull-down, whose two devices in series keep the strength of the single one before.
 
 Long nFETs fail the operating point at ss_cold
 ----------------------------------------------
@@ -948,3 +949,101 @@ With 100 ohm on VS, the bit lines and the input drains, the read currents that t
 those lines, and every floating gate on another row of the extracted array followed at 3.4e-4 to 5.5e-4.
 These lines are now held through 1 ohm, which leaves 4e-6 on the schematic and 1.9e-4 on the extracted
 array, where it comes from the drawn wiring.
+
+Input erase
+-----------
+
+An erase pulse with ERASEI high is the input erase. A ratioed shifter in the mode driver pulls
+INPUT_ERASEB low when ERASEI, MODE0 and the level phase are high together, under the same power-good hold
+as the other commands, so the input erase acts only inside the level phase of an erase. Its buffered
+output INPUT_ERASE enables every row driver, and an enabled row takes CG_SELECTED while the pulse window
+is open, which is VSS in any erase, so every control gate goes to VSS through the path that a selected
+row already used. A second shifter gives INPUT_SELECT, which follows ERASEI alone and acts only together
+with the erase level. In each column driver it opens the VTUN_SEL stack and joins VINH to the inhibit
+stack, so both cell tunnel lines sit at VINH in the erase level whatever COL selects. In the program
+driver INPUT_ERASEB opens the erase pull-down of TUNI and turns on a pFET from VTUN_SEL. The bit lines
+follow VS through their erase switches and the input drains through their park switches, as in a cell
+erase.
+
+With ERASEI low no added device conducts. The VTUN_SEL stack of a column driver has a third pFET in
+series, and its three devices are 3 um wide instead of two of 2 um, so the selected tunnel line keeps its
+resistance in a cell erase. The drivers' levels bench applies one input-erase pulse to its row while the
+row's select is low, and checks every line against the mode table. Its largest level error in that pulse,
+the highest tunnel line included, is 3.3 mV at tt and 2.7 mV at fs_cold. After the change the null bench
+read 0.0020% at tt against 0.0017% from the same bench on the unchanged drivers, with every cell's charge
+change within 0.3 uV in both runs, so the difference lies in the reads. The function bench read 1.19% at
+tt, as before, and the step bench a program step of 0.1222% and a ratio of 7.293 against 0.1221% and
+7.291 on the unchanged drivers.
+
+The input-erase bench starts the input devices 0.1 V apart, from -0.80 V to -0.70 V, with the cells
+at weight set S3, and applies four pulses of 150 us. It reads the input devices' charges in read mode
+before and after the erase, where each diode loop holds its floating gate at the level of 500 nA and only
+the control gate moves, so the charge follows from the linear coupling capacitor. Between pulses the
+column rests in erase mode with PULSE low, where every line is driven, and the spread taken there only
+feeds the stop rule. It reads about 2 mV lower than in read (11.5 mV against 13.4 mV after the fourth
+pulse at tt), because the input gates then lie in the depletion range of their pFETs, whose capacitance
+the fixed coupling ratios do not follow. The cells' charges are read in verify with no row selected, a
+few microseconds after a precharge of the bit lines, so every terminal of a cell sits at the same level
+at both readings. The table gives one run of the bench at each corner (schematic).
+
+===========  ============  ============  ====================  ===========  =====
+Corner       Spread after  Mean after    Control-gate lines    Cell change  CPU s
+===========  ============  ============  ====================  ===========  =====
+tt           13.4 mV       -0.298 V      1.048 V to 1.112 V    1.77 uV      70
+ss_cold      10.8 mV       -0.247 V      0.642 V to 0.693 V    1.43 uV      78
+ff_hot       18.2 mV       -0.360 V      1.454 V to 1.530 V    1.75 uV      88
+sf_cold      10.0 mV       -0.256 V      0.590 V to 0.642 V    0.81 uV      70
+fs_cold      11.4 mV       -0.268 V      0.798 V to 0.851 V    0.36 uV      86
+===========  ============  ============  ====================  ===========  =====
+
+Fowler-Nordheim erasure converges slowly. The spread fell from 100 mV to 36, 21, 15 and 11 mV over the
+four pulses at tt (in erase mode), and a 5 mV spread would take several times the erase time. The erase
+also ends at a level that depends on the corner, because VDD on the sources and drains and the capacitor
+corner set the input gates' level during the pulse. The input charge of the other benches, -0.32 V, lies
+within the range that the table shows. The lowest input device starts with about 5.1 V across its tunnel
+oxide (VTUN_SEL minus a floating gate at -0.5 V), above the 4.6 V of operation and near the 5.25 V that
+the oxide is assumed to survive. A chip whose input devices hold more stray charge needs a lower VTUN_SEL
+for its first pulses.
+
+Cell charge read from a floating bit line
+-----------------------------------------
+
+The first input-erase bench read the cells' charges in verify with no row selected and without a
+precharge. Every cell is then off, so nothing holds the comparator-side bit line, which sat at 1.01 V
+after the operating point and at 1.48 V after the pulses. The drain coupling of 0.012 in the charge
+formula turned that step into an apparent change of -0.33 mV to -0.50 mV on the P cells, above the
+0.19 mV budget, while the N cells on the clamped mirror side read under 0.12 mV. The bench now
+precharges the bit lines before both readings, and the largest change over the five corners is 1.8 uV.
+
+Input erase spread missed at ff_hot
+-----------------------------------
+
+With four pulses of 120 us the spread after the erase was 21.5 mV at ff_hot, against the bench's limit of
+20 mV, while tt gave 16.0 mV and ss_cold 13.0 mV. At ff_hot VDD is 1.98 V and the capacitors are at their
+low corner, so the input gates sit higher during the pulse and erase more slowly. The erase then ended at
+-0.398 V instead of -0.288 V at ss_cold, with less of the spread taken out. Pulses of 150 us give 18.2 mV
+at ff_hot. The longer erase moves every corner's final charge about 40 mV up, which lowers the
+control-gate lines by as much, and the lines keep at least 0.19 V of margin at every corner.
+
+Tunnel line lifted at the end of the input erase
+------------------------------------------------
+
+The column drivers first took the level-timed INPUT_ERASE to keep VTUN_SEL off the tunnel lines. At the
+end of the level phase INPUT_ERASE fell while ERASE_LEVELB was still rising through the same kind of weak
+pull-up, so for a few nanoseconds the whole VTUN_SEL stack of the selected column conducted, and the
+drivers' levels bench saw that tunnel line at 2.53 V, 0.23 V above VINH. The control gates were back at
+VINH by then, so no charge moved, but the same race at the start of a pulse with the gates already at VSS
+would erase a column. The tunnel switches now take INPUT_SELECT, which follows ERASEI alone and is steady
+around the whole pulse, and the bench checks the highest tunnel line over the input erase. The peak is
+now 2.303 V at tt and 2.302 V at fs_cold.
+
+Input erase bench too slow
+--------------------------
+
+Six pulses of 80 us with a 1 us step limit took 216 CPU seconds in the transient at tt. Four pulses of
+120 us, a 2 us step limit and saving only the measured nets gave the same spread and mean after the
+erase in 88 seconds for the whole bench, and pulses of 150 us took 135 to 179 CPU seconds a corner, each
+pulse framed by a change to read and back. The time points of that transient at tt, 8,363 in all, lay
+300 to 500 at each change of MODE or PULSE and about 75 in each 150 us pulse. The bench now rests in
+erase mode between pulses, which removes two of the four changes around each pulse, and takes 70 to 88
+CPU seconds a corner with the same figures for the input devices after the erase.
