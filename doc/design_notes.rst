@@ -1047,3 +1047,19 @@ pulse framed by a change to read and back. The time points of that transient at 
 300 to 500 at each change of MODE or PULSE and about 75 in each 150 us pulse. The bench now rests in
 erase mode between pulses, which removes two of the four changes around each pulse, and takes 70 to 88
 CPU seconds a corner with the same figures for the input devices after the erase.
+
+Slope map taken at the wrong bit-line level
+-------------------------------------------
+
+The function bench at ff_hot read 1.998% against its 2% limit, and every input of weight set S1 showed a
+slope 2.5% below its weight. The slope map held its bit lines at VDD - 0.25 V, the clamp's design level,
+while the column's clamp holds them about 0.2 V below VDD at ff_hot: its reference VREF sits 22 mV high and
+the loop settles 33 mV above it at full load. A cell at 1 uA and 85 C is near the edge of saturation at
+those drain voltages, so its gain against its input device follows the drain level, and the map gave every
+weight 0.6% too high.
+
+Each bench that takes a slope map now first solves the column in read, with every cell at its input
+device's charge, and takes the map at the bit-line level found there (0.200 V below VDD at ff_hot). One
+operating point of the column costs about a second. The function bench then reads 1.484% at ff_hot and
+1.542% at sf_cold.
+The remaining slope error of about 2%, which is the same for every input, is not traced yet.

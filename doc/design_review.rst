@@ -4,8 +4,9 @@ Design review
 The plan of the column was reviewed before any design work by reviewers who had no part in it and who
 worked concrete cases by hand and by small scripts. The table keeps each fault that they showed, the fix
 that the plan now carries, and the test or run of this project that covers it. A second reading of the
-plan added the cases C1 to C3, and the review of the first whole column added V1 to V4 and D1 to D4. Where a test is a bench of the sign-off configuration, its name is the
-``[[bench]]`` name in ``signoff/column.toml``.
+plan added the cases C1 to C3, and the review of the first whole column added V1 to V4 and D1 to D4.
+Where a test is a bench of the sign-off configuration, its name is the ``[[bench]]`` name in
+``signoff/column.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +39,9 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
      - Blocks tune_error or tune_cycles
      - Every array level comes from a fixed bench pin. The program step is sized for 0.5% at -40 C and the
        erase step is kept within 0.5 to 2 times it.
-     - ``steps`` bench (one code-0 step of each polarity on a 100 nA cell, and their ratio) at every corner
+     - ``steps`` bench (one code-0 step of each polarity on a 100 nA cell, and their ratio) at every corner,
+       on the channel fitted at that corner. The ratio is missed at every corner (row ``step_ratio``,
+       listed in ``signoff/pending``, with its attempts in the design notes)
    * - R4
      - Level-shifter contention with a slow nFET pull-down from 1.62 V against a fast pFET at 5.25 V, cold,
        is the kit's fs corner, which no corner ran.
@@ -101,9 +104,11 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
        coupling and capacitor mismatch cannot move the main figure.
      - Hides a linearity fault
      - The linearity bench sweeps each input as a transient staircase, in which floating-gate charge is
-       conserved and the gates follow the netlist's capacitors. The array is not drawn yet, so extracted
-       coupling does not reach the figure.
-     - ``linearity`` bench; the extracted part listed in ``signoff/pending``
+       conserved and the gates follow the netlist's capacitors. The array is drawn, and every bench of the
+       column simulates its extracted netlist, so the drawn coupling between a floating gate and another
+       row's line reaches the figure.
+     - ``linearity`` and ``ac`` benches on the extracted array; ``coupling`` bench of
+       ``signoff/vmm_array.toml`` (row ``coupling``, control-gate coupling of every floating gate)
    * - C3
      - The tune transient runs without mismatch, so a large random comparator offset would pass every row.
      - Hides a tuning fault
@@ -116,8 +121,9 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
      - Blocks tune, disturb, steps, null and the R5 rows
      - Each source-switch gate moves through a current limit against a MIM Miller capacitor from VS, so VS
        ramps at about 20 V/us both ways whatever its load.
-     - ``drivers_levels`` bench (VS slope, lowest 5 V node); ``steps`` and ``null`` benches at every corner;
-       row ``line_excursion`` from the tune bench at every corner
+     - ``drivers_levels`` bench (VS slope, lowest 5 V node); ``steps`` and ``null`` benches at every corner,
+       where a pulse with no row selected showed that the switch letting go kicked VS to 5.4 V until a
+       3.6 pF reservoir on VS took the kick; row ``line_excursion`` from the tune bench at every corner
    * - V2
      - At the read-power operating point the comparator's SR latch sits at its metastable point and draws
        36.6 uA of the 66.6 uA from VDD, and the transient never leaves it.

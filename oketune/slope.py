@@ -10,13 +10,32 @@ OFFSETS = [-0.16 + 0.015 * k for k in range(36)]
 ARRAYS = len(OFFSETS) // 2
 STEP = 10e-9
 
-# Bit line below VDD in read, where the clamp settles
+# Bit line below VDD in read, as the clamp's reference is set
 CLAMP_DROP = 0.25
 
 
-def deck_body(corner, input_charge):
-    """Row 0 of several array copies, each with two cells at their own charge."""
-    lines = ["VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VBL BL 0 {{vdd-{CLAMP_DROP}}}", "VX X 0 0"]
+def clamp_drop(corner):
+    """Bit line below VDD in read, from the column itself with every cell at its input device's charge.
+
+    The clamp settles some tens of millivolts away from its reference, by corner, and a cell near the
+    edge of saturation changes its gain with the drain voltage, so the map is taken at this level.
+    """
+    charges = {cell: column.INPUT_CHARGE for cell in column.CELLS}
+    lines = [column.harness(charges, column.mode_logic("read")), column.SOLVER, ".control", "op",
+             "let drop = v(VDD) - (v(xcol.blp) + v(xcol.bln)) / 2", "print drop"]
+    lines += column.comp_lines("level")
+    lines.append(".endc")
+    found = ngspice.run(corner, "clamp_level", ngspice.deck(corner, "bit-line level in read", "\n".join(lines), column.INCLUDES))
+    column.check_comp(found, corner.vdd, "clamp_level")
+    drop = ngspice.single(found, "drop")
+    if not 0 < drop < corner.vdd / 2:
+        raise ngspice.SimulationError(f"the bit lines sit {drop:.3f} V below VDD in read, outside any clamp level")
+    return drop
+
+
+def deck_body(corner, input_charge, drop=CLAMP_DROP):
+    """Row 0 of several array copies, each with two cells at their own charge, bit lines drop below VDD."""
+    lines = ["VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VBL BL 0 {{vdd-{drop:.6g}}}", "VX X 0 0"]
     for a in range(ARRAYS):
         p, n = OFFSETS[2 * a], OFFSETS[2 * a + 1]
         rows = " ".join(f"CG{a}_{r}" for r in range(8))
@@ -54,7 +73,8 @@ def measure(corner, input_charge=None):
     """
     if input_charge is None:
         input_charge = column.INPUT_CHARGE
-    body = deck_body(corner, input_charge)
+    drop = clamp_drop(corner)
+    body = deck_body(corner, input_charge, drop)
     found = ngspice.run(corner, "slope_map", ngspice.deck(corner, "slope map", body, ["circuits/fgcell.spice"]))
     points = []
     for a in range(ARRAYS):
@@ -65,6 +85,7 @@ def measure(corner, input_charge=None):
             points.append((read, slope, OFFSETS[2 * a + (c == "n")]))
     points.sort()
     with open(corner.folder / "slope_map.csv", "w") as table:
+        table.write(f"# bit lines {drop:.4f} V below VDD, as the clamp holds them in read\n")
         table.write("read_a,slope,charge_offset_v\n")
         table.writelines(f"{read:.6e},{gain:.6e},{offset:.4f}\n" for read, gain, offset in points)
     return points
