@@ -1061,5 +1061,5 @@ weight 0.6% too high.
 Each bench that takes a slope map now first solves the column in read, with every cell at its input
 device's charge, and takes the map at the bit-line level found there (0.200 V below VDD at ff_hot). One
 operating point of the column costs about a second. The function bench then reads 1.484% at ff_hot and
-1.542% at sf_cold.
-The remaining slope error of about 2%, which is the same for every input, is not traced yet.
+1.542% at sf_cold. The remaining slope error of about 2%, which is the same for every input, is not traced
+yet.
