@@ -816,6 +816,10 @@ easily. The drivers' bench at ff_hot gives VS slopes of 24.0 V/us rising and 22.
 4.56 V after a program pulse and dips to 1.19 V before one, every cell moves by 0.1 to 0.2 uV, and the
 null bench reads 0.0026%. The program step at ss_cold and ff_hot is unchanged to within 1%.
 
+With the kick gone the null bench at ss_cold printed a shift of exactly 0, because the decks carried each
+cell's charge to 1 uV and every change was below 0.2 uV. The decks now carry the charge to 1 nV, so a
+change that small still moves the read it is judged by.
+
 In the same run the selected bit line still went to -0.39 V for about 100 ns when the control-gate lines
 fell at the end of the pulse, beyond the VSS - 0.3 V that the plan allows during any edge. The bit line is
 released from VDP_SEL while the lines that couple into it still move. The tune bench, whose selected

@@ -42,7 +42,7 @@ SOLVER = ".options klu"
 
 def charges_text(charges):
     """Subcircuit parameters for the column instance."""
-    words = [f"vq_{column}{row}={charges[(column, row)]:.6f}" for column, row in CELLS]
+    words = [f"vq_{column}{row}={charges[(column, row)]:.9f}" for column, row in CELLS]
     words += [f"vq_i{row}={INPUT_CHARGE:.6f}" for row in range(8)]
     return " ".join(words)
 
