@@ -5,18 +5,27 @@ import re
 import sys
 from pathlib import Path
 
-RUN = Path("build/signoff/column/spec/table.md")
+RUNS = [Path("build/signoff/column/spec/table.md"), Path("build/signoff/vmm_array/spec/table.md")]
 START, END = "<!-- results: written by scripts/results.py -->", "<!-- end of results -->"
 RST_START, RST_END = ".. results: written by scripts/results.py", ".. end of results"
 
 
-def rows():
-    if not RUN.exists():
-        raise SystemExit(f"{RUN} is missing; run the sign-off first")
-    lines = [line for line in RUN.read_text().splitlines() if line.startswith("|")]
+def rows(run):
+    if not run.exists():
+        raise SystemExit(f"{run} is missing; run the sign-off first")
+    lines = [line for line in run.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 3:
-        raise SystemExit(f"{RUN} holds no rows")
+        raise SystemExit(f"{run} holds no rows")
     return [[cell.strip() for cell in line.strip("|").split("|")] for line in lines[:1] + lines[2:]]
+
+
+def combined():
+    """The column's rows, then the drawn array's, under the column's header."""
+    tables = [rows(run) for run in RUNS]
+    for run, table in zip(RUNS[1:], tables[1:]):
+        if len(table[0]) != len(tables[0][0]):
+            raise SystemExit(f"{run} has {len(table[0])} columns against {len(tables[0][0])}")
+    return tables[0] + [row for table in tables[1:] for row in table[1:]]
 
 
 def markdown(table, label):
@@ -49,6 +58,6 @@ def replace(path, block, start, end):
 
 
 label = (sys.argv[1] if len(sys.argv) > 1 else "From the last sign-off run.")
-table = rows()
+table = combined()
 replace(Path("README.md"), markdown(table, label), START, END)
 replace(Path("doc/datasheet.rst"), rst(table, label), RST_START, RST_END)

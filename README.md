@@ -33,8 +33,11 @@ from a 1.62 V to 1.98 V supply and tunes from a 5 V rail, over -40 C to 85 C.
 ## Results
 
 The table is written by `scripts/results.py` from the whole sign-off run that its first line names. Every
-figure comes from the transistor schematic, since no block is drawn yet and the model is not written. Rows that are not met, rows that printed no figure, and parts
-not yet built are in `signoff/pending` with their reasons, and `signoff` prints them as open.
+figure of the column comes from transistor netlists in which the array is the drawn and extracted layout
+(capacitance only) and every other block is its schematic. The last row comes from the array's own
+configuration, `signoff/vmm_array.toml`, on the extracted layout. The model is not written yet. Rows that
+are not met, rows that printed no figure, and parts not yet built are in `signoff/pending` with their
+reasons, and `signoff` prints them as open.
 
 <!-- results: written by scripts/results.py -->
 
