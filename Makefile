@@ -26,11 +26,15 @@ controller: build/tune_controller_cosim.vvp
 build/tune_controller_cosim.vvp: rtl/tune_controller.sv rtl/tune_controller_cosim.sv scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
 
-# drawn array, from the kit's device generators
-layout: build/layout/vmm_array.gds
+# drawn array, from the kit's device generators, and its extraction without shorted dummies
+layout: build/layout/vmm_array.gds build/extracted/vmm_array_lean.spice
 
 build/layout/vmm_array.gds: layout/vmm_array.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+build/extracted/vmm_array_lean.spice: build/layout/vmm_array.gds circuits/vmm_array.spice signoff/vmm_array.toml scripts/lean_extraction.py
+	signoff extract signoff/vmm_array.toml vmm_array
+	$(PYTHON) scripts/lean_extraction.py
 
 # picture of the drawn array for the documents
 layout-png: build/layout/vmm_array.gds

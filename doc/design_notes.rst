@@ -1067,3 +1067,14 @@ device's charge, and takes the map at the bit-line level found there (0.200 V be
 operating point of the column costs about a second. The function bench then reads 1.484% at ff_hot and
 1.542% at sf_cold. The remaining slope error of about 2%, which is the same for every input, is not traced
 yet.
+
+Edge dummies cost simulation time
+---------------------------------
+
+Magic's extraction of the drawn array keeps the 78 edge dummies (26 tiles of a 5 V pFET, a tunnelling
+pFET and a MIM capacitor), every terminal of which lies on VS. The first 1.5 ms of the tune transient at
+tt took 352 CPU seconds on the extracted array, 322 on the schematic array and 326 on the extraction
+without those dummies, run side by side. A device whose terminals all lie on one net carries no current,
+and its capacitances join VS to itself, so the column's benches now simulate Magic's extraction with those
+devices left out. `scripts/lean_extraction.py` writes it at build time from `signoff extract`, and the
+array's own configuration still checks the full extraction against its schematic.
