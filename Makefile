@@ -9,9 +9,9 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all osdi controller layout layout-png test test-python test-controller sim signoff review crossed results plots clean
+.PHONY: all osdi controller layout extraction layout-png test test-python test-controller sim signoff review crossed results plots clean
 
-all: osdi controller layout
+all: osdi controller layout extraction
 
 # floating-gate device
 osdi: build/fgdev.osdi
@@ -26,11 +26,14 @@ controller: build/tune_controller_cosim.vvp
 build/tune_controller_cosim.vvp: rtl/tune_controller.sv rtl/tune_controller_cosim.sv scripts/build_cosim.sh
 	sh scripts/build_cosim.sh
 
-# drawn array, from the kit's device generators, and its extraction without shorted dummies
-layout: build/layout/vmm_array.gds build/extracted/vmm_array_lean.spice
+# drawn array, from the kit's device generators
+layout: build/layout/vmm_array.gds
 
 build/layout/vmm_array.gds: layout/vmm_array.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $<
+
+# the drawn array's extraction without its shorted dummies, which the column's benches simulate
+extraction: build/extracted/vmm_array_lean.spice
 
 build/extracted/vmm_array_lean.spice: build/layout/vmm_array.gds circuits/vmm_array.spice signoff/vmm_array.toml scripts/lean_extraction.py
 	signoff extract signoff/vmm_array.toml vmm_array
