@@ -558,11 +558,10 @@ Operating points still need gmin stepping (open)
 ------------------------------------------------
 
 Most operating points of the whole column still converge only through dynamic gmin stepping, so the
-op_direct row fails. The stepping completes in every bench at every corner, now that the trim reads keep
-the comparator away from balance (see above). The table gives the column speed bench with the trim
-reference at 200 nA, next to the counts from before that change. The counts move from run to run of
-nearly the same circuit, as the next paragraph explains, so the change of reference neither helped nor
-hurt.
+op_direct row fails. The stepping completes in every bench at every corner. The table gives the column
+speed bench on the present circuit, next to the counts of the last recorded run before it (trim reference
+at 200 nA, read and verify). The counts move from run to run of nearly the same circuit, as the next
+paragraph explains.
 
 .. list-table::
    :header-rows: 1
@@ -573,30 +572,30 @@ hurt.
      - Before, read and verify
      - CPU seconds a point
    * - tt
-     - 1 of 3
-     - 3 of 4
-     - 1 and 4
-     - 1.10
-   * - ss_cold
      - 3 of 3
      - 4 of 4
-     - 2 and 4
-     - 1.33
-   * - ff_hot
-     - 2 of 3
-     - 4 of 4
-     - 2 and 3
-     - 1.21
-   * - sf_cold
+     - 1 and 3
+     - 1.34
+   * - ss_cold
      - 1 of 3
      - 4 of 4
      - 3 and 4
-     - 0.92
-   * - fs_cold
+     - 1.22
+   * - ff_hot
      - 3 of 3
      - 4 of 4
      - 2 and 4
-     - 1.21
+     - 1.45
+   * - sf_cold
+     - 0 of 3
+     - 4 of 4
+     - 1 and 4
+     - 0.94
+   * - fs_cold
+     - 3 of 3
+     - 4 of 4
+     - 3 and 4
+     - 1.56
 
 With the iteration limit raised to 3000, as a diagnosis only, Newton alone converges in read after 50
 to 2000 iterations and in verify mostly fails, or takes 1800 to 4500 iterations. The count is chaotic.
@@ -657,6 +656,118 @@ an nFET to VINH gated by ERASE_LEVELB on the inhibit stack, left fs_cold without
 sf_cold from 92 to 1816 iterations. Neither was kept, since the counts are as chaotic as above. A keeper
 on the drain stack would also add the full leakage of the 40 um drain switch to the bit line, which
 matters at ff_hot.
+
+The solver's tolerances are not what holds the read points back. On the read deck at tt, with the
+iteration limit at 3000 as a diagnosis only, abstol at 1 pA or reltol at 1e-3 left the three points at
+216, 131 and 258 Newton iterations, within two iterations of the project's settings. Newton wanders and
+then converges quickly, rather than creeping towards a tolerance.
+
+Pinning whole blocks to the stepped solution separates the read points into two cases. The table gives
+the Newton iterations of the read point at 500 nA per input half, with the limit at 3000. The read path
+is the bias block, both clamps, the mirror and the four bit-line nodes (33 nodes). The control outputs
+are the 30 lines that the power-good detector, the mode decoder, the mode driver and the source switch
+drive into the column, VS included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Unpinned
+     - Read path pinned
+     - Control outputs pinned
+   * - tt
+     - 216
+     - 38
+     - 239
+   * - ss_cold
+     - 136
+     - 40
+     - 179
+   * - ff_hot
+     - no convergence
+     - no convergence
+     - 957
+   * - sf_cold
+     - 67
+     - 41
+     - 92
+   * - fs_cold
+     - 223
+     - 56
+     - 2052
+
+At tt, ss_cold, sf_cold and fs_cold the read path is what Newton wanders in. Within it, pinning
+MIRROR_IN alone gives 45, 73 and 46 iterations at tt, ss_cold and fs_cold, and the mirror-side cascode
+drain 53, 63 and 70, while the bias block alone pinned gives 178 at tt and 344 at fs_cold. The read path
+on its own (bias, both clamps and the mirror, with ideal bit-line currents of 0.1 uA to 8 uA in a
+diagnosis deck) takes 28 to 693 iterations. The bias block alone takes 14 to 26, and each clamp with the
+bias 14 to 94, but the mirror with the bias, fed an ideal current into MIRROR_IN, needs gmin stepping
+in 13 of 25 cases (see the next section). With VCN held at its solution by an ideal source, the read
+path alone still takes 33 to 1188 iterations, so the cascode bias is not the only cause.
+
+At ff_hot the read points do not converge by Newton even with the read path pinned, nor with the floating
+gates pinned unless all 24 of them are (79 iterations). A scan of 236 single pins found eight that let
+Newton converge there, and every one is in the VPROG domain. The best are read_high_inv of the source
+switch (49 iterations), level_stack of the mode driver (97) and sense of the power-good detector (154),
+followed by holdb, senseb, level, WINDOWB and HOLD (192 to 293). The control blocks alone, with the logic
+inputs at their read levels and 24 uA drawn from VS, converge in 44 iterations at ff_hot, and the power-
+good detector alone in 9, so it is their coupling to the rest of the column that fails. These blocks are
+outside the read path and were not changed here.
+
+The verify points share the read path as the place where Newton wanders. For the verify of cell (p, 0) at
+tt and at fs_cold (861 and 536 iterations unpinned, limit 3000), pinning the read path gives 47 and 54
+iterations, the two clamps' cascode drains alone 64 and 103, and the bit lines 119 and 93. Pinning the
+preamplifier with its summing node gives 417 and 63, and the bias block alone 1856 and 913. In verify the
+selected clamp's cascode drain meets the preamplifier's summing node, so the cascode's output and the
+comparator's dead zone form one high-impedance node there.
+
+Two changes were tried on the read points and not kept, because the counts over the five corners got
+worse. A thick-oxide diode from MIRROR_IN to the mirror's internal node, which conducts only while the
+cascode is starved, gave 75, 101 and 222 iterations at tt, but no convergence at 700 nA at sf_cold and 674
+at 500 nA at fs_cold. A minimum pFET holding the idle precharge buffer's tail at VDD in read gave 202, 232 and 289 at
+tt and no convergence at 700 nA at sf_cold.
+
+Mirror diode fails Newton with its own cascode bias (open)
+-----------------------------------------------------------
+
+The output mirror's input side (XM1 and its cascode XC1), with its cascode gate VCN taken from the bias
+block's long diode XN2 fed with 0.5 uA, does not converge by Newton in 3000 iterations at several corners
+and currents. Three devices reproduce it, with an ideal current into MIRROR_IN and an ideal 0.5 uA into
+XN2. The table gives the Newton iterations for 2.1 uA, 3 uA and 12 uA into MIRROR_IN (and 6 uA with the
+ideal VCN), where "none" means that gmin stepping was needed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VCN from XN2
+     - VCN ideal at 0.9 V
+   * - tt
+     - none, 30, 30
+     - 5 to 7
+   * - ss_cold
+     - none, 33, 16
+     - 4 to 6
+   * - ff_hot
+     - none, none, 7
+     - 7
+   * - sf_cold
+     - none, none, 38
+     - 5 to 6
+   * - fs_cold
+     - 10, none, 45
+     - 5 to 6
+
+With VCN held at 0.9 V the pair converges in at most 7 iterations at every corner and current, and also
+through 1 Mohm from that source. Held at 1.6 V it fails again, at ff_hot for all four currents and at tt
+for two. Whether it fails there changes with the junction areas of XC1 alone (with none it converges in 14
+to 19 iterations), and with the width and length of either device, without a trend. The mirror diode
+therefore has a region of bias from which Newton cycles. The likely way in is VCN, which starts from zero
+behind a current source and can pass through high values in the first iterations, but the iterates were
+not traced. A thick-oxide bypass diode across XC1, or an ideal 10 Mohm in its place in the diagnosis deck,
+did not remove the failures. A fix must keep VCN's level, which sets the drain voltage of XM1 and XM2
+alike, and MIRROR_IN below 1.0 V at fs_cold. It was not attempted here against the function bench's margin
+of 0.01 points at ff_hot.
 
 Read supply above its budget
 ----------------------------
