@@ -607,14 +607,14 @@ Pinning groups of nodes to the solution shows where Newton wanders. In read at f
 unpinned) pinning the clamp on the mirror side gives 36, the clamp amplifiers 47, the bit lines 61, the
 mirror 68 and the preamplifier 189, while the control-gate lines and the floating gates change little.
 In verify at tt (2134 unpinned) pinning the preamplifier gives 194, the bit lines 337 and the precharge
-buffer 452. Each of these blocks converges alone at every corner (clamp 10 to 29, mirror 4 to 19,
-preamplifier enabled 21 to 61 for cell currents of 50 nA to 1 uA against 100 nA), except the
-preamplifier with its cell 1 nA below the target (no convergence at tt, 148 iterations at ff_hot) and
-the precharge buffer at sf_cold. In those runs the comparator saw a cell near its 100 nA reference,
-where both followers of the preamplifier are off and the summing node rests only on their weak-inversion
-currents. With the trim reference at 200 nA it no longer does, and the verify points still step, so
-that dead zone is not the only cause. The buffer's two-stage loop and the chain of the mirror-side clamp
-into the cascoded mirror diode in read are the next places to work on.
+buffer 452. Each of these blocks converged alone at every corner in that earlier check (clamp 10 to 29,
+mirror 4 to 19, preamplifier enabled 21 to 61 for cell currents of 50 nA to 1 uA against 100 nA), except
+the preamplifier with its cell 1 nA below the target (no convergence at tt, 148 iterations at ff_hot) and
+the precharge buffer at sf_cold. The mirror converges alone with a fixed cascode bias, but with the bias
+block's VCN it needs gmin stepping in about half the cases (see the mirror's own section below). In those runs the comparator saw a cell near
+its 100 nA reference, where both followers of the preamplifier are off and the summing node rests only on
+their weak-inversion currents. With the trim reference at 200 nA it no longer does, and the verify points
+still step, so that dead zone is not the only cause.
 
 A scan that pinned one node at a time, over every node of the column, separates the two modes. For the
 verify of cell (p, 0) at tt (299 iterations unpinned) the median over 243 single pins is 1035 iterations
