@@ -705,6 +705,14 @@ bias 14 to 94, but the mirror with the bias, fed an ideal current into MIRROR_IN
 in 13 of 25 cases (see the next section). With VCN held at its solution by an ideal source, the read
 path alone still takes 33 to 1188 iterations, so the cascode bias is not the only cause.
 
+In that read-path deck, pinning any single node of the mirror-side chain (BLN, BLCN, the clamp's GATE, its
+cascode drain or MIRROR_IN) gives 25 to 50 iterations in the three slowest cases (539 at tt, 693 at
+fs_cold and 679 at ff_hot), while pinning all seven nodes of the other clamp leaves 339 and 535. The clamp
+whose cascode drives the mirror diode is therefore the loop that Newton wanders in, and the clamp into the
+fixed IOUT level converges. A thick-oxide diode from MIRROR_IN to the mirror's internal node, and a stack
+of two thick-oxide diodes from MIRROR_IN to VSS, each moved the 25 cases of that deck to 26 to 1053
+iterations without a trend, so neither was kept.
+
 At ff_hot the read points do not converge by Newton even with the read path pinned, nor with the floating
 gates pinned unless all 24 of them are (79 iterations). A scan of 236 single pins found eight that let
 Newton converge there, and every one is in the VPROG domain. The best are read_high_inv of the source
