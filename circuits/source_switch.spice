@@ -58,10 +58,10 @@ XM27 read_on read_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.121
 * While VPROG is still near or below VDD, an n-well or off-level gate on VPROG lets VS, on VDD, leak into a
 * lower VSP through the program switch, and a keeper well on VS forward-biases whenever VS is pulled
 * below VDD. top follows the higher of VPROG and VDD, which is never below VS or VSP, and keeper_well the
-* higher of VS and VDD. top feeds the program gate driver, so a comparator hands it from VDD to VPROG
-* where the two rails cross, rather than leaving it to float while they are within a threshold. VPROG
-* takes over only a threshold later, so no current runs from VPROG into VDD.
-XM28 top VDD VPROG top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fully on in every mode
+* higher of VS and VDD. top also feeds the program and keeper gate drivers, so a comparator hands it from
+* VDD to VPROG where the two rails cross, rather than leaving it to float while they are within a
+* threshold. The VPROG side conducts only a threshold later, so no current runs from VPROG into VDD.
+XM28 top VDD VPROG top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fully on in every mode once VPROG is up
 XM29 top vprog_high VDD top sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on while VPROG is below VDD
 XM30 keeper_well VDD VS keeper_well sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ charges the keeper well as VS ramps up
 XM31 keeper_well VS VDD keeper_well sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only while VS is below VDD

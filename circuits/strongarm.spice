@@ -22,9 +22,11 @@ XBUF2N sbi sb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * decision hold
 * If the preamplifier output reverses while CLK is high, the input device under the low side turns off and
 * that node floats, and pFET leakage lifts it past the other side's threshold within a microsecond at 85 C.
-* A weak pull-down from each node's own buffer keeps the low side low until CLK falls.
-XHOLD1 sb sbi VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ far above the off-state leakage, far below the reset pFETs
-XHOLD2 s si VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XHOLD1
+* A weak pull-down from each node's own buffer keeps the low side low until CLK falls. Its tail opens
+* while CLK is low, because a hold left on through the reset kept one side near 0.7 V at ss_cold.
+XHOLD1 sb sbi hold_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ far above the off-state leakage, far below the regenerative pair
+XHOLD2 s si hold_tail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches XHOLD1
+XHOLDT hold_tail CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, in series with the weak holds
 * latch reset from CLK
 XRSTP rst CLK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic inverter
 XRSTN rst CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic inverter, minimum size
