@@ -371,17 +371,36 @@ nanoseconds in which that bit line lags VS, which the solver resolves differentl
 figure is closer has not been settled. A run of the whole sequence at trtol 7 and a 100 ns step limit at
 ss_cold and ff_hot, about an hour of CPU each, would bound it.
 
-COMP does not hold through the strobe at ff_hot (open)
-------------------------------------------------------
+COMP did not hold through the strobe at ff_hot
+----------------------------------------------
 
 The tune bench's sequence report reads COMP on the step grid through every verify. At ff_hot, in 9 of the 93
 verify windows of the sequence, COMP resolved high when STROBE rose and fell back low 2 to 4 us later while
 STROBE was still high, in each case with the tuned cell near its target. The controller samples COMP
-through two flip-flops and decides two clocks after STROBE rises, so at ff_hot its decision depends on when
-COMP falls. The DONE that ended the sequence came from a sample taken at 9529.5 us, just before COMP fell at
-about 9529.7 us, and the cell then read 98.4 nA. At the other four corners COMP held through every window.
-The latch is meant to keep COMP until STROBE falls (design review D3). Which node lets it go at 85 C, near
-balance, is not traced yet. The project row comp_hold counts such windows.
+through two flip-flops and decides two clocks after STROBE rises, so at ff_hot its decision depended on
+when COMP fell. The DONE that ended that sequence came from a sample taken just before COMP fell.
+
+The comparator bench reproduces it. Near its target the preamplifier is still settling when STROBE rises,
+so its outputs can cross after the latch has decided. With the cell current 15% above its flip point until
+10 ns after STROBE rose and 1% below it afterwards, COMP resolved high at ff_hot and fell 1.1 us later. A
+high decision leaves the StrongARM's node sb low through the input device that OUTP drives. Once OUTP
+fell, that device turned off and sb floated, and the off-state leakage of the pFETs on it lifted sb by
+0.7 V within 100 ns at 85 C, until the regenerative pair turned over and the SR latch followed. A low
+decision does not turn over in the same way, because the preamplifier's high level of OUTN, 0.6 V to
+0.75 V at ff_hot, keeps the other input device on.
+
+Each side of the StrongARM now has a weak pull-down (W/L 0.42/1) driven from its own buffer, through a
+tail transistor that opens while STROBE is low. Once a side has fallen past its buffer's threshold, the
+pull-down holds it at VSS until STROBE falls, whatever the input does. The holds act only after a buffer
+has switched, so they do not enter the decision, and the offset rows did not move beyond the last digit.
+The first version had no tail. In one mismatch sample at ss_cold its hold then stayed on through the reset
+and kept one side at 0.70 V against its reset pFET, so COMP never flipped over the whole search. That is a
+second state of the latch in reset, which design review V2 rules out, and the tail removes it.
+
+The comparator bench now repeats the reversal at 100 nA with STROBE held for 10 us, once from above to below
+and once from below to above, and prints ``hold_changes``, the number of decisions that COMP did not keep.
+The project row comparator_hold holds it at zero at every corner. The latch without the holds gives 1 at
+ff_hot, and a pair of cases that does not decide one high and one low prints no figure.
 
 Start-up figure from trapezoidal ringing
 ----------------------------------------
@@ -787,3 +806,57 @@ sign-off run with the changes above that current was 3.1e-10 nA at ff_hot, again
 before them (the cause of the drop was not traced), and the sign-off failed the row, because a figure so
 far below its limit looks like one printed in the wrong unit. An inhibited channel does carry attoamperes,
 so the inhibit bench now lists the figure as printed as it is.
+
+Program switch conducted while VPROG was below VDD
+--------------------------------------------------
+
+In the power-up bench at ff_hot with VDD first, VPROG waits at 30% of its level (1.575 V) and VSP at 1.2 V
+while VS sits on VDD at 1.98 V. The program switch had its n-well and its off-level gate on VPROG, so VS was
+0.4 V above both. The well was forward-biased and the gate sat 0.4 V below the source, and the switch
+carried 438 nA from VS into VSP while the read side held VS up. With the shifters started in the program
+state, the program switch was on from the start and pulled VS down to VSP. The VS keeper, whose well was
+VS, then conducted 1.02 uA of channel current and 21 uA through its forward-biased junction from VDD, and
+that 1.02 uA was the bench's figure.
+
+The source switch now has two well nodes. ``top`` follows the higher of VPROG and VDD and carries the
+program switch's well and the gate drivers of the program switch and of the keeper, so their off level is
+never below VS or VSP. ``keeper_well`` follows the higher of VS and VDD and carries the keeper's well.
+A cross-coupled pair serves ``keeper_well``, because only wells hang on it. ``top`` also supplies gate
+current, and a cross-coupled pair leaves it floating while the two rails are within a threshold of each
+other. At fs_cold, with VPROG at 1.575 V, VDD at 1.62 V and the shifters started in the program state,
+such a ``top`` sagged to 0.84 V, the program gate could not be pulled up, and the program switch stayed on
+for 50 us until VPROG rose. A comparator now hands ``top`` from VDD to VPROG where the two rails cross.
+Its pFET copies the current of a diode from VDD when VPROG equals VDD, so at ff_hot it trips near 2.0 V
+of VPROG against 1.98 V of VDD. The pFET that feeds ``top`` from VPROG has its gate on VDD and conducts
+only a threshold later, so the two feeds are never on together.
+
+Three intermediate versions failed in ways worth knowing.
+
+- A detector whose pFET had its gate on VDD tripped about a threshold late, and both feeds then conducted
+  26 uA from VPROG into VDD. That lifted the bench's VDD to 1.98005 V and missed powerup_vdd.
+- With the VPROG feed blocked until that detector tripped, ``top`` lagged VPROG by more than a volt. The
+  3.5 V detector on the program gate then took the program switch for on, the read switch opened, and the
+  program switch carried 340 nA from VSP.
+- A keeper gate driven from ``keeper_well`` rather than ``top`` let the keeper conduct from VS into VDD at
+  the start of every program ramp, 6.5 uA at tt and 200 uA at ss_cold in the drivers' bench, because
+  ``keeper_well`` lags VS by up to a threshold there.
+
+The table gives the powerup bench's overlap figure, the largest current through both source switches at
+once over both supply orders and both shifter states.
+
+=========  ===========  ===========  =====================
+Corner     Before       After        CPU seconds (after)
+=========  ===========  ===========  =====================
+tt         5.72e-09 A   2.20e-11 A   7.3
+ss_cold    4.11e-14 A   4.17e-13 A   6.2
+ff_hot     1.02e-06 A   1.59e-09 A   7.1
+sf_cold    5.08e-13 A   5.09e-13 A   7.7
+fs_cold    4.58e-14 A   3.84e-15 A   7.3
+=========  ===========  ===========  =====================
+
+The largest figure left, 1.59 nA at ff_hot, comes from VPROG first with the shifters started in the
+program state, 31 ns after the start, and is the same as before the change. In the drivers' bench the VS
+slopes, the lead and lag of the levels against VS, and the overlap of the two switches in normal
+operation are unchanged at every corner. The comparator draws a static current, which raised the VPROG
+current in read from 2.1 nA to 62 nA at tt and from 41 nA to 566 nA at ff_hot. The steps bench at tt gave a
+smallest program step of 0.1225% (0.1221% before), and the null bench at tt 0.00168%, as before.

@@ -70,7 +70,9 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
        millisecond and turn both source switches on.
      - Destroys weights
      - A VDD-good inverter in the VPROG domain holds every shifter in the read state, the controller's
-       reset gates MODE, PULSE and PRECHARGE, and the source switch breaks before it makes.
+       reset gates MODE, PULSE and PRECHARGE, and the source switch breaks before it makes. The program
+       switch's well and off-level gate follow the higher of VPROG and VDD, so VS cannot leak into a
+       lower VSP while VPROG is still below VDD.
      - ``powerup`` bench at ff_hot and fs_cold, both supply orders, shifters started in both states; it
        holds the drivers and their line loads, and the array's floating gates are not in it yet (listed in
        ``signoff/pending``)
