@@ -402,6 +402,46 @@ and once from below to above, and prints ``hold_changes``, the number of decisio
 The project row comparator_hold holds it at zero at every corner. The latch without the holds gives 1 at
 ff_hot, and a pair of cases that does not decide one high and one low prints no figure.
 
+The table gives the comparator bench with the holds, the offset as 3 sigma of five mismatch samples in
+percent of ITGT, and the CPU seconds of the nominal run and the five samples together. The worst offset of
+each target over the corners is the same as before the change to four digits.
+
+=========  ========  ========  ========  ========  ============  ===========
+Corner     3 nA      10 nA     100 nA    1 uA      hold_changes  CPU seconds
+=========  ========  ========  ========  ========  ============  ===========
+tt         0.2271    0.1259    0.0811    -0.0219   0             148
+ss_cold    0.2141    -0.0898   -0.1385   -0.0517   0             173
+ff_hot     0.3245    0.1116    0.0558    -0.0419   0             168
+sf_cold    0.1982    -0.0686   -0.1244   -0.0381   0             159
+fs_cold    0.1986    0.0787    -0.1241   -0.0304   0             165
+=========  ========  ========  ========  ========  ============  ===========
+
+The read power at tt is 54.53 uW with the holds and the new source switch, against 54.14 uW before.
+
+The tune bench with the holds gave the following figures. The CPU seconds are those of the whole bench.
+
+=========  ======  ============  ===============  ===========
+Corner     Cycles  comp_changes  Read error       CPU seconds
+=========  ======  ============  ===============  ===========
+tt         85      0             0.092%           1211
+ss_cold    59      0             0.075%           897
+ff_hot     82      1             6.09% (missed)   1153
+sf_cold    81      0             1.42%            1079
+fs_cold    58      0             0.036%           784
+=========  ======  ============  ===============  ===========
+
+At ff_hot one window in 82 still changed, against 9 in 93 before. In that window, the last of the sequence,
+COMP read high when STROBE rose, low 2.5 us later and high again within the next 0.5 us, on the bench's 0.25
+us grid. The input reversal of the comparator bench gives no such dip, and its cause is not traced. The read
+error at ff_hot rose from within 2% to 6.09% (93.9 nA), because the controller now acts on the decision made
+when STROBE rose, where it used to sample a COMP that had often fallen by then. In the run before the holds,
+the cell near its target read above ITGT when STROBE rose and below it 2 to 4 us later. A copy of the
+comparator bench's deck at ff_hot, with STROBE 0.5 us to 2 us after the cell current and that current within
+10% of the flip point, decided every case as the preamplifier's output stood at the strobe and kept it, so the
+holds add no bias of their own. That points to a current into the comparator that is still settling at the
+strobe at ff_hot, such as the bit line after its precharge, and not to the latch. A later strobe in the
+controller or a faster-settling verify path would address it, and neither lies in the comparator.
+
 Start-up figure from trapezoidal ringing
 ----------------------------------------
 

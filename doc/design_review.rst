@@ -163,10 +163,12 @@ plan added the cases C1 to C3, and the review of the first whole column added V1
        a model that holds COMP would let the logic bench pass it.
      - Blocks tune_cycles
      - STROBE stays high through the synchroniser wait and falls on the edge on which DECIDE changes MODE.
-       The self-test's behavioural cell clears COMP when STROBE falls.
+       The self-test's behavioural cell clears COMP when STROBE falls. The StrongARM holds its low side
+       through a weak pull-down while STROBE is high, so COMP keeps its decision if the input reverses.
      - ``make test-controller`` (the earlier controller fails eight of its ten cases); ``cosim_demo``;
-       row ``comp_hold`` from the tune bench, which counts verify windows in which COMP changed while
-       STROBE was high (missed at ff_hot, listed in ``signoff/pending``)
+       row ``comparator_hold`` from the comparator bench, which reverses the cell current under a 10 us
+       strobe; row ``comp_hold`` from the tune bench, which counts verify windows in which COMP changed
+       while STROBE was high (missed at ff_hot, listed in ``signoff/pending``)
    * - D4
      - A VS ramp of about 110 ns outlasts a level phase that leads it by 46 ns at ff_hot, so unselected
        cells would conduct with 2.6 V across them while VS is still high.
