@@ -73,7 +73,9 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
        millisecond and turn both source switches on.
      - Destroys weights
      - A VDD-good inverter in the VPROG domain holds every shifter in the read state, the controller's
-       reset gates MODE, PULSE and PRECHARGE, and the source switch breaks before it makes.
+       reset gates MODE, PULSE and PRECHARGE, and the source switch breaks before it makes. The program
+       switch's well and off-level gate follow the higher of VPROG and VDD, so VS cannot leak into a
+       lower VSP while VPROG is still below VDD.
      - ``powerup`` bench at ff_hot and fs_cold, both supply orders, shifters started in both states; it
        holds the drivers and their line loads, and the array's floating gates are not in it yet (listed in
        ``signoff/pending``)
@@ -167,10 +169,12 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
        a model that holds COMP would let the logic bench pass it.
      - Blocks tune_cycles
      - STROBE stays high through the synchroniser wait and falls on the edge on which DECIDE changes MODE.
-       The self-test's behavioural cell clears COMP when STROBE falls.
+       The self-test's behavioural cell clears COMP when STROBE falls. The StrongARM holds its low side
+       through a weak pull-down while STROBE is high, so COMP keeps its decision if the input reverses.
      - ``make test-controller`` (the earlier controller fails eight of its ten cases); ``cosim_demo``;
-       row ``comp_hold`` from the tune bench, which counts verify windows in which COMP changed while
-       STROBE was high (missed at ff_hot, listed in ``signoff/pending``)
+       row ``comparator_hold`` from the comparator bench, which reverses the cell current under a 10 us
+       strobe; row ``comp_hold`` from the tune bench, which counts verify windows in which COMP changed
+       while STROBE was high (missed at ff_hot, listed in ``signoff/pending``)
    * - D4
      - A VS ramp of about 110 ns outlasts a level phase that leads it by 46 ns at ff_hot, so unselected
        cells would conduct with 2.6 V across them while VS is still high.
