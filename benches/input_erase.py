@@ -9,7 +9,7 @@ from oketune import column, input_erase, ngspice, pulses, slope, weights
 def transient(corner, charges, plan):
     """One transient of the plan, and its printed values."""
     controls = {pin: "CTRL_INPUT" for pin in column.PINS}
-    harness = column.harness(charges, controls=controls, waveforms=plan.sequence.waveforms())
+    harness = column.harness(charges, controls=controls, waveforms=plan.sequence.waveforms(), levels=column.INPUT_ERASE_LEVELS)
     harness = input_erase.with_input_charges(harness, input_erase.start_charges())
     # reltol 1e-5 as in the null and step benches. The 2 us step limit lets the long pulses, in which only
     # the input gates move, pass in few points.

@@ -17,9 +17,13 @@ try:
     points = slope.measure(corner)
     targets = {cell: 100e-9 for cell in column.CELLS}
     charges, reads = trim.trim(corner, points, targets, "all_100n")
+    # Every mark is taken in the verify state of the cell, so the bit line and the control gate stand where
+    # they stood at the other marks. A mark in read put the bit line 29 mV away at ff_hot, and the charge
+    # measure then rested on the drain coupling ratio, which the drawn array does not share with the model.
     sequence = pulses.Sequence(corner.vdd, {})
     sequence.wait(10e-6)
-    marks = [sequence.time - 2e-6]
+    pulses.verify(sequence, CELL[1], CELL[0])
+    marks = [sequence.time - 1e-6]
     for mode in ("program", "erase"):
         pulses.pulse(sequence, mode, UNIT, CELL[1], CELL[0])
         marks.append(sequence.time - 1e-6)

@@ -204,7 +204,7 @@ Weights
 
 A weight is the small-signal gain from an input to IOUT, W = S(I(i+,P)) - S(I(i+,N)), where S is the slope
 map: the gain of one cell against its input device at 500 nA, as a function of the cell's read current. At
-tt, in the function bench of the whole sign-off run named in the results table (schematic), S lies 10% above
+tt, in the function bench of the whole sign-off run named in the results table (extracted array), S lies 10% above
 the current ratio at 10 nA, because the input device at 500 nA is itself in moderate inversion, and 11%
 below it at 1 uA, where the cell leaves weak inversion. S is measured at each corner by
 the benches that need it. A read current is the bit-line current of one cell with its own row at 500 nA
@@ -212,22 +212,29 @@ and every other row off.
 
 .. figure:: plots/slope_map.png
 
-   Slope map at the five corners, schematic, from the function bench of the whole sign-off run named in
-   the results table.
+   Slope map at the five corners, on the extracted array, from the function bench of the whole sign-off
+   run named in the results table.
 
 .. figure:: plots/transfer.png
 
    Output current and local slope against the differential input of each input in turn, weight sets S1
-   and S3, tt mismatch sample 1, schematic, from the linearity bench of the same run. The input range is
-   shifted by the mismatch of the bench's own current sinks.
+   and S3, tt mismatch sample 1, on the extracted array, from the linearity bench of the same run. The
+   input range is shifted by the mismatch of the bench's own current sinks.
+
+.. figure:: plots/vmm_array_layout.png
+
+   The drawn array, 86.8 um by 189.1 um, as ``layout/vmm_array.tcl`` draws it, pictured by
+   ``scripts/layout_png.py`` (``make layout-png``). Input devices sit between the P and N cells of their
+   row, with dummy tiles around the edge.
 
 Results
 -------
 
-The table is written by ``scripts/results.py`` from the whole sign-off run that its first line names, the same run as
-the README's. Every figure comes from the transistor schematic. None is from an extracted layout or from
-the model, which are not built yet. Rows that are not met, or that printed no figure, are listed with
-their reasons in ``signoff/pending``.
+The table is written by ``scripts/results.py`` from the whole sign-off run that its first line names, the
+same run as the README's. Every figure of the column comes from transistor netlists in which the array is
+the drawn and extracted layout and every other block is its schematic. The last row comes from the
+array's own configuration on the extracted layout. None is from the model, which is not built yet. Rows
+that are not met, or that printed no figure, are listed with their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 

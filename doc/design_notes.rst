@@ -923,8 +923,8 @@ ITGT levels and printed no offset, because the search is over the reference rati
 stand-in, whose own mirror mismatch moves the flip by more than 10%. The offset itself is taken from the
 measured currents and was never that large. The wider range is back.
 
-Erase step grew with the input charge (open)
---------------------------------------------
+Erase step grew with the input charge
+-------------------------------------
 
 With the input devices' stored charge at 0 V the step bench gave an erase-to-program step ratio of 0.93 at
 tt, 0.72 at sf_cold and 0.39 at ff_hot. Moving that charge to -0.32 V, for the headroom of the lines and
@@ -966,10 +966,29 @@ ff_hot.
      - 2.07 to 0.36 with VTUN_SEL at 4.3 V, program step within 10% of the unfitted one
      - No change to the spread, which is set by the levels and not by the VS edges
 
-Any fixed erase level leaves one end of the corners outside the fourfold window, and any centring that
-meets ss_cold costs ff_hot its tune cycles. The row needs an erase condition that does not follow VDD
-and the channel's inversion, for example VS and the bit lines of an erase pulse on a fixed pin rather than
-on VDD, or a program level that tracks the input device's threshold. VTUN_SEL stays at 4.6 V.
+With the schematic array no fixed erase level served every corner, and any centring that met ss_cold
+cost ff_hot its tune cycles.
+
+Two later changes moved both steps. The drawn array couples each floating gate to its control gate by
+0.83 to 0.89 where the schematic had 0.886, and the step bench now takes every charge mark in the verify
+state (see the note on the step bench below). With VTUN_SEL at 4.6 V the ratio was then 5.94 at ss_cold,
+4.83 at tt, 4.55 at sf_cold, 4.82 at fs_cold and 3.68 at ff_hot, a spread of 1.6 instead of 4.8, which
+one level can centre, but not with the tune cycles that ff_hot leaves. VTUN_SEL stays at 4.6 V, and
+the row stays open until the approach at ff_hot is shorter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Step ratio
+     - Outcome
+   * - VTUN_SEL at 4.35 V on the drawn array, marks in verify
+     - 1.43 at ss_cold, 1.11 at tt, 1.09 at sf_cold, 1.14 at fs_cold, 0.79 at ff_hot
+     - Rejected. The step ratio is met at every corner, but the tune bench at ff_hot stopped with FAIL
+       after 100 cycles. Its approach alone took 84 cycles on the drawn array, whose program step at
+       ff_hot is 58 uV against 133 uV on the schematic, and the back-off then needed 14 erase cycles
+
+The first table's figures are from the schematic array and the read-mode mark, kept for the record.
 
 Null pulses moved the largest cells at ss_cold
 ----------------------------------------------
@@ -1310,3 +1329,45 @@ slopes, the lead and lag of the levels against VS, and the overlap of the two sw
 operation are unchanged at every corner. The comparator draws a static current, which raised the VPROG
 current in read from 2.1 nA to 62 nA at tt and from 41 nA to 566 nA at ff_hot. The steps bench at tt gave a
 smallest program step of 0.1225% (0.1221% before), and the null bench at tt 0.00168%, as before.
+
+Step bench compared charge across two modes
+-------------------------------------------
+
+The step bench took its first charge mark in read and the others in verify. Its charge measure subtracts
+each terminal's move times the model's coupling ratio, and between read and verify the bit line moved by
+29 mV at ff_hot. With the schematic array the drain ratio of the model matched the netlist, so the term
+cancelled. The drawn array couples its floating gates with other ratios (kcg 0.829 at ff_hot and 0.858 at
+tt against the model's 0.886), and the first run on the extracted array printed a program step of the
+wrong sign at ff_hot, +55 uV. Every mark is now taken in the verify state of the cell, after a precharge,
+so no terminal moves between marks and the measure no longer rests on the ratios. The program step at
+ff_hot is then -58 uV.
+
+The model's ratios, which the charge anchor uses at time zero, still come from the schematic cell. A
+transient follows the drawn ratios from the anchored point, which is consistent as long as a measure
+compares equal bias states, as every charge measure of the project now does.
+
+Comparator decided before its input had settled
+-----------------------------------------------
+
+Once the StrongARM held its decision, the tune sequence at ff_hot ended with DONE on a cell that read
+93.9 nA, 6.1% below the target (schematic array). The earlier latch had turned over again 2 to 4 us after
+the strobe, and the controller's later sample had caught the turned decision, so the settling of the
+comparator's input had been hidden behind the latch.
+
+The first repair tied the preamplifier's inverter output to its summing node while PRECHARGE was high, so
+that each comparison would start at the decision level. On the extracted array it made ss_cold and
+sf_cold worse, 2.07% and 1.87% below the target, so it was taken out again. The summing node left the
+reset by 25 mV within a microsecond, which is a net current of tens of nanoamperes and not the cell's
+small difference, so the slow part lies ahead of the preamplifier and was not traced.
+
+A settle of 12 clock cycles (24 us) instead of 9 did not help either. At ff_hot the sequence ended 2.42%
+low after 95 cycles, with COMP changing under STROBE in 6 windows, and at sf_cold the transient stopped
+with "timestep too small" at node COMP after 45 cycles, so the settle stays at 9 cycles. The earlier
+latch on the same drawn array ended 2.03% low at ff_hot after 93 cycles, so the bias is not the holds'
+own. The error stays open (row tune_error at ff_hot in ``signoff/pending``).
+
+One candidate, not yet simulated, is leakage between the two legs of the clamp's output steering. A read
+takes the cell's current through the IOUT leg while the comparator takes it through the sense leg, and
+each leg's off transmission gate, with a low-threshold pFET of 4 um and an nFET of 0.15 um length, sits
+across about 0.2 V. At ff_hot a nanoampere or two through it would be the 2% that the comparator and the
+read disagree by.

@@ -40,8 +40,8 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
      - Every array level comes from a fixed bench pin. The program step is sized for 0.5% at -40 C and the
        erase step is kept within 0.5 to 2 times it.
      - ``steps`` bench (one code-0 step of each polarity on a 100 nA cell, and their ratio) at every corner,
-       on the channel fitted at that corner. The ratio is missed at every corner (row ``step_ratio``,
-       listed in ``signoff/pending``, with its attempts in the design notes)
+       on the channel fitted at that corner. The ratio is missed (row ``step_ratio``, listed in
+       ``signoff/pending``, with its attempts in the design notes)
    * - R4
      - Level-shifter contention with a slow nFET pull-down from 1.62 V against a fast pFET at 5.25 V, cold,
        is the kit's fs corner, which no corner ran.

@@ -10,6 +10,8 @@ INCLUDES = ["circuits/fgcell.spice", "benches/sink.spice", "benches/driver.spice
 
 # Array levels of the bench pins, volts
 LEVELS = {"VSP": 4.0, "VCGP_SEL": 2.35, "VDP_SEL": 0.0, "VTUN_SEL": 4.6, "VINH": 2.3}
+# The input erase runs apart from tuning, before it, with VTUN_SEL at the oxide's operating limit
+INPUT_ERASE_LEVELS = LEVELS | {"VTUN_SEL": 4.6}
 
 # Stored state of every input device, volts
 # -0.32 V lifts every control-gate line and input pin by about 0.35 V from a zero charge, which
@@ -57,7 +59,7 @@ RAMP = 2e-6
 
 
 def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=False, waveforms=None, digital=None, ramp=False,
-            norton=False):
+            norton=False, levels=None):
     """Sources, sinks and the column, with static logic levels and input sink controls in uA per volt.
 
     logic maps pin names (ROW0..7, COL, MODE0, MODE1, PULSE, PRECHARGE, STROBE, ERASEI) to 0 or 1.
@@ -70,6 +72,7 @@ def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=Fal
     norton drives the level pins as current sources across their 100 ohm source resistance and joins each
     input sink to its pin without a current meter. Equal at the pins, but it leaves the solver no near-zero
     branch current to converge to abstol at every logic edge, which stops long transients.
+    levels replaces LEVELS, the array levels of tuning.
     """
     logic = dict(logic or {})
     waveforms = dict(waveforms or {})
@@ -79,7 +82,7 @@ def harness(charges, logic=None, controls=None, target=100e-9, ideal_sources=Fal
         return f"PWL(0 0 {RAMP:g} {value})" if ramp else value
 
     lines = [f"VDD VDD 0 {supply('{vdd}')}", "VSS VSS 0 0", f"VPROG VPROG 0 {supply('{vprog}')}", "VIOUT IOUT 0 0.8"]
-    for name, volts in LEVELS.items():
+    for name, volts in (levels or LEVELS).items():
         if norton:
             lines += [f"I{name} 0 {name} {supply(f'{volts / 100:g}')}", f"R{name} {name} 0 100"]
         else:

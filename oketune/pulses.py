@@ -59,6 +59,16 @@ class Sequence:
         return {name: " ".join(f"{t:.9g} {level * self.vdd:g}" for t, level in points) for name, points in self.points.items()}
 
 
+def verify(sequence, row, column_name="p", precharge=2e-6, settle=10e-6):
+    """The verify state of one cell, reached through a bit-line precharge as after a pulse."""
+    rows = {f"ROW{r}": int(r == row) for r in range(8)}
+    mode1, mode0 = column.MODES["verify"]
+    sequence.set(MODE1=mode1, MODE0=mode0, COL=int(column_name == "n"), PRECHARGE=1, **rows)
+    sequence.wait(precharge)
+    sequence.set(PRECHARGE=0)
+    sequence.wait(settle)
+
+
 def pulse(sequence, mode, width, row=None, column_name="p", setup=2e-6, hold=2e-6, precharge=2e-6, settle=10e-6):
     """One tune pulse and the verify state after it, timed as the controller times them."""
     mode1, mode0 = column.MODES[mode]
