@@ -14,9 +14,10 @@ try:
     points = slope.measure(corner)
     charges = {cell: column.INPUT_CHARGE + slope.charge_for(points, NEIGHBOURS) for cell in column.CELLS}
     logic = column.mode_logic("program", SELECTED[1], SELECTED[0]) | {"PULSE": 1}
+    devices = column.cell_devices(corner.netlist.read_text())
     lines = [column.harness(charges, logic), ".options klu", ".control", "op"]
     for name, row in column.CELLS:
-        device = f"@m.xcol.xarray.xm{name}{row}.msky130_fd_pr__pfet_g5v0d10v5[id]"
+        device = f"@m.xcol.xarray.{devices[(name, row)]}.msky130_fd_pr__pfet_g5v0d10v5[id]"
         lines += [f"let channel_{name}{row} = abs({device})", f"print channel_{name}{row}"]
     lines += ["print v(xcol.vs) v(xcol.blp) v(xcol.bln) v(xcol.cg0) v(xcol.cg2)", ".endc"]
     found = ngspice.run(corner, "inhibit", ngspice.deck(corner, "program pulse operating point", "\n".join(lines), column.INCLUDES))

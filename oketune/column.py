@@ -157,3 +157,27 @@ def check_comp(found, vdd, label, log=print):
         if low < value < high:
             raise SimulationError(f"{label}: {name} is {value:.4g} V, between {low:.3g} V and {high:.3g} V, "
                                   "so the comparator latch is not at a rail")
+
+
+def cell_devices(netlist_text):
+    """Instance name, inside vmm_array, of each cell's 5 V pFET, found by its drain and gate.
+
+    The schematic names them XMP0 and so on, while an extraction numbers its devices, so a bench that
+    reads a device's current looks the name up in the netlist that it simulates.
+    """
+    body = netlist_text.split(".subckt vmm_array", 1)
+    if len(body) < 2:
+        raise ValueError("the netlist holds no vmm_array")
+    lines = body[1].split(".ends", 1)[0].splitlines()
+    found = {}
+    for line in lines:
+        words = line.split()
+        if len(words) > 5 and words[0][:1] in "xX" and "sky130_fd_pr__pfet_g5v0d10v5" in words:
+            drain, gate = words[1].upper(), words[2].upper()
+            for name, row in CELLS:
+                if drain == f"BL{name.upper()}" and gate == f"FG{name.upper()}{row}":
+                    found[(name, row)] = words[0].lower()
+    missing = [cell for cell in CELLS if cell not in found]
+    if missing:
+        raise ValueError(f"no cell device found for {missing[0][0]}{missing[0][1]}")
+    return found

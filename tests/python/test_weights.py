@@ -26,3 +26,23 @@ def test_bad_names_fail():
         weights.row_of(5, "+")
     with pytest.raises(ValueError):
         weights.pin_currents((1, 2, 3))
+
+
+def test_cell_devices_are_found_by_drain_and_gate():
+    from oketune import column
+    lines = [".subckt vmm_array VS BLP BLN"]
+    for k, (name, row) in enumerate(column.CELLS):
+        lines.append(f"X{k} BL{name.upper()} FG{name.upper()}{row} VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1")
+    lines.append("X99 VS VS VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1")
+    lines.append(".ends vmm_array")
+    found = column.cell_devices("\n".join(lines))
+    assert found[("p", 0)] == "x0" and found[("n", 7)] == f"x{len(column.CELLS) - 1}"
+
+
+def test_cell_devices_fail_without_the_array_or_a_cell():
+    import pytest
+    from oketune import column
+    with pytest.raises(ValueError):
+        column.cell_devices("* nothing\n")
+    with pytest.raises(ValueError):
+        column.cell_devices(".subckt vmm_array VS\nX0 BLP FGP0 VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1\n.ends vmm_array\n")
