@@ -205,7 +205,7 @@ Weights
 A weight is the small-signal gain from an input to IOUT, W = S(I(i+,P)) - S(I(i+,N)), where S is the slope
 map: the gain of one cell against its input device at 500 nA, as a function of the cell's read current. At
 tt, in the function bench of the whole sign-off run named in the results table (extracted array), S lies 10% above
-the current ratio at 10 nA, because the input device at 500 nA is itself in moderate inversion, and 11%
+the current ratio at 10 nA, because the input device at 500 nA is itself in moderate inversion, and 12%
 below it at 1 uA, where the cell leaves weak inversion. S is measured at each corner by
 the benches that need it. A read current is the bit-line current of one cell with its own row at 500 nA
 and every other row off.
@@ -218,7 +218,8 @@ and every other row off.
 .. figure:: plots/transfer.png
 
    Output current and local slope against the differential input of each input in turn, weight sets S1
-   and S3, tt mismatch sample 1, on the extracted array, from the linearity bench of the same run. The
+   and S3, tt mismatch sample 2, on the extracted array, from the linearity bench of the same run, whose
+   samples 1, 4 and 5 at tt gave no figure (see the results). The
    input range is shifted by the mismatch of the bench's own current sinks.
 
 .. figure:: plots/vmm_array_layout.png
@@ -238,7 +239,7 @@ that are not met, or that printed no figure, are listed with their reasons in ``
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -253,36 +254,36 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 
      - Status
    * - Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array)
      - at most 3
-     - 1.8918
+     -  
      - %
-     - sf_cold sample 4
-     - 0.96241
-     - 1.8918
-     - met on the schematic
+     -  
+     -  
+     -  
+     - not measured
    * - Tune/read cycles to take one cell from erased to 100 nA
      - at most 100
-     - 93
+     - 91
      -  
-     - ff_hot
-     - 56
-     - 93
+     - ss_cold
+     - 72
+     - 91
      - met on the schematic
    * - Final read error of the tuned cell against 100 nA
      - at most 2
-     - 1.6179
+     - 7.6169
      - %
      - ff_hot
-     - 0.016994
-     - 1.6179
-     - met on the schematic
+     - 0.082121
+     - 7.6169
+     - missed on the schematic
    * - Largest read-current change of any other cell during that tuning sequence
      - at most 0.5
-     - 0.24658
+     - 0.53448
      - %
      - sf_cold
-     - 0.046776
-     - 0.24658
-     - met on the schematic
+     - 0.051302
+     - 0.53448
+     - missed on the schematic
    * - Worst error of all 16 weights trimmed to 10 nA (model under the controller)
      - at most 5
      -  
@@ -317,59 +318,59 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 
      - not measured (stretch)
    * - Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise)
      - at least 50
-     - 58.859
+     - 58.85
      - dB
      - ff_hot temp=-40
-     - 58.859
-     - 60.002
+     - 58.85
+     - 59.995
      - met on the schematic
    * - Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array)
      - at least 300000
-     - 7.0902e+06
+     - 6.7764e+06
      - Hz
      - ff_hot
-     - 7.0902e+06
-     - 9.9311e+06
+     - 6.7764e+06
+     - 9.4705e+06
      - met on the schematic
    * - Read power from every supply at 1.8 V and 27 C with every cell at 1 uA
      - at most 90
-     - 54.135
+     - 54.534
      - uW
      - tt
-     - 54.135
-     - 54.135
+     - 54.534
+     - 54.534
      - met on the schematic
    * - Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical)
      - at most 2
-     - 1.1905
+     - 0.95815
      - %
      - tt
-     - 1.1905
-     - 1.1905
+     - 0.95815
+     - 0.95815
      - met on the schematic
    * - Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA
      - at most 2
-     - 1.9978
+     - 1.5427
      - %
-     - ff_hot
-     - 0.76957
-     - 1.9978
+     - sf_cold
+     - 0.65167
+     - 1.5427
      - met on the schematic
    * - Bit-line clamp loop phase margin, worst over the bit-line current range of read and tune modes
      - at least 60
-     - 67.713
+     - 65.327
      - deg
      - ss_cold
-     - 67.713
-     - 80.399
+     - 65.327
+     - 77.712
      - met on the schematic
    * - Time from zero bit-line current to the output within 1% of its final value
      - at most 20
-     - 2.9744
+     - 3.0453
      - us
      - ff_hot
-     - 2.3908
-     - 2.9744
+     - 2.4443
+     - 3.0453
      - met on the schematic
    * - Model output current against the transistor column, same weights and inputs
      - at most 3
@@ -421,11 +422,11 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 
      - not measured
    * - Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1)
      - at most 0.1
-     - 3.0807e-10
+     - 3.1863e-10
      - nA
      - ff_hot
-     - 1.9599e-19
-     - 3.0807e-10
+     - 2.0153e-19
+     - 3.1863e-10
      - met on the schematic
    * - Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2)
      - at most 10
@@ -437,19 +438,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 
      - met on the schematic
    * - Read-current change of a 100 nA cell after one code-0 program pulse (R3)
      - at most 0.5
-     - 0.24912
+     - 0.25725
      - %
      - sf_cold
-     - 0.12142
-     - 0.24912
+     - 0.097693
+     - 0.25725
      - met on the schematic
    * - Smallest erase step over smallest program step on a 100 nA cell (R3)
      - at least 0.5, at most 2
-     - 11.892
+     - 5.938
      -  
      - ss_cold
-     - 2.4971
-     - 11.892
+     - 3.6838
+     - 5.938
      - missed on the schematic
    * - Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1)
      - at most 0
@@ -469,35 +470,35 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 
      - met on the schematic
    * - Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5)
      - at least 0
-     - 7.6235
+     - 3.4403
      - mV
      - ss_cold
-     - 7.6235
-     - 291
+     - 3.4403
+     - 283.71
      - met on the schematic
    * - Highest voltage on the 1.8 V side of the read path over the tune sequence (R5)
      - at most 1.98
-     - 2.0392
+     - 2.0398
      - V
      - ff_hot
-     - 1.7113
-     - 2.0392
+     - 1.7145
+     - 2.0398
      - missed on the schematic
    * - Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
      - at least -3.8, at most 3.8
-     - 0.32445
+     - 0.32447
      - %
      - ff_hot, 3sigma of 5 samples
      - 0.063029
-     - 0.32445
+     - 0.32447
      - met on the schematic
    * - Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7)
      - at least -1.5, at most 1.5
-     - 0.12593
+     - 0.12594
      - %
      - tt, 3sigma of 5 samples
-     - -0.074491
-     - 0.12593
+     - -0.089808
+     - 0.12594
      - met on the schematic
    * - Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
      - at least -0.6, at most 0.6
@@ -525,44 +526,52 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 
      - met on the schematic
    * - Largest current through both source switches at once during power-up (R8)
      - at most 1e-08
-     - 1.0231e-06
+     - 1.5791e-09
      - A
      - ff_hot
-     - 4.5821e-14
-     - 1.0231e-06
-     - missed on the schematic
+     - 3.7742e-15
+     - 1.5791e-09
+     - met on the schematic
    * - Largest read-current change of any cell after every pulse with no row selected
      - at most 0.05
-     - 0.10426
-     - %
-     - ss_cold
-     - 0.0016779
-     - 0.10426
-     - missed on the schematic
-   * - Read-current change of an unselected cell after ten 5 V control-gate pulses
-     - at most 0.05
-     - 0.0014178
+     - 0.0011504
      - %
      - tt
-     - 0.0014178
-     - 0.0014178
+     - 0.00030463
+     - 0.0011504
      - met on the schematic
+   * - Read-current change of an unselected cell after ten 5 V control-gate pulses
+     - at most 0.05
+     - 0.0018575
+     - %
+     - tt
+     - 0.0018575
+     - 0.0018575
+     - met
    * - Operating points of the whole column that needed gmin or source stepping (V3)
      - at most 0
      - 7
      -  
-     - ss_cold
+     - tt
      - 4
      - 7
      - missed on the schematic
    * - Verify windows of the tune sequence in which COMP changed while STROBE was high (D3)
      - at most 0
-     - 9
+     - 5
      -  
      - ff_hot
      - 0
-     - 9
+     - 5
      - missed on the schematic
+   * - Decisions that COMP does not keep for 10 us of STROBE when the cell current steps across the target just after the strobe (D3)
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met on the schematic
    * - Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA
      - at least 0
      - 0.2472
@@ -573,19 +582,67 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 0.9301
+     - 1.191
      - s
      - tt
-     - 0.9301
-     - 0.9301
+     - 1.191
+     - 1.191
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 23.2
+     - 36.78
      - s
      - tt
-     - 23.2
-     - 23.2
+     - 36.78
+     - 36.78
      - measured on the schematic (stretch)
+   * - Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1)
+     - at most 0.05
+     - 0.003138
+     - V
+     - tt
+     - 0.002685
+     - 0.003138
+     - met on the schematic
+   * - Spread of the input devices' stored charge before the input erase, as the bench sets it
+     - at least 99, at most 101
+     - 100
+     - mV
+     - tt
+     - 100
+     - 100
+     - met on the schematic
+   * - Spread of the input devices' stored charge after the input erase, under a tenth of the 0.25 V headroom margin at each end of the control-gate range (C1)
+     - at most 20
+     - 20.826
+     - mV
+     - ff_hot
+     - 10.847
+     - 20.826
+     - missed on the schematic
+   * - Smallest margin of the control-gate lines to 0.4 V and VDD - 0.25 V after the input erase, input halves 300 nA to 700 nA
+     - at least 0
+     - 0.14453
+     - V
+     - ff_hot
+     - 0.14453
+     - 0.43745
+     - met on the schematic
+   * - Largest change of any cell's stored charge over the input erase, against the 0.19 mV disturb budget (D1)
+     - at most 190
+     - 7.6073
+     - uV
+     - tt
+     - 0.82062
+     - 7.6073
+     - met on the schematic
+   * - Smallest control-gate coupling of any floating gate at read bias, which the program inhibit margin assumes
+     - at least 0.8
+     - 0.82886
+     -  
+     - ff_hot
+     - 0.82886
+     - 0.88847
+     - met
 
 .. end of results

@@ -1371,3 +1371,18 @@ takes the cell's current through the IOUT leg while the comparator takes it thro
 each leg's off transmission gate, with a low-threshold pFET of 4 um and an nFET of 0.15 um length, sits
 across about 0.2 V. At ff_hot a nanoampere or two through it would be the 2% that the comparator and the
 read disagree by.
+
+Sign-off over its CPU budget (open)
+-----------------------------------
+
+The whole run of `.ci/run` at commit 4c68154 took 285.8 minutes of user CPU time and 39.2 minutes of wall
+time on 8 cores, against the plan's 200 minutes. The tune bench took 121 minutes over its five corners,
+where the run of ecf19bd had taken 74, and linearity 73 minutes where it had taken 51. Every bench grew by
+about the same factor. The null bench at tt, run alone with nothing else on the machine, took 143 CPU
+seconds with the present source switch, 136 with the source switch as it was before its well switching and
+151 without the VS reservoir, and 143 in the run of ecf19bd, against 221 seconds a run inside this
+sign-off. So the design changes account for a few percent at most, and most of the growth comes from eight
+simulations sharing the machine at once, which the earlier run met less. The drawn array itself costs
+about 9% in the tune transient, and 8 of those points came back by leaving the edge dummies out of the
+simulated netlist. The run of commit 26bfddc took 263.6 minutes of user CPU time and 36.0 minutes of
+wall time. The budget is not met, and the CPU table of the README gives that run bench by bench.

@@ -19,10 +19,15 @@ OUT = Path("doc/plots")
 
 def transfer_plot():
     folder = RUN / "linearity"
+    # the first tt run that wrote every staircase; a run that stopped early is named in the log, not drawn
     runs = sorted(folder.glob("tt*")) if folder.exists() else []
-    if not runs:
-        raise SystemExit(f"no linearity run under {folder}; run the sign-off first")
-    run = runs[0]
+    complete = [run for run in runs if all((run / f"{name}_staircase.txt").exists() for name in ("s1", "s3"))]
+    for run in runs:
+        if run not in complete:
+            print(f"skipping {run}, which wrote no staircase for S1 and S3")
+    if not complete:
+        raise SystemExit(f"no complete linearity run under {folder}; run the sign-off first")
+    run = complete[0]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     _, instants, _ = sweeps.staircase()
     for name in ("s1", "s3"):
@@ -43,7 +48,7 @@ def transfer_plot():
     upper.legend(fontsize=6, ncol=2)
     lower.set_ylabel("slope deviation (%)")
     lower.set_xlabel("differential input x (nA)")
-    figure.suptitle(f"Transfer at {run.name}, schematic, sign-off linearity bench", fontsize=9)
+    figure.suptitle(f"Transfer at {run.name}, extracted array, sign-off linearity bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "transfer.png", dpi=90)
     print(f"wrote {OUT / 'transfer.png'} from {run}")
@@ -57,7 +62,7 @@ def slope_plot():
         if not path.exists():
             continue
         with open(path) as table:
-            rows = list(csv.DictReader(table))
+            rows = list(csv.DictReader(line for line in table if not line.startswith("#")))
         reads = [float(row["read_a"]) for row in rows]
         ratios = [float(row["slope"]) / (read / 500e-9) for row, read in zip(rows, reads)]
         axis.semilogx([read * 1e9 for read in reads], ratios, label=run.name)
@@ -67,7 +72,7 @@ def slope_plot():
     axis.set_xlabel("cell read current (nA)")
     axis.set_ylabel("slope / current ratio")
     axis.legend(fontsize=7)
-    axis.set_title("Slope map by corner, schematic, sign-off function bench", fontsize=9)
+    axis.set_title("Slope map by corner, extracted array, sign-off function bench", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "slope_map.png", dpi=90)
     print(f"wrote {OUT / 'slope_map.png'}")

@@ -41,62 +41,71 @@ reasons, and `signoff` prints them as open.
 
 <!-- results: written by scripts/results.py -->
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit ecf19bd, on 8 cores of this machine, which ended SIGNOFF OPEN. Every figure is from the transistor schematic. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array) | at most 3 | 1.8918 | % | sf_cold sample 4 | 0.96241 | 1.8918 | met on the schematic |
-| Tune/read cycles to take one cell from erased to 100 nA | at most 100 | 93 |  | ff_hot | 56 | 93 | met on the schematic |
-| Final read error of the tuned cell against 100 nA | at most 2 | 1.6179 | % | ff_hot | 0.016994 | 1.6179 | met on the schematic |
-| Largest read-current change of any other cell during that tuning sequence | at most 0.5 | 0.24658 | % | sf_cold | 0.046776 | 0.24658 | met on the schematic |
+| Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array) | at most 3 |  | % |  |  |  | not measured |
+| Tune/read cycles to take one cell from erased to 100 nA | at most 100 | 91 |  | ss_cold | 72 | 91 | met on the schematic |
+| Final read error of the tuned cell against 100 nA | at most 2 | 7.6169 | % | ff_hot | 0.082121 | 7.6169 | missed on the schematic |
+| Largest read-current change of any other cell during that tuning sequence | at most 0.5 | 0.53448 | % | sf_cold | 0.051302 | 0.53448 | missed on the schematic |
 | Worst error of all 16 weights trimmed to 10 nA (model under the controller) | at most 5 |  | % |  |  |  | not measured |
 | Worst error of all 16 weights trimmed to 1 uA (model under the controller) | at most 2 |  | % |  |  |  | not measured |
 | Stretch: all 16 weights within 1% at 1 uA (model) | at most 1 |  | % |  |  |  | not measured (stretch) |
 | Stretch: all 16 weights within 5% at 3 nA and 85 C (model) | at most 5 |  | % |  |  |  | not measured (stretch) |
-| Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise) | at least 50 | 58.859 | dB | ff_hot temp=-40 | 58.859 | 60.002 | met on the schematic |
-| Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array) | at least 300000 | 7.0902e+06 | Hz | ff_hot | 7.0902e+06 | 9.9311e+06 | met on the schematic |
-| Read power from every supply at 1.8 V and 27 C with every cell at 1 uA | at most 90 | 54.135 | uW | tt | 54.135 | 54.135 | met on the schematic |
-| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical) | at most 2 | 1.1905 | % | tt | 1.1905 | 1.1905 | met on the schematic |
-| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA | at most 2 | 1.9978 | % | ff_hot | 0.76957 | 1.9978 | met on the schematic |
-| Bit-line clamp loop phase margin, worst over the bit-line current range of read and tune modes | at least 60 | 67.713 | deg | ss_cold | 67.713 | 80.399 | met on the schematic |
-| Time from zero bit-line current to the output within 1% of its final value | at most 20 | 2.9744 | us | ff_hot | 2.3908 | 2.9744 | met on the schematic |
+| Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise) | at least 50 | 58.85 | dB | ff_hot temp=-40 | 58.85 | 59.995 | met on the schematic |
+| Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array) | at least 300000 | 6.7764e+06 | Hz | ff_hot | 6.7764e+06 | 9.4705e+06 | met on the schematic |
+| Read power from every supply at 1.8 V and 27 C with every cell at 1 uA | at most 90 | 54.534 | uW | tt | 54.534 | 54.534 | met on the schematic |
+| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical) | at most 2 | 0.95815 | % | tt | 0.95815 | 0.95815 | met on the schematic |
+| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA | at most 2 | 1.5427 | % | sf_cold | 0.65167 | 1.5427 | met on the schematic |
+| Bit-line clamp loop phase margin, worst over the bit-line current range of read and tune modes | at least 60 | 65.327 | deg | ss_cold | 65.327 | 77.712 | met on the schematic |
+| Time from zero bit-line current to the output within 1% of its final value | at most 20 | 3.0453 | us | ff_hot | 2.4443 | 3.0453 | met on the schematic |
 | Model output current against the transistor column, same weights and inputs | at most 3 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking controller bench around the model | at most 0 |  |  |  |  |  | not measured |
 | Controller outputs still unknown after reset | at most 0 |  |  |  |  |  | not measured |
 | Detailed-routing violations of the controller in the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack over the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1) | at most 0.1 | 3.0807e-10 | nA | ff_hot | 1.9599e-19 | 3.0807e-10 | met on the schematic |
+| Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1) | at most 0.1 | 3.1863e-10 | nA | ff_hot | 2.0153e-19 | 3.1863e-10 | met on the schematic |
 | Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2) | at most 10 | 9.0459 | % | ff_hot | 7.4518 | 9.0459 | met on the schematic |
-| Read-current change of a 100 nA cell after one code-0 program pulse (R3) | at most 0.5 | 0.24912 | % | sf_cold | 0.12142 | 0.24912 | met on the schematic |
-| Smallest erase step over smallest program step on a 100 nA cell (R3) | at least 0.5, at most 2 | 11.892 |  | ss_cold | 2.4971 | 11.892 | missed on the schematic |
+| Read-current change of a 100 nA cell after one code-0 program pulse (R3) | at most 0.5 | 0.25725 | % | sf_cold | 0.097693 | 0.25725 | met on the schematic |
+| Smallest erase step over smallest program step on a 100 nA cell (R3) | at least 0.5, at most 2 | 5.938 |  | ss_cold | 3.6838 | 5.938 | missed on the schematic |
 | Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1) | at most 0 | 0 | mV | tt | 0 | 0 | met on the schematic |
 | Level shifter driven from a real 1.8 V inverter switches (R4) | at least 1 | 1 |  | fs_cold | 1 | 1 | met on the schematic |
-| Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5) | at least 0 | 7.6235 | mV | ss_cold | 7.6235 | 291 | met on the schematic |
-| Highest voltage on the 1.8 V side of the read path over the tune sequence (R5) | at most 1.98 | 2.0392 | V | ff_hot | 1.7113 | 2.0392 | missed on the schematic |
-| Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -3.8, at most 3.8 | 0.32445 | % | ff_hot, 3sigma of 5 samples | 0.063029 | 0.32445 | met on the schematic |
-| Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7) | at least -1.5, at most 1.5 | 0.12593 | % | tt, 3sigma of 5 samples | -0.074491 | 0.12593 | met on the schematic |
+| Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5) | at least 0 | 3.4403 | mV | ss_cold | 3.4403 | 283.71 | met on the schematic |
+| Highest voltage on the 1.8 V side of the read path over the tune sequence (R5) | at most 1.98 | 2.0398 | V | ff_hot | 1.7145 | 2.0398 | missed on the schematic |
+| Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -3.8, at most 3.8 | 0.32447 | % | ff_hot, 3sigma of 5 samples | 0.063029 | 0.32447 | met on the schematic |
+| Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7) | at least -1.5, at most 1.5 | 0.12594 | % | tt, 3sigma of 5 samples | -0.089808 | 0.12594 | met on the schematic |
 | Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.6, at most 0.6 | -0.13849 | % | ss_cold, 3sigma of 5 samples | -0.13849 | 0.081141 | met on the schematic |
 | Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.51, at most 0.51 | -0.051657 | % | ss_cold, 3sigma of 5 samples | -0.051657 | 0.019762 | met on the schematic |
 | Highest VDD seen while the supplies come up in either order (R8) | at most 1.98 | 1.9798 | V | ff_hot | 1.6199 | 1.9798 | met on the schematic |
-| Largest current through both source switches at once during power-up (R8) | at most 1e-08 | 1.0231e-06 | A | ff_hot | 4.5821e-14 | 1.0231e-06 | missed on the schematic |
-| Largest read-current change of any cell after every pulse with no row selected | at most 0.05 | 0.10426 | % | ss_cold | 0.0016779 | 0.10426 | missed on the schematic |
-| Read-current change of an unselected cell after ten 5 V control-gate pulses | at most 0.05 | 0.0014178 | % | tt | 0.0014178 | 0.0014178 | met on the schematic |
-| Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | ss_cold | 4 | 7 | missed on the schematic |
-| Verify windows of the tune sequence in which COMP changed while STROBE was high (D3) | at most 0 | 9 |  | ff_hot | 0 | 9 | missed on the schematic |
+| Largest current through both source switches at once during power-up (R8) | at most 1e-08 | 1.5791e-09 | A | ff_hot | 3.7742e-15 | 1.5791e-09 | met on the schematic |
+| Largest read-current change of any cell after every pulse with no row selected | at most 0.05 | 0.0011504 | % | tt | 0.00030463 | 0.0011504 | met on the schematic |
+| Read-current change of an unselected cell after ten 5 V control-gate pulses | at most 0.05 | 0.0018575 | % | tt | 0.0018575 | 0.0018575 | met |
+| Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | tt | 4 | 7 | missed on the schematic |
+| Verify windows of the tune sequence in which COMP changed while STROBE was high (D3) | at most 0 | 5 |  | ff_hot | 0 | 5 | missed on the schematic |
+| Decisions that COMP does not keep for 10 us of STROBE when the cell current steps across the target just after the strobe (D3) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA | at least 0 | 0.2472 | V | sf_cold | 0.2472 | 0.444 | met on the schematic |
-| CPU seconds of one operating point of the whole column (R10) | no limit | 0.9301 | s | tt | 0.9301 | 0.9301 | measured on the schematic (stretch) |
-| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 23.2 | s | tt | 23.2 | 23.2 | measured on the schematic (stretch) |
+| CPU seconds of one operating point of the whole column (R10) | no limit | 1.191 | s | tt | 1.191 | 1.191 | measured on the schematic (stretch) |
+| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 36.78 | s | tt | 36.78 | 36.78 | measured on the schematic (stretch) |
+| Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1) | at most 0.05 | 0.003138 | V | tt | 0.002685 | 0.003138 | met on the schematic |
+| Spread of the input devices' stored charge before the input erase, as the bench sets it | at least 99, at most 101 | 100 | mV | tt | 100 | 100 | met on the schematic |
+| Spread of the input devices' stored charge after the input erase, under a tenth of the 0.25 V headroom margin at each end of the control-gate range (C1) | at most 20 | 20.826 | mV | ff_hot | 10.847 | 20.826 | missed on the schematic |
+| Smallest margin of the control-gate lines to 0.4 V and VDD - 0.25 V after the input erase, input halves 300 nA to 700 nA | at least 0 | 0.14453 | V | ff_hot | 0.14453 | 0.43745 | met on the schematic |
+| Largest change of any cell's stored charge over the input erase, against the 0.19 mV disturb budget (D1) | at most 190 | 7.6073 | uV | tt | 0.82062 | 7.6073 | met on the schematic |
+| Smallest control-gate coupling of any floating gate at read bias, which the program inhibit margin assumes | at least 0.8 | 0.82886 |  | ff_hot | 0.82886 | 0.88847 | met |
 
 <!-- end of results -->
 
-Every transistor row gives a figure at every corner that it names. The tune rows come from the whole tune
-sequence of cell P2, from erased to 100 nA under the controller in d_cosim, at each corner. It took 56 to 93
-cycles, left a final read error of 0.017% to 1.62% and a disturb of 0.05% to 0.25%. The disturb figure rests
-on the sign-off's solver settings: runs with the controller's earlier 100 ns tick gave 1.4% at ss_cold and
-2.1% at ff_hot from the same sequence, and which is closer is not settled (see the design notes). At ff_hot
-COMP fell back low while STROBE was still high in 9 of the 93 verify windows, so the controller's decisions
-there depend on when it samples (row comp_hold, pending).
+The column's benches simulate the drawn array as Magic extracts it (capacitance only, edge dummies left
+out), and the array passes DRC and LVS in its own configuration. The tune rows come from the whole tune
+sequence of cell P2, from erased to 100 nA under the controller in d_cosim, at each corner: 72 to 91
+cycles, a final read error of 0.08% to 1.98% at four corners and 7.6% at ff_hot, and a disturb of 0.05% to
+0.17% at four corners and 0.53% at sf_cold. At ff_hot the comparator decides that the cell has reached the
+target while the read through IOUT is still 7.6% below it, and COMP changed under STROBE in 5 of 88
+windows. These rows, the erase-to-program step ratio, three linearity samples at tt whose operating point
+does not converge, and the input-erase spread at ff_hot are open in `signoff/pending` with their figures
+and the design notes' findings.
 
 ## Using the IP
 
@@ -148,29 +157,31 @@ reruns of the planted faults are not counted.
 
 | Bench | Runs | Mean s | Longest s | Corners and samples |
 |---|---|---|---|---|
-| ac | 5 | 69 | 72 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| ac | 5 | 118 | 127 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 | anchor | 1 | 3 | 3 | tt |
-| clamp_loop | 5 | 2 | 3 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| column_speed | 5 | 17 | 34 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| comparator | 25 | 23 | 27 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| function | 5 | 155 | 177 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| inhibit | 3 | 5 | 5 | ff_hot, fs_cold, sf_cold |
-| linearity | 25 | 123 | 142 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| noise | 10 | 35 | 42 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
-| null | 5 | 143 | 151 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| power | 1 | 32 | 32 | tt |
-| powerup | 2 | 5 | 6 | ff_hot, fs_cold |
+| clamp_loop | 5 | 3 | 4 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| column_speed | 5 | 22 | 52 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| comparator | 30 | 29 | 35 | ff_hot, ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| drivers_levels | 2 | 11 | 11 | fs_cold, tt |
+| function | 5 | 210 | 225 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| inhibit | 3 | 9 | 10 | ff_hot, fs_cold, sf_cold |
+| input_erase | 5 | 100 | 110 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| linearity | 25 | 139 | 184 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| noise | 10 | 50 | 59 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
+| null | 5 | 189 | 195 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| power | 1 | 52 | 52 | tt |
+| powerup | 2 | 7 | 7 | ff_hot, fs_cold |
 | shifter_contention | 1 | 1 | 1 | fs_cold |
-| startup | 5 | 39 | 42 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| steps | 5 | 68 | 80 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| tune | 5 | 886 | 1223 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| startup | 5 | 61 | 66 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| steps | 5 | 106 | 126 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| tune | 5 | 1424 | 1675 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 
-Added up, the runs took 183 minutes. That sum counts time spent waiting for a core as well, so it
+Added up, the runs took 269 minutes. That sum counts time spent waiting for a core as well, so it
 is an upper bound on their CPU time, which the whole sign-off must keep within 200 minutes.
 
 <!-- end of cpu -->
 
-The same run of `.ci/run`, build and tests included, took 26.8 minutes of wall time and 178.6 minutes of
-user CPU time on 8 cores, as its own `time` reported. The two runs before it gave 147.6 minutes with
-nothing else running and 198.3 minutes while six other bench runs shared the machine for part of the time,
-with the same figures, so the margin to the plan's 200 minutes depends on the load of the machine.
+The same run of `.ci/run`, build and tests included, took 36.0 minutes of wall time and 263.6 minutes of
+user CPU time on 8 cores, as its own `time` reported, which is over the plan's 200 minutes. The run of
+commit 4c68154 before it took 285.8 minutes. The design notes ("Sign-off over its CPU budget") compare
+single benches run alone, which took about two thirds of their time inside the sign-off.
