@@ -1386,3 +1386,27 @@ simulations sharing the machine at once, which the earlier run met less. The dra
 about 9% in the tune transient, and 8 of those points came back by leaving the edge dummies out of the
 simulated netlist. The run of commit 26bfddc took 263.6 minutes of user CPU time and 36.0 minutes of
 wall time. The budget is not met, and the CPU table of the README gives that run bench by bench.
+
+Crossed corners
+---------------
+
+The locked corners pair slow devices with cold and fast with hot. ``tests/cases/crossed.toml`` adds six
+crossings that the specification's ranges allow, and ``make crossed`` runs each block's shortest bench
+once at each, one run at a time and outside CI: ss at 85 C and 1.62 V with slow passives (ss_hot), ff at
+1.62 V hot and cold with fast passives (ff_hot_low, ff_cold_low), ff with slow passives hot at 1.98 V and
+cold at 1.62 V (ff_hot_slow_passives, ff_cold_slow_passives), and ss cold with fast passives
+(ss_cold_fast_passives). The benches are clamp_loop, readpath_startup, shifter_contention, drivers_levels,
+powerup, comparator (nominal), steps, null, startup and ac.
+
+The first pass found the clamp loop at 57.6 degrees at ff_cold_slow_passives, at 10 uA: fast devices with
+high-sheet poly raise the amplifier's gain above 1 MHz. The lag resistor went from 0.56 to 0.48 Mohm and
+the resistor behind it from 2.4 to 2.5 Mohm, so the DC gain stays. That crossing now gives 63.3 degrees and
+the locked corners 65.3 to 77.7.
+
+The last pass ran on the design of commit 26bfddc. Every bench ran at every crossing, and every row it
+prints was met except the step ratio, which misses at every crossing as at the locked corners: 9.75 at
+ss_hot, 5.85 at ff_hot_low, 3.66 at ff_cold_low, 6.35 at ff_hot_slow_passives, 4.22 at
+ss_cold_fast_passives and 5.21 at ff_cold_slow_passives. ss_hot is the widest, since its program step is
+the smallest of all, 0.065%. The clamp keeps 63.3 degrees or more, power-up overlap stays at or below 1.6
+nA, the null bench moves no read by more than 0.0006%, start-up settles within 3.3 us and the bandwidth is
+6.7 MHz or more. Two step runs were cut short by a pause of the machine and run again alone.
