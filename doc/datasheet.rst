@@ -158,12 +158,13 @@ the cells are tuned, because every read is taken against its row's input device 
 ERASEI low in every other mode. It acts only inside the level phase of an erase pulse, so ERASEI high in
 read, verify or program changes no line.
 
-In the input-erase bench (schematic) the input devices start 0.1 V apart in stored charge, from -0.80 V
-to -0.70 V, with the cells at weight set S3. Four input-erase pulses of 150 us at VTUN_SEL = 4.6 V then
-give the figures below, each from one run of the bench at its corner with the schematic (not from a
-whole sign-off run). The bench applies at most four pulses, and stops early after a pulse that shrinks
-the spread by less than 5%. The control-gate lines stay inside 0.4 V to VDD - 0.25 V at every corner, and
-no cell's stored charge moves by more than 1.8 uV against the 0.19 mV disturb budget.
+In the input-erase bench the input devices start 0.1 V apart in stored charge, from -0.80 V to -0.70 V,
+with the cells at weight set S3. Four input-erase pulses of 150 us at VTUN_SEL = 4.6 V then give the
+figures below, from the whole sign-off run named in the results table, on the extracted array. The bench
+applies at most four pulses, and stops early after a pulse that shrinks the spread by less than 5%. The
+control-gate lines stay inside 0.4 V to VDD - 0.25 V at every corner, and no cell's stored charge moves by
+more than 7.6 uV against the 0.19 mV disturb budget. The spread at ff_hot, 20.8 mV, misses the
+project's 20 mV row and is listed as open.
 
 .. list-table::
    :header-rows: 1
@@ -174,30 +175,30 @@ no cell's stored charge moves by more than 1.8 uV against the 0.19 mV disturb bu
      - Control-gate lines, 300 nA to 700 nA
      - Largest cell charge change
    * - tt
-     - 13.4 mV
-     - -0.298 V
-     - 1.048 V to 1.112 V
-     - 1.77 uV
+     - 14.7 mV
+     - -0.354 V
+     - 1.091 V to 1.159 V
+     - 7.61 uV
    * - ss_cold
-     - 10.8 mV
-     - -0.247 V
-     - 0.642 V to 0.693 V
-     - 1.43 uV
-   * - ff_hot
-     - 18.2 mV
-     - -0.360 V
-     - 1.454 V to 1.530 V
-     - 1.75 uV
-   * - sf_cold
-     - 10.0 mV
-     - -0.256 V
-     - 0.590 V to 0.642 V
-     - 0.81 uV
-   * - fs_cold
      - 11.4 mV
-     - -0.268 V
-     - 0.798 V to 0.851 V
-     - 0.36 uV
+     - -0.301 V
+     - 0.677 V to 0.732 V
+     - 0.82 uV
+   * - ff_hot
+     - 20.8 mV
+     - -0.416 V
+     - 1.502 V to 1.585 V
+     - 7.37 uV
+   * - sf_cold
+     - 10.8 mV
+     - -0.314 V
+     - 0.626 V to 0.682 V
+     - 1.61 uV
+   * - fs_cold
+     - 12.4 mV
+     - -0.326 V
+     - 0.837 V to 0.894 V
+     - 1.57 uV
 
 Weights
 -------
