@@ -235,7 +235,8 @@ Results
 The table is written by ``scripts/results.py`` from the whole sign-off run that its first line names, the
 same run as the README's. Every figure of the column comes from transistor netlists in which the array is
 the drawn and extracted layout and every other block is its schematic. The last row comes from the
-array's own configuration on the extracted layout. None is from the model, which is not built yet. Rows
+array's own configuration on the extracted layout. None is from the model, which is not built yet. The status column is signoff's own wording, which says "on the schematic"
+while any block of the column is still a schematic. Rows
 that are not met, or that printed no figure, are listed with their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py

@@ -35,7 +35,8 @@ from a 1.62 V to 1.98 V supply and tunes from a 5 V rail, over -40 C to 85 C.
 The table is written by `scripts/results.py` from the whole sign-off run that its first line names. Every
 figure of the column comes from transistor netlists in which the array is the drawn and extracted layout
 (capacitance only) and every other block is its schematic. The last row comes from the array's own
-configuration, `signoff/vmm_array.toml`, on the extracted layout. The model is not written yet. Rows that
+configuration, `signoff/vmm_array.toml`, on the extracted layout. The model is not written yet. The status column is signoff's own wording, which says "on the schematic"
+while any block of the column is still a schematic. Rows that
 are not met, rows that printed no figure, and parts not yet built are in `signoff/pending` with their
 reasons, and `signoff` prints them as open.
 
