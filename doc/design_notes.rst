@@ -1410,3 +1410,32 @@ ss_cold_fast_passives and 5.21 at ff_cold_slow_passives. ss_hot is the widest, s
 the smallest of all, 0.065%. The clamp keeps 63.3 degrees or more, power-up overlap stays at or below 1.6
 nA, the null bench moves no read by more than 0.0006%, start-up settles within 3.3 us and the bandwidth is
 6.7 MHz or more. Two step runs were cut short by a pause of the machine and run again alone.
+
+Inhibit bench read a schematic device name
+------------------------------------------
+
+The program-inhibit bench read each cell's drain current by the schematic's instance name (XMP0 and so
+on). On the extracted array Magic numbers its devices, so the first sign-off run on the drawn array found
+no such device and the row gave no figure at any of its corners. The bench now looks each cell's 5 V pFET
+up by its drain and gate in the netlist that it simulates, and reads 3.2e-10 nA at ff_hot.
+
+Linearity lost its operating point at three tt samples (open)
+-------------------------------------------------------------
+
+On the drawn array, in the run of 26bfddc, the staircase of weight set S1 at tt mismatch samples 1, 4 and 5
+found no operating point by gmin or source stepping, and ngspice fell back to a transient point, which the
+bench refuses. The same samples on the schematic array had converged in the run of ecf19bd. The read point
+of the whole column converges only through stepping at every corner (see the operating-point notes), so a
+few millivolts of extracted coupling or a changed trim can tip it. Not traced; the other 22 runs give
+0.88% to 1.96%.
+
+Half-selected disturb at sf_cold on the drawn array (open)
+----------------------------------------------------------
+
+In the run of 26bfddc the tune sequence at sf_cold took 77 cycles, 18 of them program pulses at code 0 in
+the finish, and N2, the other cell of the tuned row, gained 0.27 mV of charge, 0.534% of its read against
+0.5%. The run of ecf19bd on the schematic array gave 0.25% there. Each program pulse puts N2's gate at
+VCGP_SEL with its bit line following VS, so the edges of every pulse can leave a brief source-to-drain
+voltage across a conducting cell, as the note on the half-selected cell above describes. Not traced on the
+drawn array.
+

@@ -163,7 +163,8 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
      - A ceiling of 240 CPU-minutes equals CI's 120 minutes on two cores and leaves nothing for the build.
      - CI refuses landings
      - 200 CPU-minutes for the whole sign-off.
-     - CPU table in the README from the landing's sign-off run
+     - CPU table in the README from the landing's sign-off run; the run of 26bfddc took 263.6 minutes,
+       over the ceiling (design notes, "Sign-off over its CPU budget")
    * - D3
      - A controller that samples COMP after STROBE falls reads the reset latch low after every verify, and
        a model that holds COMP would let the logic bench pass it.
