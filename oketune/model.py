@@ -44,18 +44,20 @@ def ekv_derivative(u):
 class ReadLaw:
     """Read current of a cell against the charge it stores, read against its row's input device.
 
-    A cell and its input device share the control-gate line, so at equal stored charge they carry equal
-    currents. A charge q above the input device's lowers the cell's normalised overdrive by q / scale,
-    with offset standing for the drain coupling that the two devices do not share.
+    A cell and its input device share the control-gate line. A charge q above the input device's lowers
+    the cell's normalised overdrive by q / scale, with offset standing for the drain coupling that the two
+    devices do not share. The two specific currents differ because the diode-connected input device
+    saturates fully while the cell sits only 0.25 V below its source.
     """
 
     specific_current: float
+    input_specific_current: float
     scale: float
     offset: float
     input_bias: float = INPUT_BIAS
 
     def overdrive(self, charge, input_current):
-        return ekv_inverse(input_current / self.specific_current) - (charge - self.offset) / self.scale
+        return ekv_inverse(input_current / self.input_specific_current) - (charge - self.offset) / self.scale
 
     def current(self, charge, input_current=None):
         input_current = self.input_bias if input_current is None else input_current
@@ -64,37 +66,41 @@ class ReadLaw:
     def slope(self, charge, input_current=None):
         """Small-signal gain of the cell against its input device, the slope map S."""
         input_current = self.input_bias if input_current is None else input_current
-        reference = ekv_inverse(input_current / self.specific_current)
-        return ekv_derivative(self.overdrive(charge, input_current)) / ekv_derivative(reference)
+        reference = ekv_inverse(input_current / self.input_specific_current)
+        return (self.specific_current * ekv_derivative(self.overdrive(charge, input_current))
+                / (self.input_specific_current * ekv_derivative(reference)))
 
     def charge(self, read_current):
         """Stored charge at which the cell reads read_current."""
-        reference = ekv_inverse(self.input_bias / self.specific_current)
+        reference = ekv_inverse(self.input_bias / self.input_specific_current)
         return self.offset + self.scale * (reference - ekv_inverse(read_current / self.specific_current))
 
     @classmethod
-    def fit(cls, points):
-        """Fit to the slope map, [(read current, slope, charge offset)], on log current and slope."""
+    def fit(cls, points, lowest=0.2e-9, highest=2e-6):
+        """Fit to the slope map, [(read current, slope, charge offset)], on log current and log slope.
+
+        Returns the law and its worst error in percent over the points from lowest to highest.
+        """
         import numpy as np
         from scipy.optimize import least_squares
 
-        if len(points) < 6:
+        used = [point for point in points if lowest <= point[0] <= highest]
+        if len(used) < 6:
             raise ValueError("the slope map has too few points for the read law")
-        reads = np.array([point[0] for point in points])
-        slopes = np.array([point[1] for point in points])
-        charges = np.array([point[2] for point in points])
-        if np.any(reads <= 0) or np.any(slopes <= 0):
-            raise ValueError("the slope map holds a read current or slope that is not positive")
+        reads, slopes, charges = (np.array(values) for values in zip(*used))
+        if np.any(slopes <= 0):
+            raise ValueError("the slope map holds a slope that is not positive")
 
         def residual(p):
-            law = cls(math.exp(p[0]), p[1], p[2])
+            law = cls(math.exp(p[0]), math.exp(p[1]), p[2], p[3])
             model_reads = np.array([law.current(q) for q in charges])
             model_slopes = np.array([law.slope(q) for q in charges])
             return np.concatenate([np.log(model_reads / reads), np.log(model_slopes / slopes)])
 
-        start = [math.log(1e-6), 0.05, 0.0]
-        solution = least_squares(residual, start, bounds=([math.log(1e-9), 0.005, -0.3], [math.log(1e-3), 0.5, 0.3]))
-        law = cls(math.exp(solution.x[0]), solution.x[1], solution.x[2])
+        start = [math.log(2e-6), math.log(2e-6), 0.05, 0.0]
+        bounds = ([math.log(1e-8), math.log(1e-8), 0.005, -0.3], [math.log(1e-3), math.log(1e-3), 0.5, 0.3])
+        solution = least_squares(residual, start, bounds=bounds)
+        law = cls(math.exp(solution.x[0]), math.exp(solution.x[1]), float(solution.x[2]), float(solution.x[3]))
         return law, float(np.max(np.abs(np.expm1(residual(solution.x)))) * 100)
 
 
@@ -282,7 +288,7 @@ class ColumnModel:
 
         The read law and channel are round figures of the typical corner, for benches of the logic.
         """
-        read = ReadLaw(specific_current=1.4e-6, scale=0.047, offset=0.0)
+        read = ReadLaw(specific_current=3.8e-6, input_specific_current=7.2e-6, scale=0.046, offset=0.02)
         channel = (1.4e-6, 1.0, 1.5, 0.0, 1.0, 0.05, 0.0, 0.0)
         constants = {"tox": 4.23e-9, "atun": 0.49e-12, "afn": 1.25e-6, "bfn": 25.6e9, "effref": 2.5e-8, "vdcref": 3.0,
                      "vinj": 0.25, "effmax": 1e-3}
