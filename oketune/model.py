@@ -1,8 +1,9 @@
 """Behavioural model of the column"""
 
+import json
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from .weights import FULL_SCALE, INPUT_BIAS, row_of
@@ -106,11 +107,16 @@ class ReadLaw:
 
 def device_constants(path):
     """Tunnelling and injection constants of the cell's charge model, read from its model card."""
-    text = Path(path).read_text()
-    card = re.search(r"^\.model\s+fgcell\s+fgdev(.*?)(?=^\S)", text + "\n.", re.M | re.S | re.I)
-    if not card:
+    lines = Path(path).read_text().splitlines()
+    starts = [k for k, line in enumerate(lines) if re.match(r"\.model\s+fgcell\s+fgdev\b", line, re.I)]
+    if not starts:
         raise ValueError(f"{path} holds no fgcell model card")
-    words = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", card[1].replace("\n+", " ")))
+    card = [lines[starts[0]][len(".model"):]]
+    for line in lines[starts[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        card.append(line[1:])
+    words = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", " ".join(card)))
     needed = ("tox", "atun", "afn", "bfn", "effref", "vdcref", "vinj", "effmax")
     missing = [name for name in needed if name not in words]
     if missing:
@@ -297,6 +303,28 @@ class ColumnModel:
         model = cls(read, steps, Comparator({100e-9: (0.0, 0.0)}))
         model.steps = _scaled(model, program_step_pct, ratio)
         return model
+
+
+def save(model, path):
+    """Write the model's parameters as JSON, so records outside the sign-off can use them."""
+    data = asdict(model)
+    data["charges"] = {f"{cell[0]}{cell[1]}": charge for cell, charge in model.charges.items()}
+    data["comparator"]["offsets"] = [[target, *values] for target, values in model.comparator.offsets.items()]
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def load(path):
+    """The model written by save."""
+    data = json.loads(Path(path).read_text())
+    try:
+        read = ReadLaw(**data["read"])
+        steps = data["steps"] | {"channel": tuple(data["steps"]["channel"])}
+        comparator = Comparator({entry[0]: (entry[1], entry[2]) for entry in data["comparator"]["offsets"]})
+        noise = NoiseLaw(**data["noise"]) if data["noise"] else None
+        charges = {(name[0], int(name[1:])): value for name, value in data["charges"].items()}
+        return ColumnModel(read, StepLaw(**steps), comparator, noise, data["pole"], data["sigmas"], data["unit_width"], charges)
+    except (KeyError, TypeError, IndexError) as error:
+        raise ValueError(f"{path} is not a saved column model: {error}") from error
 
 
 def _scaled(model, program_step_pct, ratio):

@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+"""Agreement bench: column model against the transistor column"""
+
+import sys
+
+from oketune import column, function, ngspice, parameters, weights
+from oketune.model import ColumnModel
+
+SETS = ("S1", "S3")
+
+corner = ngspice.Corner()
+print(f"agreement bench at {corner.name}", flush=True)
+try:
+    law, _, _ = parameters.read_law(corner)
+    model = ColumnModel(law, None, None)
+    worst = 0.0
+    for name in SETS:
+        charges = parameters.column_charges(law, weights.targets(name))
+        model.charges = {cell: charge - column.INPUT_CHARGE for cell, charge in charges.items()}
+        results = function.run_vectors(corner, charges, weights.VECTORS, f"{name.lower()}_vectors")
+        for vector, (measured, inputs) in zip(weights.VECTORS, results):
+            predicted = model.output(inputs)
+            error = abs(predicted - measured) / weights.FULL_SCALE * 100
+            print(f"  {name} x = {' '.join(f'{x * 1e9:+4.0f}' for x in vector)} nA: column {measured * 1e9:+9.2f} nA, "
+                  f"model {predicted * 1e9:+9.2f} nA, {error:.3f}% of full scale")
+            worst = max(worst, error)
+except (ngspice.SimulationError, ValueError) as error:
+    print(f"agreement bench failed: {error}", file=sys.stderr)
+    sys.exit(1)
+print(f"err_pct = {worst:.6g}")
