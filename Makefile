@@ -9,7 +9,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all osdi controller layout extraction layout-png test test-python test-controller sim signoff review crossed results plots clean
+.PHONY: all osdi controller layout extraction layout-png test test-python test-controller sim signoff review crossed results plots model-records clean
 
 all: osdi controller layout extraction
 
@@ -75,6 +75,10 @@ results:
 # datasheet plots from the last sign-off run
 plots:
 	PYTHONPATH=. $(PYTHON) scripts/plots.py
+
+# long records from the model of the last sign-off run, outside CI
+model-records:
+	PYTHONPATH=. $(PYTHON) scripts/model_records.py
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 """Datasheet plots from the last sign-off run"""
 
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -78,10 +79,88 @@ def slope_plot():
     print(f"wrote {OUT / 'slope_map.png'}")
 
 
+def model_run(corner="tt"):
+    folder = RUN / "model" / corner
+    if not (folder / "model.json").exists():
+        raise SystemExit(f"no model bench run at {corner} under {RUN / 'model'}; run the sign-off first")
+    return folder
+
+
+def tune_plot():
+    folder = model_run()
+    path = folder / "tune_sequence.csv"
+    if not path.exists():
+        raise SystemExit(f"missing {path}")
+    with open(path) as table:
+        rows = list(csv.DictReader(table))
+    cycles = [int(row["cycle"]) for row in rows]
+    reads = [float(row["read_a"]) * 1e9 for row in rows]
+    colours = ["tab:red" if row["polarity"] == "program" else "tab:blue" for row in rows]
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.semilogy(cycles, reads, color="0.6", linewidth=0.8)
+    axis.scatter(cycles, reads, c=colours, s=8)
+    axis.axhline(100, color="k", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("tune/read cycle (red program, blue erase)")
+    axis.set_ylabel("read current after the pulse (nA)")
+    axis.set_title("Cell P2 from erased to 100 nA, model under the controller, tt, sign-off model bench", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "tune_sequence.png", dpi=90)
+    print(f"wrote {OUT / 'tune_sequence.png'} from {path}")
+
+
+def noise_plot():
+    from oketune.model import load
+
+    folders = [model_run(corner) for corner in ("tt", "ff_hot")]
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for folder in folders:
+        path = folder / "model_noise_density.txt"
+        if not path.exists():
+            raise SystemExit(f"missing {path}")
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        frequencies = [float(row[0]) for row in rows]
+        density = [float(row[1]) * 1e12 for row in rows]
+        model = load(folder / "model.json")
+        axis.loglog(frequencies, density, label=f"{folder.name}, .noise")
+        axis.loglog(frequencies, [model.noise.density(f) ** 0.5 * 1e12 for f in frequencies], linestyle="--",
+                    label=f"{folder.name}, model fit")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (pA/rtHz)")
+    axis.legend(fontsize=7)
+    axis.set_title("Output noise at weight set S1, extracted array, sign-off model bench", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "noise.png", dpi=90)
+    print(f"wrote {OUT / 'noise.png'}")
+
+
+def ac_plot():
+    folder = model_run()
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for index in range(1, 5):
+        path = folder / f"model_ac_input{index}.txt"
+        if not path.exists():
+            raise SystemExit(f"missing {path}")
+        rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+        frequencies = [float(row[0]) for row in rows]
+        gains = [float(row[1]) for row in rows]
+        axis.semilogx(frequencies, [20 * math.log10(g / gains[0]) for g in gains], label=f"input {index}")
+    axis.axhline(-3, color="k", linestyle=":", linewidth=0.8)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("|IOUT / x| relative to low frequency (dB)")
+    axis.legend(fontsize=7)
+    axis.set_title("Small-signal response at weight set S1, tt, extracted array, sign-off model bench", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "ac.png", dpi=90)
+    print(f"wrote {OUT / 'ac.png'}")
+
+
 OUT.mkdir(parents=True, exist_ok=True)
 try:
     transfer_plot()
     slope_plot()
+    tune_plot()
+    noise_plot()
+    ac_plot()
 except SystemExit as stop:
     print(stop, file=sys.stderr)
     sys.exit(1)
