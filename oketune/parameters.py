@@ -125,13 +125,11 @@ def comparator(corner, log=print):
     """Comparator offset mean and sigma by ITGT, from mismatch samples of the comparator."""
     from . import comparator as samples
 
-    offsets = samples.offsets(corner, log=log)
     found = {}
-    for target, values in sorted(offsets.items()):
-        mean = sum(values) / len(values)
-        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-        found[target] = (mean, sigma)
-        log(f"comparator offset at {target * 1e9:g} nA: mean {mean * 1e12:+.1f} pA, sigma {sigma * 1e12:.1f} pA", flush=True)
+    for target, values in sorted(samples.offsets(corner, log=log).items()):
+        found[target] = samples.spread(values)
+        log(f"comparator offset at {target * 1e9:g} nA: mean {found[target][0] * 1e12:+.1f} pA, "
+            f"sigma {found[target][1] * 1e12:.1f} pA", flush=True)
     return Comparator(found)
 
 
