@@ -5,8 +5,8 @@ import math
 import random
 import sys
 
-from oketune import cosim, ngspice, parameters
-from oketune.model import CELLS, save
+from oketune import cosim, ngspice, parameters, weights
+from oketune.model import CELLS, save, worst_error_pct
 
 TARGETS = {"10n": 10e-9, "1u": 1e-6, "3n": 3e-9}
 # The datasheet's tune sequence, one cell from erased to 100 nA
@@ -23,8 +23,10 @@ try:
     for read in (10e-9, 100e-9, 1e-6):
         program, erase = model.step_pct(read, "program"), model.step_pct(read, "erase")
         print(f"code-0 steps at {read * 1e9:g} nA: program {program:+.3f}%, erase {erase:+.3f}%, ratio {-erase / program:.2f}")
+    for cell, read in weights.targets("S1").items():
+        model.set_read(cell, read)
     print(f"model output noise {model.noise.integrated() * 1e9:.3f} nA rms, dynamic range {model.dynamic_range_db():.2f} dB "
-          f"at the trimmed weights, bandwidth {model.pole / 1e3:.0f} kHz")
+          f"at weight set S1, bandwidth {model.pole / 1e3:.0f} kHz")
 
     save(model, corner.folder / "model.json")
 
@@ -44,8 +46,8 @@ try:
                 error = (after.read_current(cell) / target - 1) * 100
                 outcome = "DONE" if result["done"] else "FAIL"
                 print(f"  {label} {cell[0]}{cell[1]}: {outcome} after {result['cycles']} cycles, read error {error:+.3f}%")
-                worst = max(worst, abs(error))
                 longest = max(longest, result["cycles"])
+            worst = max(worst, worst_error_pct([after.read_current(tuple(result["cell"])) for result in results], target))
         figures[name] = (worst, longest)
 
     # Replay the controller's pulses on the model for the read current after each cycle
@@ -59,7 +61,7 @@ try:
             model.pulse(SEQUENCE_CELL, polarity, width)
             table.write(f"{cycle},{polarity},{width:.6g},{int(comp)},{model.read_current(SEQUENCE_CELL):.6e}\n")
     print(f"tune sequence of {SEQUENCE_CELL[0]}{SEQUENCE_CELL[1]} to {SEQUENCE_TARGET * 1e9:g} nA: {results[0]['cycles']} cycles")
-except (ngspice.SimulationError, RuntimeError, ValueError) as error:
+except (ngspice.SimulationError, RuntimeError, ValueError, KeyError) as error:
     print(f"model bench failed: {error}", file=sys.stderr)
     sys.exit(1)
 

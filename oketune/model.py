@@ -305,6 +305,16 @@ class ColumnModel:
         return model
 
 
+def worst_error_pct(reads, target):
+    """Largest |read / target - 1| over the cells, percent."""
+    reads = [float(read) for read in reads]
+    if not reads or target <= 0:
+        raise ValueError("a worst error needs at least one read and a positive target")
+    if not all(math.isfinite(read) and read > 0 for read in reads):
+        raise ValueError("a read current is not a positive finite number")
+    return max(abs(read / target - 1) for read in reads) * 100
+
+
 def save(model, path):
     """Write the model's parameters as JSON, so records outside the sign-off can use them."""
     data = asdict(model)

@@ -158,3 +158,14 @@ def test_save_and_load(tmp_path):
     (tmp_path / "bad.json").write_text('{"read": {}}')
     with pytest.raises(ValueError):
         load(tmp_path / "bad.json")
+
+
+def test_worst_error_in_both_orders_and_bad_input():
+    from oketune.model import worst_error_pct
+
+    assert worst_error_pct([10.2e-9, 9.5e-9], 10e-9) == pytest.approx(5.0)
+    assert worst_error_pct([9.5e-9, 10.2e-9], 10e-9) == pytest.approx(5.0)
+    assert worst_error_pct([20e-9], 10e-9) == pytest.approx(100.0)
+    for reads in ([], [float("nan")], [-1e-9]):
+        with pytest.raises(ValueError):
+            worst_error_pct(reads, 10e-9)
