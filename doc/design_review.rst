@@ -41,7 +41,9 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
        erase step is kept within 0.5 to 2 times it.
      - ``steps`` bench (one code-0 step of each polarity on a 100 nA cell, and their ratio) at every corner,
        on the channel fitted at that corner. The ratio is missed (row ``step_ratio``, listed in
-       ``signoff/pending``, with its attempts in the design notes)
+       ``signoff/pending``, with its attempts in the design notes); the planted fault
+       ``erase_level_from_rail`` takes the selected tunnel line's erase level from VPROG, and the model
+       bench at ff_hot moves weights_10n from 0.26% to 6.1% with it
    * - R4
      - Level-shifter contention with a slow nFET pull-down from 1.62 V against a fast pFET at 5.25 V, cold,
        is the kit's fs corner, which no corner ran.
@@ -62,7 +64,8 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
      - Approach with a growing code, back off by erase with a growing code, finish at code 0, stop at the
        crossing, fail after 100 cycles.
      - Controller self-test ``tests/controller/run.sh``: residual 1.5 steps each way, step ratios 0.3 and
-       3.3, start from 1 pA
+       3.3, start from 1 pA; ``logic`` bench, the same cases and all sixteen cells at random targets with a
+       fixed seed, the controller in Icarus over the column model, every pulse checked against the sequence
    * - R7
      - An absolute comparator offset of 0.5 nA is the whole 5% weight error at 10 nA.
      - Blocks weights_10n
@@ -114,9 +117,11 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
    * - C3
      - The tune transient runs without mismatch, so a large random comparator offset would pass every row.
      - Hides a tuning fault
-     - The comparator bench measures the offset with fixed-seed mismatch at four ITGT levels. Carrying its
-       3-sigma value into tune_error and the model's weight errors is not built yet.
-     - ``comparator`` bench; the rest listed in ``signoff/pending``
+     - The comparator bench measures the offset with fixed-seed mismatch at four ITGT levels. The model
+       takes the mean and sigma of five such samples at its own corner and trims the whole array with the
+       offset at plus and minus three sigma. The transistor tune bench still runs without mismatch.
+     - ``comparator`` bench; ``model`` bench (rows weights_10n and weights_1u); the tune bench's part
+       listed in ``signoff/pending``
    * - V1
      - The source switch moved VS from VDD to VSP in about 0.4 ns, kicked the other rows' control gates
        0.59 V above VPROG and stopped every transient of the whole column at its first program pulse.
@@ -175,7 +180,9 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
      - ``make test-controller`` (the earlier controller fails eight of its ten cases); ``cosim_demo``;
        row ``comparator_hold`` from the comparator bench, which reverses the cell current under a 10 us
        strobe; row ``comp_hold`` from the tune bench, which counts verify windows in which COMP changed
-       while STROBE was high (missed at ff_hot, listed in ``signoff/pending``)
+       while STROBE was high (missed at ff_hot, listed in ``signoff/pending``); ``logic`` bench, whose
+       harness clears COMP as MODE leaves verify, with the planted fault ``late_comp_sample`` that it
+       catches
    * - D4
      - A VS ramp of about 110 ns outlasts a level phase that leads it by 46 ns at ff_hot, so unselected
        cells would conduct with 2.6 V across them while VS is still high.
