@@ -9,7 +9,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all osdi controller layout extraction layout-png test test-python test-controller sim signoff review crossed results plots clean
+.PHONY: all osdi controller layout extraction layout-png test test-python test-controller flow sim signoff review crossed results plots clean
 
 all: osdi controller layout extraction
 
@@ -51,6 +51,10 @@ test-python:
 
 test-controller:
 	sh tests/controller/run.sh
+
+# controller through the stock OpenROAD flow, into build/flow
+flow:
+	sh flow/run.sh
 
 # one bench at one corner, for example make sim BENCH=clamp_loop CORNER=ff_hot
 sim: all
