@@ -18,6 +18,7 @@ METRIC_TOLERANCE = 0.0015
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SLACK_ROW = re.compile(rf"^(\w+)\s+(\S+)\s+({NUMBER})\s+({NUMBER})$")
 CPU_TIME = re.compile(rf"CPU time: user ({NUMBER}) sys ({NUMBER})")
+TIMER_MESSAGE = re.compile(r"^\[(?:WARNING|ERROR) STA-\d+\].*$", re.M)
 
 
 class FlowError(RuntimeError):
@@ -115,6 +116,20 @@ def check_against_flow(setup, hold, finish_metrics_path):
             raise FlowError(f"worst {kind} slack {value} ns of the corner table differs from the flow's {reported} ns")
 
 
+def timer_messages(log_folder):
+    """The timer's warnings and errors in the step logs, such as a constraint that matches nothing."""
+    logs = sorted(Path(log_folder).glob("*.log"))
+    if not logs:
+        raise FlowError(f"no step logs in {log_folder}")
+    found = []
+    for log in logs:
+        for line in TIMER_MESSAGE.findall(log.read_text(errors="replace")):
+            if line not in found:
+                found.append(line)
+    if found:
+        raise FlowError(f"the timer warned while reading the constraints: {'; '.join(found)}")
+
+
 def cpu_seconds(log_folder):
     """CPU seconds of the flow's steps, from the time lines of their logs."""
     total = 0.0
@@ -128,6 +143,7 @@ def cpu_seconds(log_folder):
 def figures(work_home):
     """Routing violations, worst setup slack and worst hold slack, with the corner rows."""
     logs, reports = folders(work_home)
+    timer_messages(logs)
     violations = route_violations(logs / "5_2_route.json", reports / "5_route_drc.rpt")
     rows = corner_slack(reports / "6_corner_slack.rpt")
     setup, hold = worst_slack(rows)

@@ -89,6 +89,19 @@ def test_bad_route_reports_fail(metrics, report):
         flow.route_violations(CASES / metrics, CASES / report)
 
 
+def test_timer_warnings_fail(tmp_path):
+    shutil.copy(CASES / "step_clean.log", tmp_path / "4_1_cts.log")
+    flow.timer_messages(tmp_path)
+    shutil.copy(CASES / "step_timer_warning.log", tmp_path / "1_synth.log")
+    with pytest.raises(flow.FlowError, match="compx"):
+        flow.timer_messages(tmp_path)
+
+
+def test_no_step_logs_fail(tmp_path):
+    with pytest.raises(flow.FlowError):
+        flow.timer_messages(tmp_path)
+
+
 def work_folder(tmp_path, slack_table):
     logs, reports = flow.folders(tmp_path)
     logs.mkdir(parents=True)
