@@ -1439,3 +1439,40 @@ VCGP_SEL with its bit line following VS, so the edges of every pulse can leave a
 voltage across a conducting cell, as the note on the half-selected cell above describes. Not traced on the
 drawn array.
 
+
+Read law with one specific current missed the slope map
+-------------------------------------------------------
+
+The model's first read law gave the cell and its input device one specific current. At tt it missed the
+slope map by up to 20% at 4.5 uA and by 10% within 0.2 nA to 2 uA, because the diode-connected input
+device saturates fully while the cell sits only about 0.22 V below its source, so the two devices do not
+follow one EKV curve. With a specific current of its own for each, fitted to the map with the charge
+scale and offset, the worst error over 0.2 nA to 2 uA is 4.5% at tt, and the agreement bench gives 0.46%
+of full scale there.
+
+Model step transient at the step bench's settings
+-------------------------------------------------
+
+The model's step transient (eight pulses on two cells) first ran at the step bench's settings, a 100 ns
+step limit and the default truncation tolerance, and took over four CPU-minutes at tt before it was
+stopped. The model is meant to predict the tune transient, so its step transient now runs at the tune
+bench's settings (a 1 us step limit, trtol 50 and Norton-driven level pins) and takes about two and a
+half. Its code-0 program step at 100 nA, 0.144% at tt, lies within 4% of the step bench's 0.139%.
+
+Model bench stopped on an empty array
+-------------------------------------
+
+The first model bench at tt printed the model's dynamic range before any cell held a charge, and stopped
+with a KeyError after its block simulations had run. It now sets weight set S1 first, and a KeyError is
+reported as a failed bench like the other errors.
+
+weights_1u missed by the tuning sequence (open)
+-----------------------------------------------
+
+The model under the controller reaches 10 nA and 3 nA within 100 cycles at tt and ff_hot, but not 1 uA.
+The code grows by one unit a pulse, so the approach from an erased cell needs about N^2/2 units for N
+pulses, and at 1 uA, where the code-0 program step is smallest (0.099% at tt, 0.067% at ff_hot), more than
+100 pulses. At tt the cells stop at the limit within 4.3% of the target, at ff_hot up to 73% short. The
+erase step at 1 uA is also 10.8 to 11.5 times the program step, so a back-off there takes many finish
+pulses. This is the case that the code-to-width table of the tuning sequence repairs. It was not
+attempted in this work, and the row stays in ``signoff/pending``.

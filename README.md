@@ -35,10 +35,12 @@ from a 1.62 V to 1.98 V supply and tunes from a 5 V rail, over -40 C to 85 C.
 The table is written by `scripts/results.py` from the whole sign-off run that its first line names. Every
 figure of the column comes from transistor netlists in which the array is the drawn and extracted layout
 (capacitance only) and every other block is its schematic. The last row comes from the array's own
-configuration, `signoff/vmm_array.toml`, on the extracted layout. The model is not written yet. The status column is signoff's own wording, which says "on the schematic"
-while any block of the column is still a schematic. Rows that
-are not met, rows that printed no figure, and parts not yet built are in `signoff/pending` with their
-reasons, and `signoff` prints them as open.
+configuration, `signoff/vmm_array.toml`, on the extracted layout. The weight rows come from the column
+model under the controller, with every parameter taken from block simulations of that netlist at the same
+corner, and the controller's rows from Icarus and the kit's stock OpenROAD flow. The status column is
+signoff's own wording, which says "on the schematic" while any block of the column is still a schematic.
+Rows that are not met, rows that printed no figure, and parts not yet built are in `signoff/pending` with
+their reasons, and `signoff` prints them as open.
 
 <!-- results: written by scripts/results.py -->
 
@@ -113,13 +115,16 @@ and the design notes' findings.
 The column is the subcircuit `column` in `circuits/column.spice`, whose ports are listed in the datasheet
 (`doc/datasheet.rst`). Every floating gate carries one `fgdev` instance, the Verilog-A device of
 `va/fgdev.va` compiled by OpenVAF, and the stored state of each cell is the instance parameter `vq`
-(`doc/fg_model.rst`).
+(`doc/fg_model.rst`). The controller `rtl/tune_controller.sv` tunes one cell at a time, and
+`oketune/model.py` models the whole column for the array's trim, its records and a quick look at a weight
+set (`doc/model.rst`).
 
 ## Tools
 
-The project needs ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog, Magic, Python 3 with the
-packages of `requirements.txt` (KLayout's module among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command that is installed
-on these machines. `signoff` judges every row of the specification; only its last line SIGNOFF PASS means
+The project needs ngspice 45 with OSDI and d_cosim, OpenVAF, Icarus Verilog, Magic, OpenROAD and Yosys
+with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with the packages of `requirements.txt`
+(KLayout's module and cocotb among them), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off
+command that is installed on these machines. `signoff` judges every row of the specification; only its last line SIGNOFF PASS means
 signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
@@ -131,6 +136,8 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | `make results` | Writes the results tables of this README and the datasheet from the last sign-off run |
 | `make plots` | Draws the datasheet plots from the last sign-off run |
 | `make layout-png` | Draws `doc/plots/vmm_array_layout.png` from the built GDS of the array |
+| `make flow` | Takes the controller through the kit's stock OpenROAD flow on sky130hd into `build/flow` and prints its routing violations and slow and fast slack |
+| `make model-records` | Writes `doc/model_records.rst` from the models that the last sign-off run saved: the transfer derivative of many weight sets, tuning across 3 nA to 1 uA, noise over wider bands; CI does not run it |
 | `make review` | Runs by hand, at tt, the extra benches that feed no row (slope map, channel fit, read path, drivers' levels, d_cosim demonstration); CI does not run them |
 | `make crossed` | Runs by hand each block's shortest bench at the crossed corners of `tests/cases/crossed.toml` (slow and hot, fast at low supply, passives against transistors); CI does not run it |
 
@@ -145,6 +152,8 @@ extracted from its layout.
 |---|---|
 | `doc/datasheet.rst` | Ports, operating conditions and results |
 | `doc/fg_model.rst` | The floating-gate model and its stated assumptions |
+| `doc/model.rst` | The column model, its equations and where each parameter comes from |
+| `doc/model_records.rst` | Records of the model too long for CI, written by `make model-records` |
 | `doc/design_review.rst` | Faults found in the plan and the test that covers each |
 | `doc/design_notes.rst` | Design failures met while building, with cause and fix |
 
