@@ -200,6 +200,85 @@ project's 20 mV row and is listed as open.
      - 0.837 V to 0.894 V
      - 1.57 uV
 
+Tuning
+------
+
+A cell is tuned in place by the controller ``rtl/tune_controller.sv``, which alternates one program or erase
+pulse with one verify of the selected cell against ITGT. The pulse width is (code + 1) unit times, and the
+sequence has three phases:
+
+1. Approach. Program pulses with the code growing by one each pulse, until COMP shows the cell above ITGT.
+2. Back-off. Erase pulses with the code restarting at 0 and growing by one each pulse, until COMP shows the
+   cell below ITGT.
+3. Finish. Program pulses at code 0, until COMP shows the cell above ITGT. The controller then raises DONE.
+
+The final read is therefore at most one smallest program step above the target, and the erase step never
+sets the final error. After 100 cycles without DONE the controller stops with FAIL. Start from an erased
+cell, one that reads between 0.3 nA and 1 nA, and run the input erase once before the first cell.
+
+The controller runs from a 2 us clock in the column's benches. Every interval below is a whole number of
+clocks and can be set at the controller's inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - Clocks
+     - Time
+   * - Levels before PULSE rises (MODE set to program or erase)
+     - 1
+     - 2 us
+   * - PULSE width, unit_cycles per code step
+     - (code + 1)
+     - 2 us at code 0
+   * - Levels held after PULSE falls
+     - 1
+     - 2 us
+   * - PRECHARGE in verify, precharge_cycles
+     - 1
+     - 2 us
+   * - Settle before STROBE rises, settle_cycles
+     - 9
+     - 18 us
+   * - STROBE high before COMP is sampled (one clock and two of synchroniser)
+     - 3
+     - 6 us
+
+COMP is valid from the strobe's resolution until MODE leaves verify, and it is low whenever the comparator
+is disabled. The controller samples it on the edge on which it changes MODE, never later.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Controller port
+     - Direction
+     - Function
+   * - clk, rst_n
+     - in
+     - Clock and asynchronous active-low reset; reset leaves MODE in read and PULSE, PRECHARGE and STROBE low
+   * - start
+     - in
+     - Starts a tune of the addressed cell
+   * - row_address[2:0], column
+     - in
+     - Cell to tune; column high selects w- (N)
+   * - unit_cycles, precharge_cycles, settle_cycles
+     - in
+     - Unit pulse width, precharge and settle, in clocks
+   * - comp
+     - in
+     - COMP of the column, synchronised inside
+   * - row[7:0], col, mode[1:0], pulse, precharge, strobe
+     - out
+     - The column's logic inputs of the same names
+   * - done, fail, cycles[7:0]
+     - out
+     - Outcome and the count of tune/read cycles
+
+The controller has a self-checking bench around the column model (``logic``), a reset test in Icarus
+(``reset``), and goes through the kit's stock OpenROAD flow on sky130hd (``flow``). Their figures are in
+the results table.
+
 Weights
 -------
 
@@ -229,15 +308,44 @@ and every other row off.
    ``scripts/layout_png.py`` (``make layout-png``). Input devices sit between the P and N cells of their
    row, with dummy tiles around the edge.
 
+Model
+-----
+
+The column model (``oketune/model.py``, described in ``doc/model.rst``) gives each cell's read current and
+gain from its stored charge by an EKV read law, each pulse's charge change from the injection and
+Fowler-Nordheim currents over the pulse width, and the comparator's offset with its spread. Its parameters
+come from block simulations of the column at the corner in use, and it runs under the controller in
+Icarus. Use it to trim the whole array, to look at a weight set's transfer and noise, and for records too
+long for a transistor simulation (``make model-records``). The agreement bench compares its output
+current with the transistor column's.
+
+.. figure:: plots/tune_sequence.png
+
+   Read current of cell P2 after each pulse, from erased to 100 nA, the column model under the controller
+   at tt, from the model bench of the whole sign-off run named in the results table.
+
+.. figure:: plots/noise.png
+
+   Output noise density at weight set S1 at tt and ff_hot, from the ``.noise`` analysis of the model bench
+   (transistor netlist with the extracted array) and the model's white-plus-flicker fit to it, from the
+   same run.
+
+.. figure:: plots/ac.png
+
+   Small-signal response of each input at weight set S1 at tt, from the ``.ac`` analysis of the model
+   bench (transistor netlist with the extracted array), from the same run.
+
 Results
 -------
 
 The table is written by ``scripts/results.py`` from the whole sign-off run that its first line names, the
 same run as the README's. Every figure of the column comes from transistor netlists in which the array is
-the drawn and extracted layout and every other block is its schematic. The last row comes from the
-array's own configuration on the extracted layout. None is from the model, which is not built yet. The status column is signoff's own wording, which says "on the schematic"
-while any block of the column is still a schematic. Rows
-that are not met, or that printed no figure, are listed with their reasons in ``signoff/pending``.
+the drawn and extracted layout and every other block is its schematic. The weight rows come from the column
+model under the controller, with its parameters from block simulations of that netlist at the same corner.
+The controller's rows come from Icarus and from the kit's stock OpenROAD flow. The last row comes from the
+array's own configuration on the extracted layout. The status column is signoff's own wording, which says
+"on the schematic" while any block of the column is still a schematic. Rows that are not met, or that
+printed no figure, are listed with their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
