@@ -1476,3 +1476,16 @@ pulses, and at 1 uA, where the code-0 program step is smallest (0.099% at tt, 0.
 erase step at 1 uA is also 10.8 to 11.5 times the program step, so a back-off there takes many finish
 pulses. This is the case that the code-to-width table of the tuning sequence repairs. It was not
 attempted in this work, and the row stays in ``signoff/pending``.
+
+Program pulses lose a microsecond on N5 at ss and 85 C (open)
+--------------------------------------------------------------
+
+The stretch row at 3 nA and 85 C runs the model bench at every corner's process and supply with the
+temperature at 85 C. At ss with VDD at 1.62 V and 85 C the step transient gave cell N5 (1 uA) -11.2 uV for
+a code-0 program pulse and -136.6 uV for code 3, twelve times more for four times the width, while P2
+(10 nA) in the same run gave a ratio of 4.9. One edge time then cannot describe both cells (the fit
+needs -1.09 us, against -0.2 us to -0.43 us on both cells at the locked corners and at the other corners
+at 85 C), the step law misses a measured step by 49.7%, and the model bench refuses it, so that
+combination has no figure for the stretch row. Where the N column's program pulse loses its first
+microsecond at that crossing is not traced. It is a crossed corner (slow process and hot at low supply),
+outside the locked corners.

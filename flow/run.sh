@@ -1,9 +1,5 @@
 #!/bin/sh
 # Tuning controller through the stock OpenROAD flow
-#
-# Usage: sh flow/run.sh [OUTPUT_FOLDER]    (default build/flow)
-# NUM_CORES sets the flow's threads (default 1). Prints route_violations, setup_slack_ns and
-# hold_slack_ns, and exits non-zero without them when a step or a report fails.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)

@@ -1,10 +1,4 @@
-"""Controller co-simulation: the RTL tunes cells of a Python column model through cocotb on Icarus.
-
-tune() builds the harness, pickles the array and the jobs into the work folder and runs the simulator.
-Inside the simulator, run_jobs() drives the controller's inputs and acts as the column: each PULSE moves
-the array, and each STROBE asks it for the comparator's decision, which COMP then holds as the column's
-latch does.
-"""
+"""Controller under cocotb over the column model"""
 
 import json
 import os

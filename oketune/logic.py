@@ -1,10 +1,4 @@
-"""Controller logic checks: each tune's pulses against the tuning sequence, and its stop.
-
-The architecture's tuning sequence has three phases. The approach programs at codes 0, 1, 2, ... until
-COMP is high. The back-off erases at codes 0, 1, 2, ... until COMP is low. The finish programs at code 0
-until COMP is high, and the controller then stops with DONE. Without DONE after 100 cycles it stops with
-FAIL.
-"""
+"""Controller logic checks"""
 
 import copy
 import math
