@@ -4,7 +4,7 @@
 import sys
 
 from oketune import column, function, ngspice, parameters, weights
-from oketune.model import ColumnModel
+from oketune.model import ColumnModel, output_error_pct
 
 SETS = ("S1", "S3")
 
@@ -18,12 +18,11 @@ try:
         charges = parameters.column_charges(law, weights.targets(name))
         model.charges = {cell: charge - column.INPUT_CHARGE for cell, charge in charges.items()}
         results = function.run_vectors(corner, charges, weights.VECTORS, f"{name.lower()}_vectors")
-        for vector, (measured, inputs) in zip(weights.VECTORS, results):
-            predicted = model.output(inputs)
-            error = abs(predicted - measured) / weights.FULL_SCALE * 100
+        predicted = [model.output(inputs) for _, inputs in results]
+        for vector, (measured, _), value in zip(weights.VECTORS, results, predicted):
             print(f"  {name} x = {' '.join(f'{x * 1e9:+4.0f}' for x in vector)} nA: column {measured * 1e9:+9.2f} nA, "
-                  f"model {predicted * 1e9:+9.2f} nA, {error:.3f}% of full scale")
-            worst = max(worst, error)
+                  f"model {value * 1e9:+9.2f} nA, {abs(value - measured) / weights.FULL_SCALE * 100:.3f}% of full scale")
+        worst = max(worst, output_error_pct(predicted, [measured for measured, _ in results], weights.FULL_SCALE))
 except (ngspice.SimulationError, ValueError) as error:
     print(f"agreement bench failed: {error}", file=sys.stderr)
     sys.exit(1)

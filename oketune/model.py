@@ -315,6 +315,16 @@ def worst_error_pct(reads, target):
     return max(abs(read / target - 1) for read in reads) * 100
 
 
+def output_error_pct(predicted, measured, full_scale):
+    """Largest |predicted - measured| over paired output currents, percent of full scale."""
+    predicted, measured = [float(value) for value in predicted], [float(value) for value in measured]
+    if not predicted or len(predicted) != len(measured) or full_scale <= 0:
+        raise ValueError("an output error needs equal, non-empty lists and a positive full scale")
+    if not all(math.isfinite(value) for value in predicted + measured):
+        raise ValueError("an output current is not finite")
+    return max(abs(a - b) for a, b in zip(predicted, measured)) / full_scale * 100
+
+
 def save(model, path):
     """Write the model's parameters as JSON, so records outside the sign-off can use them."""
     data = asdict(model)

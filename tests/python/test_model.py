@@ -169,3 +169,14 @@ def test_worst_error_in_both_orders_and_bad_input():
     for reads in ([], [float("nan")], [-1e-9]):
         with pytest.raises(ValueError):
             worst_error_pct(reads, 10e-9)
+
+
+def test_output_error_in_both_orders_sign_and_bad_input():
+    from oketune.model import output_error_pct
+
+    assert output_error_pct([1.0e-6, 2.0e-6], [1.032e-6, 2.0e-6], 3.2e-6) == pytest.approx(1.0)
+    assert output_error_pct([2.0e-6, 1.0e-6], [2.0e-6, 1.032e-6], 3.2e-6) == pytest.approx(1.0)
+    assert output_error_pct([1.6e-6], [-1.6e-6], 3.2e-6) == pytest.approx(100.0)
+    for predicted, measured in (([], []), ([1e-6], []), ([float("inf")], [0.0])):
+        with pytest.raises(ValueError):
+            output_error_pct(predicted, measured, 3.2e-6)
