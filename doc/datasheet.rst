@@ -328,7 +328,7 @@ current with the transistor column's.
 
    Output noise density at weight set S1 at tt and ff_hot, from the ``.noise`` analysis of the model bench
    (transistor netlist with the extracted array) and the model's white-plus-flicker fit to it, from the
-   same run.
+   same run. The two corners lie within a few percent of each other, so their curves nearly coincide.
 
 .. figure:: plots/ac.png
 
@@ -349,7 +349,7 @@ printed no figure, are listed with their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -374,50 +374,50 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 
      - at most 100
      - 91
      -  
-     - ss_cold
-     - 72
+     - tt
+     - 65
      - 91
      - met on the schematic
    * - Final read error of the tuned cell against 100 nA
      - at most 2
-     - 7.6169
+     - 5.1527
      - %
      - ff_hot
-     - 0.082121
-     - 7.6169
+     - 0.28151
+     - 5.1527
      - missed on the schematic
    * - Largest read-current change of any other cell during that tuning sequence
      - at most 0.5
-     - 0.53448
+     - 0.5483
      - %
      - sf_cold
-     - 0.051302
-     - 0.53448
+     - 0.083704
+     - 0.5483
      - missed on the schematic
    * - Worst error of all 16 weights trimmed to 10 nA (model under the controller)
      - at most 5
-     -  
+     - 0.39483
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - sf_cold
+     - 0.25792
+     - 0.39483
+     - met on the schematic
    * - Worst error of all 16 weights trimmed to 1 uA (model under the controller)
      - at most 2
-     -  
+     - 73.159
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - ff_hot
+     - 1.1495
+     - 73.159
+     - missed on the schematic
    * - Stretch: all 16 weights within 1% at 1 uA (model)
      - at most 1
-     -  
+     - 73.159
      - %
-     -  
-     -  
-     -  
-     - not measured (stretch)
+     - ff_hot
+     - 1.1495
+     - 73.159
+     - missed on the schematic (stretch)
    * - Stretch: all 16 weights within 5% at 3 nA and 85 C (model)
      - at most 5
      -  
@@ -484,52 +484,52 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 
      - met on the schematic
    * - Model output current against the transistor column, same weights and inputs
      - at most 3
-     -  
+     - 0.64323
      - %
-     -  
-     -  
-     -  
-     - not measured
+     - sf_cold
+     - 0.32773
+     - 0.64323
+     - met on the schematic
    * - Failed checks of the self-checking controller bench around the model
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Controller outputs still unknown after reset
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Detailed-routing violations of the controller in the stock OpenROAD flow
      - at most 0
+     - 0
      -  
-     -  
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0
+     - 0
+     - met
    * - Worst setup slack over the slow and fast corners with a 5% derate
      - at least 0
-     -  
+     - 11.766
      - ns
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 11.766
+     - 11.766
+     - met
    * - Worst hold slack over the slow and fast corners with a 5% derate
      - at least 0
-     -  
+     - 0.0989
      - ns
-     -  
-     -  
-     -  
-     - not measured
+     - tt
+     - 0.0989
+     - 0.0989
+     - met
    * - Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1)
      - at most 0.1
      - 3.1863e-10
@@ -543,24 +543,24 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 
      - 9.0459
      - %
      - ff_hot
-     - 7.4518
+     - 7.4502
      - 9.0459
      - met on the schematic
    * - Read-current change of a 100 nA cell after one code-0 program pulse (R3)
      - at most 0.5
-     - 0.25725
+     - 0.25751
      - %
      - sf_cold
-     - 0.097693
-     - 0.25725
+     - 0.097714
+     - 0.25751
      - met on the schematic
    * - Smallest erase step over smallest program step on a 100 nA cell (R3)
      - at least 0.5, at most 2
-     - 5.938
+     - 5.9366
      -  
      - ss_cold
-     - 3.6838
-     - 5.938
+     - 3.6829
+     - 5.9366
      - missed on the schematic
    * - Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1)
      - at most 0
@@ -580,18 +580,18 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 
      - met on the schematic
    * - Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5)
      - at least 0
-     - 3.4403
+     - 3.4113
      - mV
      - ss_cold
-     - 3.4403
-     - 283.71
+     - 3.4113
+     - 283.94
      - met on the schematic
    * - Highest voltage on the 1.8 V side of the read path over the tune sequence (R5)
      - at most 1.98
      - 2.0398
      - V
      - ff_hot
-     - 1.7145
+     - 1.7141
      - 2.0398
      - missed on the schematic
    * - Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
@@ -644,11 +644,11 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 
      - met on the schematic
    * - Largest read-current change of any cell after every pulse with no row selected
      - at most 0.05
-     - 0.0011504
+     - 0.00077638
      - %
      - tt
-     - 0.00030463
-     - 0.0011504
+     - 0.00023249
+     - 0.00077638
      - met on the schematic
    * - Read-current change of an unselected cell after ten 5 V control-gate pulses
      - at most 0.05
@@ -668,11 +668,11 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 
      - missed on the schematic
    * - Verify windows of the tune sequence in which COMP changed while STROBE was high (D3)
      - at most 0
-     - 5
+     - 1
      -  
      - ff_hot
      - 0
-     - 5
+     - 1
      - missed on the schematic
    * - Decisions that COMP does not keep for 10 us of STROBE when the cell current steps across the target just after the strobe (D3)
      - at most 0
@@ -692,19 +692,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 26bfddc, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 1.191
+     - 2.568
      - s
      - tt
-     - 1.191
-     - 1.191
+     - 2.568
+     - 2.568
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 36.78
+     - 57.74
      - s
      - tt
-     - 36.78
-     - 36.78
+     - 57.74
+     - 57.74
      - measured on the schematic (stretch)
    * - Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1)
      - at most 0.05

@@ -1489,3 +1489,15 @@ at 85 C), the step law misses a measured step by 49.7%, and the model bench refu
 combination has no figure for the stretch row. Where the N column's program pulse loses its first
 microsecond at that crossing is not traced. It is a crossed corner (slow process and hot at low supply),
 outside the locked corners.
+
+Tune figures moved between two runs of the same netlists (open)
+---------------------------------------------------------------
+
+No circuit, bench or controller file that the tune bench reads changed between the sign-off runs of
+26bfddc and d7f11e6, yet the tune sequences differ. At ff_hot the read error went from 7.62% to 5.15%
+(86 cycles) and the verify windows in which COMP changed under STROBE from 5 to 1, at tt the count of
+cycles went to 91, at ss_cold to 65, and at sf_cold the disturb went from 0.534% to 0.548%. The two runs
+were made on different machines of this workplace. A decision that lands within picoamperes of its
+threshold can go either way on rounding differences, and each decision changes every later pulse, so a
+sequence that passes close to a threshold diverges. The comparator rows at ff_hot are where that matters,
+and the repair of the summing node should make each decision clear of it. Not traced further.

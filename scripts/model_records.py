@@ -107,9 +107,9 @@ def main():
     lines += rst_table(table)
     lines += ["", "Output noise", "------------", "",
               "The model's output noise density is white plus flicker, fitted to the .noise of weight set S1. The table",
-              "integrates it over wider bands than the dynamic range takes.", ""]
+              "integrates it over wider bands than the dynamic range takes, all below the slowest pole.", ""]
     table = [["Band"] + list(models)]
-    for low, high in ((1.0, 1e3), (10.0, 100e3), (1.0, 1e6), (1e3, 10e6)):
+    for low, high in ((1.0, 1e3), (10.0, 100e3), (1.0, 1e6)):
         table.append([f"{low:g} Hz to {high:g} Hz"] + [f"{model.noise.integrated(low, high) * 1e9:.3f} nA" for model in models.values()])
     lines += rst_table(table)
     OUT.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,278 @@
+Model records
+=============
+
+This file is written by scripts/model_records.py (`make model-records`) from the column model that each
+model bench of the last sign-off run saved. Every figure here comes from the model, not from a
+transistor simulation.
+
+Transfer derivative
+-------------------
+
+Each input in turn is swept over +-400 nA in 20 nA steps with the others at zero. Sets R1 to R8 are
+drawn log-uniform over 10 nA to 1 uA with seed 20261221. The figure is the worst deviation over the four inputs in
+percent.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - ff_hot
+     - ff_hot_temp_85
+     - fs_cold
+     - fs_cold_temp_85
+     - sf_cold
+     - sf_cold_temp_85
+     - ss_cold
+     - tt
+     - tt_temp_85
+   * - S1
+     - 0.640
+     - 0.640
+     - 0.813
+     - 0.635
+     - 0.883
+     - 0.625
+     - 0.820
+     - 0.695
+     - 0.626
+   * - S2
+     - 0.640
+     - 0.640
+     - 0.813
+     - 0.635
+     - 0.883
+     - 0.625
+     - 0.820
+     - 0.695
+     - 0.626
+   * - S3
+     - 0.640
+     - 0.640
+     - 0.813
+     - 0.635
+     - 0.883
+     - 0.625
+     - 0.820
+     - 0.695
+     - 0.626
+   * - S4
+     - 0.076
+     - 0.076
+     - 0.243
+     - 0.082
+     - 0.248
+     - 0.095
+     - 0.264
+     - 0.151
+     - 0.089
+   * - R1
+     - 0.485
+     - 0.485
+     - 0.576
+     - 0.480
+     - 0.630
+     - 0.469
+     - 0.575
+     - 0.509
+     - 0.471
+   * - R2
+     - 0.304
+     - 0.304
+     - 0.292
+     - 0.298
+     - 0.328
+     - 0.285
+     - 0.281
+     - 0.288
+     - 0.289
+   * - R3
+     - 0.115
+     - 0.115
+     - 0.287
+     - 0.120
+     - 0.295
+     - 0.133
+     - 0.308
+     - 0.192
+     - 0.127
+   * - R4
+     - 0.625
+     - 0.625
+     - 0.790
+     - 0.619
+     - 0.859
+     - 0.610
+     - 0.795
+     - 0.677
+     - 0.611
+   * - R5
+     - 0.541
+     - 0.541
+     - 0.664
+     - 0.535
+     - 0.728
+     - 0.524
+     - 0.665
+     - 0.575
+     - 0.526
+   * - R6
+     - 0.486
+     - 0.486
+     - 0.576
+     - 0.480
+     - 0.634
+     - 0.468
+     - 0.575
+     - 0.508
+     - 0.471
+   * - R7
+     - 0.566
+     - 0.566
+     - 0.703
+     - 0.561
+     - 0.770
+     - 0.549
+     - 0.706
+     - 0.606
+     - 0.551
+   * - R8
+     - 0.420
+     - 0.420
+     - 0.472
+     - 0.414
+     - 0.522
+     - 0.402
+     - 0.467
+     - 0.428
+     - 0.405
+
+Tuning across the weight range
+------------------------------
+
+All sixteen cells are tuned by the controller over the model from erased starts of 0.3 nA to 1 nA, with
+the comparator at its mean offset. Each entry gives the worst read error in percent, the longest tune in
+cycles, and the count of cells that ended in FAIL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Target
+     - ff_hot
+     - ff_hot_temp_85
+     - fs_cold
+     - fs_cold_temp_85
+     - sf_cold
+     - sf_cold_temp_85
+     - ss_cold
+     - tt
+     - tt_temp_85
+   * - 3 nA
+     - 0.44, 72, 0
+     - 0.44, 72, 0
+     - 0.45, 48, 0
+     - 0.29, 80, 0
+     - 0.47, 48, 0
+     - 0.28, 72, 0
+     - 0.39, 56, 0
+     - 0.35, 59, 0
+     - 0.34, 69, 0
+   * - 10 nA
+     - 0.22, 88, 0
+     - 0.22, 88, 0
+     - 0.31, 66, 0
+     - 0.19, 97, 0
+     - 0.36, 64, 0
+     - 0.17, 81, 0
+     - 0.29, 64, 0
+     - 0.28, 74, 0
+     - 0.19, 88, 0
+   * - 30 nA
+     - 0.19, 97, 0
+     - 0.19, 97, 0
+     - 0.20, 74, 0
+     - 0.25, 100, 2
+     - 0.24, 75, 0
+     - 0.88, 100, 3
+     - 0.17, 86, 0
+     - 0.20, 88, 0
+     - 0.92, 100, 2
+   * - 100 nA
+     - 1.82, 100, 8
+     - 1.82, 100, 8
+     - 0.12, 82, 0
+     - 8.41, 100, 15
+     - 0.16, 82, 0
+     - 2.79, 100, 6
+     - 0.11, 92, 0
+     - 1.01, 100, 1
+     - 2.77, 100, 15
+   * - 300 nA
+     - 10.53, 100, 16
+     - 10.53, 100, 16
+     - 0.93, 100, 1
+     - 64.52, 100, 16
+     - 0.16, 93, 0
+     - 10.14, 100, 15
+     - 2.19, 100, 1
+     - 2.66, 100, 7
+     - 39.62, 100, 16
+   * - 1000 nA
+     - 73.16, 100, 16
+     - 73.16, 100, 16
+     - 2.55, 100, 7
+     - 89.36, 100, 16
+     - 1.15, 100, 1
+     - 73.04, 100, 16
+     - 3.23, 100, 10
+     - 4.33, 100, 12
+     - 81.89, 100, 16
+
+Output noise
+------------
+
+The model's output noise density is white plus flicker, fitted to the .noise of weight set S1. The table
+integrates it over wider bands than the dynamic range takes, all below the slowest pole.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band
+     - ff_hot
+     - ff_hot_temp_85
+     - fs_cold
+     - fs_cold_temp_85
+     - sf_cold
+     - sf_cold_temp_85
+     - ss_cold
+     - tt
+     - tt_temp_85
+   * - 1 Hz to 1000 Hz
+     - 1.304 nA
+     - 1.304 nA
+     - 1.445 nA
+     - 1.278 nA
+     - 1.365 nA
+     - 1.215 nA
+     - 1.416 nA
+     - 1.325 nA
+     - 1.262 nA
+   * - 10 Hz to 100000 Hz
+     - 2.057 nA
+     - 2.057 nA
+     - 2.160 nA
+     - 2.032 nA
+     - 2.070 nA
+     - 1.964 nA
+     - 2.128 nA
+     - 2.061 nA
+     - 2.015 nA
+   * - 1 Hz to 1e+06 Hz
+     - 4.822 nA
+     - 4.822 nA
+     - 4.820 nA
+     - 4.793 nA
+     - 4.681 nA
+     - 4.695 nA
+     - 4.773 nA
+     - 4.775 nA
+     - 4.772 nA
