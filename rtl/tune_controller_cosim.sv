@@ -10,7 +10,7 @@ module tune_controller_cosim #(
   parameter int HALF_PERIOD = 1,
   parameter int UNIT_CYCLES = 1,
   parameter int PRECHARGE_CYCLES = 1,
-  parameter int SETTLE_CYCLES = 2,
+  parameter int SETTLE_CYCLES = 9,
   parameter int SETUP_CYCLES = 1,
   parameter int STROBE_CYCLES = 1
 ) (
