@@ -204,4 +204,6 @@ user CPU time on 8 cores, as its own `time` reported, three times the plan's 200
 26bfddc on an earlier machine took 36.0 and 263.6 minutes. Every bench that both runs share took about
 twice as long in this one (the tune bench 2656 s against 1424 s on average), so most of the growth is the
 machine. The model bench adds ten runs of about five and a half minutes, the flow six and a half, and the
-planted erase-level fault reruns the model bench at every corner.
+planted erase-level fault reruns the model bench at every corner. A second run of `.ci/run`, on commit
+c795d66, which changes documents, comments and the agreement bench's worst-error helper, ended with the
+same verdicts and figures in 83.9 minutes of wall time and 564.3 minutes of user CPU time.
