@@ -9,7 +9,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 MAGIC ?= magic
 
-.PHONY: all osdi controller layout extraction layout-png test test-python test-controller flow sim signoff review crossed results plots model-records clean
+.PHONY: packages all osdi controller layout extraction layout-png test test-python test-controller flow sim signoff review crossed results plots model-records clean
 
 all: osdi controller layout extraction
 
@@ -43,10 +43,15 @@ build/extracted/vmm_array_lean.spice: build/layout/vmm_array.gds circuits/vmm_ar
 layout-png: build/layout/vmm_array.gds
 	$(PYTHON) scripts/layout_png.py
 
+# Python packages of requirements.txt, installed on first use
+packages:
+	$(PYTHON) -c "import pytest, cocotb, numpy, scipy, matplotlib, klayout" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # unit tests of the measurements and the controller
 test: test-python test-controller
 
-test-python:
+test-python: packages
 	PYTHONPATH=. $(PYTHON) -m pytest -q tests/python
 
 test-controller:
@@ -57,10 +62,10 @@ flow:
 	sh flow/run.sh
 
 # one bench at one corner, for example make sim BENCH=clamp_loop CORNER=ff_hot
-sim: all
+sim: packages all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: all
+signoff: packages all
 	signoff run $(CONFIG)
 
 # extra benches that feed no row, at the typical corner

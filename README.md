@@ -133,9 +133,9 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff
 | Command | What it does |
 |---|---|
 | `make all` | Compiles `fgdev` to `build/fgdev.osdi`, the controller image for d_cosim, and draws the array to `build/layout/vmm_array.gds` |
-| `make test` | Runs the unit tests of the measurement code and the controller's Icarus self-test |
+| `make test` | Runs the unit tests of the measurement code and the controller's Icarus self-test, installing the packages of `requirements.txt` first where the Python in use lacks them |
 | `make sim BENCH=function CORNER=tt` | Runs one bench at one corner through `signoff sim` |
-| `make signoff` | Runs the whole sign-off, as CI does |
+| `make signoff` | Runs the whole sign-off, as CI does, after the same package step |
 | `make results` | Writes the results tables of this README and the datasheet from the last sign-off run |
 | `make plots` | Draws the datasheet plots from the last sign-off run |
 | `make layout-png` | Draws `doc/plots/vmm_array_layout.png` from the built GDS of the array |
