@@ -1501,3 +1501,33 @@ were made on different machines of this workplace. A decision that lands within 
 threshold can go either way on rounding differences, and each decision changes every later pulse, so a
 sequence that passes close to a threshold diverges. The comparator rows at ff_hot are where that matters,
 and the repair of the summing node should make each decision clear of it. Not traced further.
+
+Flow figures passed a constraint that matched no port
+-----------------------------------------------------
+
+A trial SDC that named a missing port made the stock flow warn and carry on, and the first reader of the
+flow's reports printed its slack as if the constraint held. The reader now fails on any warning or error of
+the timing tool in the step logs, as well as on a missing corner or a derate that costs no slack.
+
+Flow run took over eight minutes on one core
+--------------------------------------------
+
+The first run of the controller through the stock flow took 8 min 22 s, about two minutes of it in the
+router's pin access, which the global-route step had already computed. The router now reuses that result
+(-no_pin_access) and still checks every route it draws. One run gave the same violation counts in each
+routing pass both ways. A run now takes about 4.5 to 6.5 minutes.
+
+Icarus reads a concatenation as unknown
+---------------------------------------
+
+Icarus 13 returns 1 for ``$isunknown`` of a concatenation of known signals, so a reset check written over
+``{row, col, mode, ...}`` failed on a clean controller. The harness and the reset test gather the outputs
+into one vector first and test that, as the controller's self-test already did.
+
+Test command stopped without its packages
+-----------------------------------------
+
+In a fresh virtual environment ``make test`` stopped with "No module named pytest", because nothing but
+``.ci/run`` installed ``requirements.txt``. ``make test``, ``make sim`` and ``make signoff`` now install the
+packages first when the Python in use cannot import them. In a Python 3.13 virtual environment with none
+of them, ``make test`` then passed its 217 tests and the controller's self-test.

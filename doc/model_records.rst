@@ -2,7 +2,7 @@ Model records
 =============
 
 This file is written by scripts/model_records.py (`make model-records`) from the column model that each
-model bench of the last sign-off run saved. Every figure here comes from the model, not from a
+model bench of the whole sign-off run of .ci/run on commit c795d66 (transistor netlists with the extracted array) saved. Every figure here comes from the model, not from a
 transistor simulation.
 
 Transfer derivative

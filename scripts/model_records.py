@@ -76,9 +76,10 @@ def main():
         print(f"no model.json under {RUNS}; run the sign-off first", file=sys.stderr)
         return 1
     sets = {name: pairs for name, pairs in WEIGHT_SETS.items()} | random_sets(RANDOM_SETS)
+    label = sys.argv[1] if len(sys.argv) > 1 else "the last sign-off run"
     lines = ["Model records", "=============", "",
              "This file is written by scripts/model_records.py (`make model-records`) from the column model that each",
-             "model bench of the last sign-off run saved. Every figure here comes from the model, not from a",
+             f"model bench of {label} saved. Every figure here comes from the model, not from a",
              "transistor simulation.", ""]
     lines += ["Transfer derivative", "-------------------", "",
               f"Each input in turn is swept over +-400 nA in 20 nA steps with the others at zero. Sets R1 to R{RANDOM_SETS} are",
