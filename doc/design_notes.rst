@@ -1521,7 +1521,7 @@ Icarus reads a concatenation as unknown
 ---------------------------------------
 
 Icarus 13 returns 1 for ``$isunknown`` of a concatenation of known signals, so a reset check written over
-``{row, col, mode, ...}`` failed on a clean controller. The harness and the reset test gather the outputs
+``{row, col, mode, ...}`` would fail on a clean controller. The harness and the reset test gather the outputs
 into one vector first and test that, as the controller's self-test already did.
 
 Test command stopped without its packages
