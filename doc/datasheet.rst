@@ -10,7 +10,9 @@ input at its 500 nA bias and even-order errors of a cell cancel.
 
 A cell is tuned in place against its own row's input device. The controller alternates one program or
 erase pulse with one verify, in which the preamplifier and the StrongARM latch compare the cell's clamped
-bit-line current with the target current on ITGT.
+bit-line current with the target current on ITGT. ITGT reaches the preamplifier's internal summing node
+through a regulated common-gate buffer, which holds the pin at one level in every mode, so the pin's
+capacitance does not enter the comparison.
 
 Operating conditions
 --------------------
@@ -59,7 +61,9 @@ Ports
      - 1 uA bias reference, sunk by the source
    * - ITGT
      - current in
-     - Tuning target, 3 nA to 1 uA, sunk by the source
+     - Tuning target, 3 nA to 1 uA, sunk by the source. The buffer holds the pin at 0.36 V (ff_hot) to
+       0.50 V (fs_cold) in every mode, within 12 mV over the target range, so the source must hold its
+       current down to 0.35 V. The tune and decision rows are taken with 1 pF on the pin behind 1 kohm
    * - VSP, VCGP_SEL, VDP_SEL, VTUN_SEL, VINH
      - voltage
      - Program and erase levels: 4.0 V, 2.35 V, 0 V, 4.6 V and 2.3 V in the testbenches
@@ -247,6 +251,12 @@ clocks and can be set at the controller's inputs.
 COMP is valid from the strobe's resolution until MODE leaves verify, and it is low whenever the comparator
 is disabled. The controller samples it on the edge on which it changes MODE, never later.
 
+The decision bench (``decisions``) checks the comparator in the whole column with this timing, against the
+bench sink with its pad: eight verify windows, each after a pulse, with an erased cell against 3 nA and
+10 nA and cells 5% either side of 10 nA and 2% either side of 100 nA and 1 uA. Its settle before STROBE is
+that of the comparator bench's table, 600 us at 3 nA, 180 us at 10 nA, 18 us at 100 nA and 10 us at
+1 uA. COMP must read right 1 us and 6 us after STROBE rises.
+
 .. list-table::
    :header-rows: 1
 
@@ -313,7 +323,8 @@ Model
 
 The column model (``oketune/model.py``, described in ``doc/model.rst``) gives each cell's read current and
 gain from its stored charge by an EKV read law, each pulse's charge change from the injection and
-Fowler-Nordheim currents over the pulse width, and the comparator's offset with its spread. Its parameters
+Fowler-Nordheim currents over the pulse width, and the comparator's offset with its spread, held inside
+the bounds that the whole column's own decisions in verify windows put on its threshold. Its parameters
 come from block simulations of the column at the corner in use, and it runs under the controller in
 Icarus. Use it to trim the whole array, to look at a weight set's transfer and noise, and for records too
 long for a transistor simulation (``make model-records``). The agreement bench compares its output

@@ -1531,3 +1531,67 @@ In a fresh virtual environment ``make test`` stopped with "No module named pytes
 ``.ci/run`` installed ``requirements.txt``. ``make test``, ``make sim`` and ``make signoff`` now install the
 packages first when the Python in use cannot import them. In a Python 3.13 virtual environment with none
 of them, ``make test`` then passed its 217 tests and the controller's self-test.
+
+Comparator's summing node on the ITGT pin
+-----------------------------------------
+
+The decision bench runs eight verify windows of the whole column at each corner, each after a pulse with
+no row selected, with ITGT from the bench sink (1 kohm lead, 1 pF pad) and the settle of the comparator
+bench's table. On the column of commit 0f7f502 it decided three windows wrong at ff_hot and none at the
+other four corners. The currents are the cells' read currents and the sink's own drain current.
+
+==========  ==========  ========  =========  ===============
+Cell read   Sink        Settle    COMP       SENSE_IN swing
+==========  ==========  ========  =========  ===============
+0.372 nA    3.054 nA    600 us    high       17.1 mV
+0.372 nA    10.067 nA   180 us    low        0.0 mV
+9.500 nA    10.067 nA   180 us    high       16.6 mV
+10.500 nA   10.067 nA   180 us    high       1.4 mV
+98.00 nA    100.06 nA   18 us     high       17.0 mV
+102.00 nA   100.06 nA   18 us     high       0.0 mV
+980.0 nA    1000.6 nA   10 us     low        0.2 mV
+1020.0 nA   1000.6 nA   10 us     high       0.0 mV
+==========  ==========  ========  =========  ===============
+
+Two causes were found, one in the comparator and one in the bit line.
+
+* The summing node was the ITGT pin, so the pad capacitance sat on the node of the follower loop, which
+  limit-cycled at 85 C whenever the source follower carried a few nanoamperes.
+* At ff_hot the drain-select stack of the selected column (XM3 and XM4 of the column driver) took 0.99 nA
+  from the bit line in verify. XM4 was on with SELECT outside the pulse, so XM3 alone stood off 1.72 V. A
+  trim read selects the other column, where XM4 is off and the stack took 0.23 nA, so the comparator saw
+  about 0.8 nA less than the read. An operating point at ff_hot with the cell at 10.29 nA in its channel
+  put 9.29 nA through the preamplifier's pass device.
+
+The preamplifier now takes ITGT through a regulated common-gate buffer onto an internal node, SUM. XCG
+carries the current from SUM to the pin, and XAMP, with a 0.6 Mohm load, holds the pin at its own
+gate-source voltage. XM4 of the column driver is driven by a NOR of SELECTB and PROGRAM_LEVELB, so it
+conducts only for the selected column inside the program level, and XM16 holds the node between XM3 and
+XM4 on VS otherwise. XM3 then has both terminals 1.7 V above its gate, and in the same operating point the
+cell's channel, the isolation switch and the pass device carry the same current within 4 pA.
+
+Two first versions of the buffer failed.
+
+* A minimum-length pFET (0.42/0.15) from VDD to SUM, which was to feed the buffer while the comparator
+  is disabled, leaked 1.6 nA into SUM at ff_hot. The bench then took a cell 3.8% below 10 nA and one 1.5%
+  below 100 nA as above. A 1 um length leaks 7 fA.
+* With SUM held near VDD while disabled, XSINK's source-well junction would be forward biased, because
+  its well is OUTN and the disabled state held OUTN at VSS. The disabled state now holds OUTN at VDD and
+  opens the input inverter's foot, so the source follower carries ITGT into the buffer in every mode and
+  SUM rests 0.56 V to 0.84 V below VDD.
+
+After the repair the decision bench decides every window right at the five corners, with SENSE_IN within
+0.5 mV peak to peak before every strobe. The tune bench at ff_hot ended with DONE after 98 cycles at
+99.67 nA (0.33%), where it had ended at 94.8 nA (5.15%), and COMP kept every decision under STROBE. The
+approach alone took 85 of the 98 cycles, which leaves tune_cycles little room there (see the weight-range
+note on weights_1u). The model bench at ff_hot, with its comparator held inside the decision bench's
+bounds, gives weights_10n 0.34% and weights_3n_hot 0.70%. On the old column the same model bench gave
+5.63% and 87.8%, since the bounds put the comparator's threshold more than 5.63% below 10 nA and 87.8%
+below 3 nA.
+
+The pin sits at 0.36 V (ff_hot) to 0.50 V (fs_cold) and moves by 11 mV to 12 mV from 3 nA to 1 uA, above
+the plan's 0.3 V. In a deck of the preamplifier alone, run outside the project, a 2% step of the sink's
+current overshot by 11% to 35% at 1 uA with 1 pF and not at all at 3 nA or with 20 pF, and moved the pin by
+0.06 mV. A twice as wide XAMP, with and without a longer load, lowered the pin by 30 mV to 60 mV and raised
+that overshoot to 40% to 58%, so the first sizes stay. The buffer's amplifier draws 1.1 uA to 2.6 uA in
+every mode, which took the read power at tt from 54.53 uW to 57.52 uW.

@@ -192,3 +192,9 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
        phase of the mode driver ends only after that.
      - ``drivers_levels`` bench prints the lead and the lag of the levels against VS at every corner;
        ``null`` bench at every corner
+   * - E1
+     - Summing node on the ITGT pin limit-cycled with the pad at ff_hot; the drain-select switch drew 1 nA
+       from the bit line.
+     - Blocks tune_error
+     - Regulated common-gate buffer to an internal node; drain-select stack off outside the pulse.
+     - ``decisions`` bench, every corner

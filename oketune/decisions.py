@@ -28,7 +28,7 @@ PRECHARGE = tune.PRECHARGE_CYCLES * CLOCK
 STROBE = 10e-6
 # COMP is read early in the strobe and where the controller samples it
 SAMPLES = (1e-6, 6e-6)
-# The summing node's swing is taken over this time before each strobe
+# The sense node's swing is taken over this time before each strobe
 QUIET = 8e-6
 START = 5e-6
 EDGE = 20e-9
