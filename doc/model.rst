@@ -68,9 +68,15 @@ interpolated on the logarithm of ITGT. One comparator serves every cell, so a ch
 ITGT. The model bench therefore trims the whole array twice, with the offset at its mean plus and minus
 three sigma, and reports the worse.
 
-The samples feed the comparator from an ideal stand-in of the cell, as the comparator bench does. The
-limit cycle of the summing node on the ITGT pin that the tune transient shows at ff_hot is therefore not
-in the model.
+The samples feed the comparator from an ideal stand-in of the cell, as the comparator bench does, so they
+hold nothing of what the column's own bit line, clamp and pin load do to a decision. The model bench
+therefore also runs the decision bench's verify windows on the whole column at its own corner and
+temperature (``oketune/decisions.py``). Each window's decision puts the threshold below the cell's
+difference from the sink's ITGT, when it reads above, or above it, when it reads below, and at each ITGT
+the offset of the samples is held inside the interval that the windows leave: 5% either side at 10 nA, 2%
+either side at 100 nA and 1 uA, and above the erased cell at 3 nA. A column that takes a cell 5% below
+10 nA as above gives the model a threshold at least 5% low, and the 10 nA weight row then fails by that
+much. Where two decisions at one ITGT contradict each other, the end farther from zero is taken.
 
 Noise and bandwidth
 -------------------

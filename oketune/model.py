@@ -191,17 +191,40 @@ class StepLaw:
 class Comparator:
     """Input-referred offset of the comparator, mean and sigma by target current.
 
-    offsets maps ITGT to (mean, sigma) in amperes. Between the measured targets both are interpolated
-    on the logarithm of ITGT as fractions of it.
+    offsets maps ITGT to (mean, sigma) in amperes, from mismatch samples of the comparator alone. bounds maps
+    some of those ITGT levels to the (low, high) fractions of ITGT between which the whole column's own
+    decisions put the threshold, and the offset at such a level is held inside them. Between the measured
+    targets the offset is interpolated on the logarithm of ITGT as a fraction of it.
     """
 
     offsets: dict
+    bounds: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        unknown = [level for level in self.bounds if level not in self.offsets]
+        if unknown:
+            raise ValueError(f"the comparator has decision bounds at {unknown[0]:g} A but no offset samples there")
+
+    def fraction(self, level, sigmas=0.0):
+        """Offset at a measured level as a fraction of it, held inside the column's decision bounds.
+
+        Decisions that contradict each other (low above high) admit no threshold, and the end farther
+        from zero is taken, since the column makes at least that error one way or the other.
+        """
+        mean, sigma = self.offsets[level]
+        value = (mean + sigmas * sigma) / level
+        if level not in self.bounds:
+            return value
+        low, high = self.bounds[level]
+        if low > high:
+            return low if abs(low) > abs(high) else high
+        return min(max(value, low), high)
 
     def offset(self, target, sigmas=0.0):
         levels = sorted(self.offsets)
         if not levels:
             raise ValueError("the comparator has no offset samples")
-        fractions = [(level, (self.offsets[level][0] + sigmas * self.offsets[level][1]) / level) for level in levels]
+        fractions = [(level, self.fraction(level, sigmas)) for level in levels]
         if target <= levels[0]:
             return fractions[0][1] * target
         if target >= levels[-1]:
@@ -330,6 +353,9 @@ def save(model, path):
     data = asdict(model)
     data["charges"] = {f"{cell[0]}{cell[1]}": charge for cell, charge in model.charges.items()}
     data["comparator"]["offsets"] = [[target, *values] for target, values in model.comparator.offsets.items()]
+    # An open end of a bound is written as null, since JSON has no infinity
+    data["comparator"]["bounds"] = [[target, *(value if math.isfinite(value) else None for value in values)]
+                                    for target, values in model.comparator.bounds.items()]
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -339,7 +365,9 @@ def load(path):
     try:
         read = ReadLaw(**data["read"])
         steps = data["steps"] | {"channel": tuple(data["steps"]["channel"])}
-        comparator = Comparator({entry[0]: (entry[1], entry[2]) for entry in data["comparator"]["offsets"]})
+        bounds = {entry[0]: (-math.inf if entry[1] is None else entry[1], math.inf if entry[2] is None else entry[2])
+                  for entry in data["comparator"].get("bounds", [])}
+        comparator = Comparator({entry[0]: (entry[1], entry[2]) for entry in data["comparator"]["offsets"]}, bounds)
         noise = NoiseLaw(**data["noise"]) if data["noise"] else None
         charges = {(name[0], int(name[1:])): value for name, value in data["charges"].items()}
         return ColumnModel(read, StepLaw(**steps), comparator, noise, data["pole"], data["sigmas"], data["unit_width"], charges)

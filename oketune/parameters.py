@@ -2,7 +2,7 @@
 
 import math
 
-from . import column, fit, ngspice, pulses, slope, sweeps, weights
+from . import column, decisions, fit, ngspice, pulses, slope, sweeps, weights
 from .measures import bandwidth_3db
 from .model import ColumnModel, Comparator, NoiseLaw, ReadLaw, StepLaw, device_constants
 from .tune import STEP_LIMIT, TRUNCATION_TOLERANCE, UNIT_TIME
@@ -122,7 +122,8 @@ def step_law(corner, law, log=print):
 
 
 def comparator(corner, log=print):
-    """Comparator offset mean and sigma by ITGT, from mismatch samples of the comparator."""
+    """Comparator offset mean and sigma by ITGT from mismatch samples of the comparator, held inside the
+    bounds that the whole column's decisions in verify windows put on its threshold."""
     from . import comparator as samples
 
     found = {}
@@ -130,7 +131,12 @@ def comparator(corner, log=print):
         found[target] = samples.spread(values)
         log(f"comparator offset at {target * 1e9:g} nA: mean {found[target][0] * 1e12:+.1f} pA, "
             f"sigma {found[target][1] * 1e12:.1f} pA", flush=True)
-    return Comparator(found)
+    windows = decisions.measure(corner, "model_decisions", log=log)
+    limits = decisions.bounds(windows, corner.vdd)
+    for target, (low, high) in sorted(limits.items()):
+        log(f"column decisions at {target * 1e9:g} nA put the threshold between {low * 100:+.2f}% and {high * 100:+.2f}%",
+            flush=True)
+    return Comparator(found, limits)
 
 
 def noise_and_pole(corner, law, log=print):

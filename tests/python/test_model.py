@@ -7,7 +7,7 @@ import pytest
 
 from oketune import parameters
 from oketune.model import (ColumnModel, Comparator, NoiseLaw, ReadLaw, StepLaw, device_constants, ekv, ekv_derivative,
-                           ekv_inverse)
+                           ekv_inverse, load, save)
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -83,6 +83,41 @@ def test_comparator_offset_interpolates_on_log_target():
     assert comparator.offset(1e-9) == pytest.approx(0.01e-9)
     with pytest.raises(ValueError):
         Comparator({}).offset(1e-9)
+
+
+def test_comparator_offset_inside_the_column_bounds_is_kept():
+    comparator = Comparator({10e-9: (0.1e-9, 0.05e-9)}, {10e-9: (-0.05, 0.05)})
+    assert comparator.offset(10e-9) == pytest.approx(0.1e-9)
+    assert comparator.offset(10e-9, 3) == pytest.approx(0.25e-9)
+
+
+def test_comparator_offset_follows_a_wrong_column_decision():
+    # A cell 5% below 10 nA was decided above, so trims end at least 5% low
+    comparator = Comparator({10e-9: (0.1e-9, 0.05e-9), 1e-6: (-2e-9, 1e-9)}, {10e-9: (-0.95, -0.05)})
+    for sigmas in (3, 0, -3):
+        assert comparator.offset(10e-9, sigmas) == pytest.approx(-0.5e-9)
+    assert comparator.offset(1e-6) == pytest.approx(-2e-9)
+    assert comparator.offset(100e-9) == pytest.approx(100e-9 * (-0.05 - 0.002) / 2)
+    above = Comparator({10e-9: (0.1e-9, 0.05e-9)}, {10e-9: (0.05, math.inf)})
+    assert above.offset(10e-9, -3) == pytest.approx(0.5e-9)
+
+
+def test_contradicting_column_decisions_take_the_larger_end():
+    assert Comparator({10e-9: (0.0, 0.0)}, {10e-9: (0.05, -0.2)}).offset(10e-9) == pytest.approx(-2e-9)
+    assert Comparator({10e-9: (0.0, 0.0)}, {10e-9: (0.2, -0.05)}).offset(10e-9) == pytest.approx(2e-9)
+
+
+def test_comparator_bounds_need_samples_at_their_level():
+    with pytest.raises(ValueError, match="no offset samples"):
+        Comparator({10e-9: (0.0, 0.0)}, {100e-9: (-0.02, 0.02)})
+
+
+def test_saved_bounds_keep_their_open_ends(tmp_path):
+    model = ColumnModel.nominal()
+    model.comparator = Comparator({3e-9: (0.0, 1e-12), 10e-9: (0.0, 1e-12)}, {3e-9: (-0.84, math.inf), 10e-9: (-0.05, 0.05)})
+    save(model, tmp_path / "model.json")
+    loaded = load(tmp_path / "model.json")
+    assert loaded.comparator.bounds == {3e-9: (-0.84, math.inf), 10e-9: (-0.05, 0.05)}
 
 
 def test_noise_integration():
