@@ -12,15 +12,17 @@ XM2 BLC PRECHARGEB VPRE VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XM3 BL PROGRAM_LEVEL drain_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ with XM4 under 30 mV at 100 uA of injection current
 XM4 drain_stack DRAIN_SELECT VDP_SEL VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ with XM3 under 30 mV at 100 uA of injection current
 
-* drain select gate, high only for the selected column inside the program level
+* drain select gate, high only for the selected column inside the pulse window
 * With XM4 on outside the pulse, XM3 alone held the bit line off VDP_SEL, and at ff_hot it leaked about
-* 1 nA from the bit line in verify. Outside the program level XM4 is off and XM16 holds the stack node on
-* VS, above the bit line, so XM3 sits deep in cutoff.
+* 1 nA from the bit line in verify. Outside the window XM4 is off and XM16 holds the stack node on VS,
+* above the bit line, so XM3 sits deep in cutoff. The gate follows the window rather than the program
+* level, so XM4 turns off only after XM3. Turned off with the level, both channels' charge landed on the
+* floating bit line and pulled it to -0.58 V at ss_cold.
 XM17 gate_stack SELECTB VPROG VPROG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair drives the 40 um gate of XM4 in a few ns
-XM18 DRAIN_SELECT PROGRAM_LEVELB gate_stack VPROG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair drives the 40 um gate of XM4 in a few ns
+XM18 DRAIN_SELECT WINDOWB gate_stack VPROG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair drives the 40 um gate of XM4 in a few ns
 XM19 DRAIN_SELECT SELECTB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM20 DRAIN_SELECT PROGRAM_LEVELB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM16 drain_stack DRAIN_SELECT VS VS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds a leakage node, settles it well inside the hold after a pulse
+XM20 DRAIN_SELECT WINDOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XM16 drain_stack DRAIN_SELECT VS VS sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ only holds a leakage node, back on VS well before the verify
 
 * bit line to VS, other column in a program pulse and every column in an erase pulse
 XM5 BL ERASE_LEVELB VS VS sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follows VS down to VDD within the phase delay at -40 C

@@ -1565,10 +1565,17 @@ Two causes were found, one in the comparator and one in the bit line.
 
 The preamplifier now takes ITGT through a regulated common-gate buffer onto an internal node, SUM. XCG
 carries the current from SUM to the pin, and XAMP, with a 0.6 Mohm load, holds the pin at its own
-gate-source voltage. XM4 of the column driver is driven by a NOR of SELECTB and PROGRAM_LEVELB, so it
-conducts only for the selected column inside the program level, and XM16 holds the node between XM3 and
-XM4 on VS otherwise. XM3 then has both terminals 1.7 V above its gate, and in the same operating point the
+gate-source voltage. XM4 of the column driver is driven by a NOR of SELECTB and WINDOWB, so it conducts
+only for the selected column inside the pulse window, and XM16 holds the node between XM3 and XM4 on VS
+otherwise. XM3 then has both terminals 1.7 V above its gate, and in the same operating point the
 cell's channel, the isolation switch and the pass device carry the same current within 4 pA.
+
+The first version gated XM4 with the program level instead of the window. At the end of the level XM4
+then turned off before XM3, whose gate carries more load, and the charge of both channels landed on the
+bit line, which had just left VDP_SEL and floated. In the sign-off run of commit 83fc536 the tune bench
+found BLP at -0.40 V (tt) to -0.58 V (ss_cold), against 0 mV of line excursion before, and one program
+pulse on the column at ss_cold reproduced -0.55 V. With the window, XM4 turns off one phase delay after
+XM3, and the same pulse takes BLP no lower than -0.05 V at the five corners.
 
 Two first versions of the buffer failed.
 
