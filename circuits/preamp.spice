@@ -10,8 +10,8 @@ XFOOT foot EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * summing node
 * SUM is internal. Only the cell current and the buffer's drain meet here, so the pin's capacitance stays
-* outside the follower loop. Every device on SUM is long or reverse biased, because a minimum-length pFET
-* from VDD leaked 1.6 nA into it at ff_hot.
+* outside the follower loop. Every device that can leak into SUM is long or reverse biased, because a
+* minimum-length pFET from VDD leaked 1.6 nA into it at ff_hot.
 XPASS IN EN SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with the cell current, so its resistance adds no error
 
 * target buffer
@@ -20,7 +20,7 @@ XPASS IN EN SUM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * 1 uA. The loop is dominated by the pin's pole and needs XAMP's pole well above it at 1 uA with 1 pF.
 XCG SUM GATE ITGT VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, so the amplifier's pole stays high; low threshold leaves SUM 0.12 V of headroom at ss_cold
 XAMP GATE ITGT VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide and low-threshold for a low pin level
-XLOAD VDD GATE VSS sky130_fd_pr__res_high_po_0p35 l=600 $ 1.1 to 2.6 uA, a gain near 30 and a 20% to 35% overshoot at 1 uA with 1 pF
+XLOAD VDD GATE VSS sky130_fd_pr__res_high_po_0p35 l=600 $ 1.1 to 2.6 uA, a gain of about 15 to 25 and an 11% to 35% overshoot at 1 uA with 1 pF
 
 * input inverter
 XAN OUTN SUM foot VSS sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ long for a gain near 200; with XAP sets SUM between 0.55 and 0.9 V

@@ -167,7 +167,7 @@ with the cells at weight set S3. Four input-erase pulses of 150 us at VTUN_SEL =
 figures below, from the whole sign-off run named in the results table, on the extracted array. The bench
 applies at most four pulses, and stops early after a pulse that shrinks the spread by less than 5%. The
 control-gate lines stay inside 0.4 V to VDD - 0.25 V at every corner, and no cell's stored charge moves by
-more than 7.6 uV against the 0.19 mV disturb budget. The spread at ff_hot, 20.8 mV, misses the
+more than 2.9 uV against the 0.19 mV disturb budget. The spread at ff_hot, 20.8 mV, misses the
 project's 20 mV row and is listed as open.
 
 .. list-table::
@@ -182,27 +182,27 @@ project's 20 mV row and is listed as open.
      - 14.7 mV
      - -0.354 V
      - 1.091 V to 1.159 V
-     - 7.61 uV
+     - 2.92 uV
    * - ss_cold
      - 11.4 mV
      - -0.301 V
      - 0.677 V to 0.732 V
-     - 0.82 uV
+     - 0.44 uV
    * - ff_hot
      - 20.8 mV
      - -0.416 V
      - 1.502 V to 1.585 V
-     - 7.37 uV
+     - 2.71 uV
    * - sf_cold
      - 10.8 mV
      - -0.314 V
      - 0.626 V to 0.682 V
-     - 1.61 uV
+     - 1.14 uV
    * - fs_cold
      - 12.4 mV
      - -0.326 V
      - 0.837 V to 0.894 V
-     - 1.57 uV
+     - 1.65 uV
 
 Tuning
 ------
@@ -295,7 +295,7 @@ Weights
 A weight is the small-signal gain from an input to IOUT, W = S(I(i+,P)) - S(I(i+,N)), where S is the slope
 map: the gain of one cell against its input device at 500 nA, as a function of the cell's read current. At
 tt, in the function bench of the whole sign-off run named in the results table (extracted array), S lies 10% above
-the current ratio at 10 nA, because the input device at 500 nA is itself in moderate inversion, and 12%
+the current ratio at 10 nA, because the input device at 500 nA is itself in moderate inversion, and 11%
 below it at 1 uA, where the cell leaves weak inversion. S is measured at each corner by
 the benches that need it. A read current is the bit-line current of one cell with its own row at 500 nA
 and every other row off.
@@ -360,7 +360,7 @@ printed no figure, are listed with their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 37a808e, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -383,91 +383,91 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
      - not measured
    * - Tune/read cycles to take one cell from erased to 100 nA
      - at most 100
-     - 91
+     - 96
      -  
-     - tt
-     - 65
-     - 91
+     - ff_hot
+     - 75
+     - 96
      - met on the schematic
    * - Final read error of the tuned cell against 100 nA
      - at most 2
-     - 5.1527
+     - 0.87449
      - %
-     - ff_hot
-     - 0.28151
-     - 5.1527
-     - missed on the schematic
+     - sf_cold
+     - 0.10041
+     - 0.87449
+     - met on the schematic
    * - Largest read-current change of any other cell during that tuning sequence
      - at most 0.5
-     - 0.5483
+     - 0.11433
      - %
-     - sf_cold
-     - 0.083704
-     - 0.5483
-     - missed on the schematic
+     - ff_hot
+     - 0.079232
+     - 0.11433
+     - met on the schematic
    * - Worst error of all 16 weights trimmed to 10 nA (model under the controller)
      - at most 5
-     - 0.39483
+     - 0.42626
      - %
      - sf_cold
-     - 0.25792
-     - 0.39483
+     - 0.32851
+     - 0.42626
      - met on the schematic
    * - Worst error of all 16 weights trimmed to 1 uA (model under the controller)
      - at most 2
-     - 73.159
+     - 78.003
      - %
      - ff_hot
-     - 1.1495
-     - 73.159
+     - 0.49502
+     - 78.003
      - missed on the schematic
    * - Stretch: all 16 weights within 1% at 1 uA (model)
      - at most 1
-     - 73.159
+     - 78.003
      - %
      - ff_hot
-     - 1.1495
-     - 73.159
+     - 0.49502
+     - 78.003
      - missed on the schematic (stretch)
    * - Stretch: all 16 weights within 5% at 3 nA and 85 C (model)
      - at most 5
-     -  
+     - 0.69181
      - %
-     -  
-     -  
-     -  
-     - not measured (stretch)
+     - ff_hot temp=85
+     - 0.50034
+     - 0.69181
+     - met on the schematic (stretch)
    * - Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise)
      - at least 50
      - 58.85
      - dB
      - ff_hot temp=-40
      - 58.85
-     - 59.995
+     - 60
      - met on the schematic
    * - Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array)
      - at least 300000
-     - 6.7764e+06
+     - 6.7758e+06
      - Hz
      - ff_hot
-     - 6.7764e+06
+     - 6.7758e+06
      - 9.4705e+06
      - met on the schematic
    * - Read power from every supply at 1.8 V and 27 C with every cell at 1 uA
      - at most 90
-     - 54.534
+     - 57.522
      - uW
      - tt
-     - 54.534
-     - 54.534
+     - 57.522
+     - 57.522
      - met on the schematic
    * - Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical)
      - at most 2
-     - 0.95815
+     - 0.95837
      - %
      - tt
-     - 0.95815
-     - 0.95815
+     - 0.95837
+     - 0.95837
      - met on the schematic
    * - Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA
      - at most 2
@@ -487,11 +487,11 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
      - met on the schematic
    * - Time from zero bit-line current to the output within 1% of its final value
      - at most 20
-     - 3.0453
+     - 3.0454
      - us
      - ff_hot
-     - 2.4443
-     - 3.0453
+     - 2.4442
+     - 3.0454
      - met on the schematic
    * - Model output current against the transistor column, same weights and inputs
      - at most 3
@@ -554,24 +554,24 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
      - 9.0459
      - %
      - ff_hot
-     - 7.4502
+     - 7.4518
      - 9.0459
      - met on the schematic
    * - Read-current change of a 100 nA cell after one code-0 program pulse (R3)
      - at most 0.5
-     - 0.25751
+     - 0.25759
      - %
      - sf_cold
-     - 0.097714
-     - 0.25751
+     - 0.097225
+     - 0.25759
      - met on the schematic
    * - Smallest erase step over smallest program step on a 100 nA cell (R3)
      - at least 0.5, at most 2
-     - 5.9366
+     - 5.9375
      -  
      - ss_cold
-     - 3.6829
-     - 5.9366
+     - 3.7004
+     - 5.9375
      - missed on the schematic
    * - Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1)
      - at most 0
@@ -591,51 +591,51 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
      - met on the schematic
    * - Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5)
      - at least 0
-     - 3.4113
+     - 2.2924
      - mV
      - ss_cold
-     - 3.4113
-     - 283.94
+     - 2.2924
+     - 282.87
      - met on the schematic
    * - Highest voltage on the 1.8 V side of the read path over the tune sequence (R5)
      - at most 1.98
-     - 2.0398
+     - 2.0436
      - V
      - ff_hot
-     - 1.7141
-     - 2.0398
+     - 1.7659
+     - 2.0436
      - missed on the schematic
    * - Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
      - at least -3.8, at most 3.8
-     - 0.32447
+     - 0.61081
      - %
      - ff_hot, 3sigma of 5 samples
-     - 0.063029
-     - 0.32447
+     - 0.080955
+     - 0.61081
      - met on the schematic
    * - Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7)
      - at least -1.5, at most 1.5
-     - 0.12594
+     - 0.22674
      - %
-     - tt, 3sigma of 5 samples
-     - -0.089808
-     - 0.12594
+     - ff_hot, 3sigma of 5 samples
+     - -0.10102
+     - 0.22674
      - met on the schematic
    * - Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7)
      - at least -0.6, at most 0.6
-     - -0.13849
+     - -0.19591
      - %
      - ss_cold, 3sigma of 5 samples
-     - -0.13849
-     - 0.081141
+     - -0.19591
+     - 0.10967
      - met on the schematic
    * - Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7)
      - at least -0.51, at most 0.51
-     - -0.051657
+     - 0.07007
      - %
-     - ss_cold, 3sigma of 5 samples
-     - -0.051657
-     - 0.019762
+     - fs_cold, 3sigma of 5 samples
+     - -0.061822
+     - 0.07007
      - met on the schematic
    * - Highest VDD seen while the supplies come up in either order (R8)
      - at most 1.98
@@ -647,19 +647,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
      - met on the schematic
    * - Largest current through both source switches at once during power-up (R8)
      - at most 1e-08
-     - 1.5791e-09
+     - 1.5366e-09
      - A
      - ff_hot
-     - 3.7742e-15
-     - 1.5791e-09
+     - 3.5813e-15
+     - 1.5366e-09
      - met on the schematic
    * - Largest read-current change of any cell after every pulse with no row selected
      - at most 0.05
-     - 0.00077638
+     - 0.0011783
      - %
      - tt
-     - 0.00023249
-     - 0.00077638
+     - 0.0003252
+     - 0.0011783
      - met on the schematic
    * - Read-current change of an unselected cell after ten 5 V control-gate pulses
      - at most 0.05
@@ -674,18 +674,26 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
      - 7
      -  
      - tt
-     - 4
+     - 5
      - 7
      - missed on the schematic
    * - Verify windows of the tune sequence in which COMP changed while STROBE was high (D3)
      - at most 0
-     - 1
-     -  
-     - ff_hot
      - 0
-     - 1
-     - missed on the schematic
+     -  
+     - tt
+     - 0
+     - 0
+     - met on the schematic
    * - Decisions that COMP does not keep for 10 us of STROBE when the cell current steps across the target just after the strobe (D3)
+     - at most 0
+     - 0
+     -  
+     - tt
+     - 0
+     - 0
+     - met on the schematic
+   * - Wrong decisions of the column's comparator against the bench sink's ITGT with its pad, after a pulse: an erased cell against 3 nA and 10 nA, cells 5% either side of 10 nA and 2% either side of 100 nA and 1 uA (E1)
      - at most 0
      - 0
      -  
@@ -703,27 +711,27 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 2.568
+     - 0.8354
      - s
      - tt
-     - 2.568
-     - 2.568
+     - 0.8354
+     - 0.8354
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 57.74
+     - 15.16
      - s
      - tt
-     - 57.74
-     - 57.74
+     - 15.16
+     - 15.16
      - measured on the schematic (stretch)
    * - Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1)
      - at most 0.05
-     - 0.003138
+     - 0.003103
      - V
      - tt
      - 0.002685
-     - 0.003138
+     - 0.003103
      - met on the schematic
    * - Spread of the input devices' stored charge before the input erase, as the bench sets it
      - at least 99, at most 101
@@ -743,19 +751,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
      - missed on the schematic
    * - Smallest margin of the control-gate lines to 0.4 V and VDD - 0.25 V after the input erase, input halves 300 nA to 700 nA
      - at least 0
-     - 0.14453
+     - 0.14454
      - V
      - ff_hot
-     - 0.14453
+     - 0.14454
      - 0.43745
      - met on the schematic
    * - Largest change of any cell's stored charge over the input erase, against the 0.19 mV disturb budget (D1)
      - at most 190
-     - 7.6073
+     - 2.9219
      - uV
      - tt
-     - 0.82062
-     - 7.6073
+     - 0.43769
+     - 2.9219
      - met on the schematic
    * - Smallest control-gate coupling of any floating gate at read bias, which the program inhibit margin assumes
      - at least 0.8

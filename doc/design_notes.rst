@@ -1587,14 +1587,21 @@ Two first versions of the buffer failed.
   opens the input inverter's foot, so the source follower carries ITGT into the buffer in every mode and
   SUM rests 0.56 V to 0.84 V below VDD.
 
-After the repair the decision bench decides every window right at the five corners, with SENSE_IN within
-0.5 mV peak to peak before every strobe. The tune bench at ff_hot ended with DONE after 98 cycles at
-99.67 nA (0.33%), where it had ended at 94.8 nA (5.15%), and COMP kept every decision under STROBE. The
-approach alone took 85 of the 98 cycles, which leaves tune_cycles little room there (see the weight-range
-note on weights_1u). The model bench at ff_hot, with its comparator held inside the decision bench's
-bounds, gives weights_10n 0.34% and weights_3n_hot 0.70%. On the old column the same model bench gave
-5.63% and 87.8%, since the bounds put the comparator's threshold more than 5.63% below 10 nA and 87.8%
-below 3 nA.
+After the repair, in the sign-off run of commit 37a808e, the decision bench decides every window right at
+the five corners, with SENSE_IN within 0.4 mV peak to peak before every strobe. The tune bench at ff_hot
+ends with DONE after 96 cycles, 0.25% from the target, where it had ended 5.15% low, and COMP keeps every
+decision under STROBE at every corner. The approach alone takes 85 of those cycles at ff_hot, which leaves
+tune_cycles little room there (see the note on weights_1u). The model bench at ff_hot, with its comparator
+held inside the decision bench's bounds, gives weights_10n 0.34% and weights_3n_hot 0.69%. On the column
+before the repair the same model bench gave 5.63% and 87.8%, since its decisions put the comparator's
+threshold more than 5.63% below 10 nA and 87.8% below 3 nA.
+
+Two open rows moved in the same run, and neither was traced to one change. The disturb at sf_cold, 0.548%
+on N2 in the run of d7f11e6, is 0.079%, and 0.08% to 0.11% at every corner. One candidate is the drain
+stack of the other column, which floated between XM3 and an open XM4 and met the bit line at every program
+level, and which XM16 now holds on VS. The model's step law at ss with 85 C, which had missed by 49.7%
+because N5 lost about 1.1 us of each program pulse, now fits within 7.55%, so weights_3n_hot has a figure
+at every corner.
 
 The pin sits at 0.36 V (ff_hot) to 0.50 V (fs_cold) and moves by 11 mV to 12 mV from 3 nA to 1 uA, above
 the plan's 0.3 V. In a deck of the preamplifier alone, run outside the project, a 2% step of the sink's

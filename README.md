@@ -27,6 +27,8 @@ from a 1.62 V to 1.98 V supply and tunes from a 5 V rail, over -40 C to 85 C.
      |    +----+-----------+    +--> mirror --+
      |         |                              |
      |   preamp + StrongARM --> COMP          |
+     |         ^                              |
+     |   ITGT buffer (pin held) <-- ITGT      |
      +-------------------------------------> IOUT = I_P - I_N
 ```
 
@@ -44,25 +46,25 @@ their reasons, and `signoff` prints them as open.
 
 <!-- results: written by scripts/results.py -->
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 37a808e, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Transfer derivative deviation over +-400 nA, each input in turn, four weight sets, tuned, with mismatch (extracted array) | at most 3 |  | % |  |  |  | not measured |
-| Tune/read cycles to take one cell from erased to 100 nA | at most 100 | 91 |  | tt | 65 | 91 | met on the schematic |
-| Final read error of the tuned cell against 100 nA | at most 2 | 5.1527 | % | ff_hot | 0.28151 | 5.1527 | missed on the schematic |
-| Largest read-current change of any other cell during that tuning sequence | at most 0.5 | 0.5483 | % | sf_cold | 0.083704 | 0.5483 | missed on the schematic |
-| Worst error of all 16 weights trimmed to 10 nA (model under the controller) | at most 5 | 0.39483 | % | sf_cold | 0.25792 | 0.39483 | met on the schematic |
-| Worst error of all 16 weights trimmed to 1 uA (model under the controller) | at most 2 | 73.159 | % | ff_hot | 1.1495 | 73.159 | missed on the schematic |
-| Stretch: all 16 weights within 1% at 1 uA (model) | at most 1 | 73.159 | % | ff_hot | 1.1495 | 73.159 | missed on the schematic (stretch) |
-| Stretch: all 16 weights within 5% at 3 nA and 85 C (model) | at most 5 |  | % |  |  |  | not measured (stretch) |
-| Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise) | at least 50 | 58.85 | dB | ff_hot temp=-40 | 58.85 | 59.995 | met on the schematic |
-| Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array) | at least 300000 | 6.7764e+06 | Hz | ff_hot | 6.7764e+06 | 9.4705e+06 | met on the schematic |
-| Read power from every supply at 1.8 V and 27 C with every cell at 1 uA | at most 90 | 54.534 | uW | tt | 54.534 | 54.534 | met on the schematic |
-| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical) | at most 2 | 0.95815 | % | tt | 0.95815 | 0.95815 | met on the schematic |
+| Tune/read cycles to take one cell from erased to 100 nA | at most 100 | 96 |  | ff_hot | 75 | 96 | met on the schematic |
+| Final read error of the tuned cell against 100 nA | at most 2 | 0.87449 | % | sf_cold | 0.10041 | 0.87449 | met on the schematic |
+| Largest read-current change of any other cell during that tuning sequence | at most 0.5 | 0.11433 | % | ff_hot | 0.079232 | 0.11433 | met on the schematic |
+| Worst error of all 16 weights trimmed to 10 nA (model under the controller) | at most 5 | 0.42626 | % | sf_cold | 0.32851 | 0.42626 | met on the schematic |
+| Worst error of all 16 weights trimmed to 1 uA (model under the controller) | at most 2 | 78.003 | % | ff_hot | 0.49502 | 78.003 | missed on the schematic |
+| Stretch: all 16 weights within 1% at 1 uA (model) | at most 1 | 78.003 | % | ff_hot | 0.49502 | 78.003 | missed on the schematic (stretch) |
+| Stretch: all 16 weights within 5% at 3 nA and 85 C (model) | at most 5 | 0.69181 | % | ff_hot temp=85 | 0.50034 | 0.69181 | met on the schematic (stretch) |
+| Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise) | at least 50 | 58.85 | dB | ff_hot temp=-40 | 58.85 | 60 | met on the schematic |
+| Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array) | at least 300000 | 6.7758e+06 | Hz | ff_hot | 6.7758e+06 | 9.4705e+06 | met on the schematic |
+| Read power from every supply at 1.8 V and 27 C with every cell at 1 uA | at most 90 | 57.522 | uW | tt | 57.522 | 57.522 | met on the schematic |
+| Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA (typical) | at most 2 | 0.95837 | % | tt | 0.95837 | 0.95837 | met on the schematic |
 | Output error against the weighted sum of the programmed weights, tuned column, % of 3.2 uA | at most 2 | 1.5427 | % | sf_cold | 0.65167 | 1.5427 | met on the schematic |
 | Bit-line clamp loop phase margin, worst over the bit-line current range of read and tune modes | at least 60 | 65.327 | deg | ss_cold | 65.327 | 77.712 | met on the schematic |
-| Time from zero bit-line current to the output within 1% of its final value | at most 20 | 3.0453 | us | ff_hot | 2.4443 | 3.0453 | met on the schematic |
+| Time from zero bit-line current to the output within 1% of its final value | at most 20 | 3.0454 | us | ff_hot | 2.4442 | 3.0454 | met on the schematic |
 | Model output current against the transistor column, same weights and inputs | at most 3 | 0.64323 | % | sf_cold | 0.32773 | 0.64323 | met on the schematic |
 | Failed checks of the self-checking controller bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller outputs still unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -70,48 +72,50 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit d7f11e6, on 
 | Worst setup slack over the slow and fast corners with a 5% derate | at least 0 | 11.766 | ns | tt | 11.766 | 11.766 | met |
 | Worst hold slack over the slow and fast corners with a 5% derate | at least 0 | 0.0989 | ns | tt | 0.0989 | 0.0989 | met |
 | Largest channel current of an inhibited same-column cell at 1 uA during a program pulse (R1) | at most 0.1 | 3.1863e-10 | nA | ff_hot | 2.0153e-19 | 3.1863e-10 | met on the schematic |
-| Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2) | at most 10 | 9.0459 | % | ff_hot | 7.4502 | 9.0459 | met on the schematic |
-| Read-current change of a 100 nA cell after one code-0 program pulse (R3) | at most 0.5 | 0.25751 | % | sf_cold | 0.097714 | 0.25751 | met on the schematic |
-| Smallest erase step over smallest program step on a 100 nA cell (R3) | at least 0.5, at most 2 | 5.9366 |  | ss_cold | 3.6829 | 5.9366 | missed on the schematic |
+| Worst error of the injection channel estimate against the kit pFET, 1 nA to 100 uA (R2) | at most 10 | 9.0459 | % | ff_hot | 7.4518 | 9.0459 | met on the schematic |
+| Read-current change of a 100 nA cell after one code-0 program pulse (R3) | at most 0.5 | 0.25759 | % | sf_cold | 0.097225 | 0.25759 | met on the schematic |
+| Smallest erase step over smallest program step on a 100 nA cell (R3) | at least 0.5, at most 2 | 5.9375 |  | ss_cold | 3.7004 | 5.9375 | missed on the schematic |
 | Largest excursion of a control gate, bit line, tunnel line, input drain or VS outside VSS - 0.3 V to VPROG + 0.3 V over the tune sequence (V1) | at most 0 | 0 | mV | tt | 0 | 0 | met on the schematic |
 | Level shifter driven from a real 1.8 V inverter switches (R4) | at least 1 | 1 |  | fs_cold | 1 | 1 | met on the schematic |
-| Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5) | at least 0 | 3.4113 | mV | ss_cold | 3.4113 | 283.94 | met on the schematic |
-| Highest voltage on the 1.8 V side of the read path over the tune sequence (R5) | at most 1.98 | 2.0398 | V | ff_hot | 1.7141 | 2.0398 | missed on the schematic |
-| Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -3.8, at most 3.8 | 0.32447 | % | ff_hot, 3sigma of 5 samples | 0.063029 | 0.32447 | met on the schematic |
-| Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7) | at least -1.5, at most 1.5 | 0.12594 | % | tt, 3sigma of 5 samples | -0.089808 | 0.12594 | met on the schematic |
-| Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.6, at most 0.6 | -0.13849 | % | ss_cold, 3sigma of 5 samples | -0.13849 | 0.081141 | met on the schematic |
-| Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.51, at most 0.51 | -0.051657 | % | ss_cold, 3sigma of 5 samples | -0.051657 | 0.019762 | met on the schematic |
+| Smallest margin of every input pin to 0.4 V and VDD - 0.25 V over the tune sequence (R5) | at least 0 | 2.2924 | mV | ss_cold | 2.2924 | 282.87 | met on the schematic |
+| Highest voltage on the 1.8 V side of the read path over the tune sequence (R5) | at most 1.98 | 2.0436 | V | ff_hot | 1.7659 | 2.0436 | missed on the schematic |
+| Comparator offset at ITGT 3 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -3.8, at most 3.8 | 0.61081 | % | ff_hot, 3sigma of 5 samples | 0.080955 | 0.61081 | met on the schematic |
+| Comparator offset at ITGT 10 nA, 3 sigma, against 0.15 nA (R7) | at least -1.5, at most 1.5 | 0.22674 | % | ff_hot, 3sigma of 5 samples | -0.10102 | 0.22674 | met on the schematic |
+| Comparator offset at ITGT 100 nA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.6, at most 0.6 | -0.19591 | % | ss_cold, 3sigma of 5 samples | -0.19591 | 0.10967 | met on the schematic |
+| Comparator offset at ITGT 1 uA, 3 sigma, against 0.5% plus 0.1 nA (R7) | at least -0.51, at most 0.51 | 0.07007 | % | fs_cold, 3sigma of 5 samples | -0.061822 | 0.07007 | met on the schematic |
 | Highest VDD seen while the supplies come up in either order (R8) | at most 1.98 | 1.9798 | V | ff_hot | 1.6199 | 1.9798 | met on the schematic |
-| Largest current through both source switches at once during power-up (R8) | at most 1e-08 | 1.5791e-09 | A | ff_hot | 3.7742e-15 | 1.5791e-09 | met on the schematic |
-| Largest read-current change of any cell after every pulse with no row selected | at most 0.05 | 0.00077638 | % | tt | 0.00023249 | 0.00077638 | met on the schematic |
+| Largest current through both source switches at once during power-up (R8) | at most 1e-08 | 1.5366e-09 | A | ff_hot | 3.5813e-15 | 1.5366e-09 | met on the schematic |
+| Largest read-current change of any cell after every pulse with no row selected | at most 0.05 | 0.0011783 | % | tt | 0.0003252 | 0.0011783 | met on the schematic |
 | Read-current change of an unselected cell after ten 5 V control-gate pulses | at most 0.05 | 0.0018575 | % | tt | 0.0018575 | 0.0018575 | met |
-| Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | tt | 4 | 7 | missed on the schematic |
-| Verify windows of the tune sequence in which COMP changed while STROBE was high (D3) | at most 0 | 1 |  | ff_hot | 0 | 1 | missed on the schematic |
+| Operating points of the whole column that needed gmin or source stepping (V3) | at most 0 | 7 |  | tt | 5 | 7 | missed on the schematic |
+| Verify windows of the tune sequence in which COMP changed while STROBE was high (D3) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Decisions that COMP does not keep for 10 us of STROBE when the cell current steps across the target just after the strobe (D3) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong decisions of the column's comparator against the bench sink's ITGT with its pad, after a pulse: an erased cell against 3 nA and 10 nA, cells 5% either side of 10 nA and 2% either side of 100 nA and 1 uA (E1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA | at least 0 | 0.2472 | V | sf_cold | 0.2472 | 0.444 | met on the schematic |
-| CPU seconds of one operating point of the whole column (R10) | no limit | 2.568 | s | tt | 2.568 | 2.568 | measured on the schematic (stretch) |
-| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 57.74 | s | tt | 57.74 | 57.74 | measured on the schematic (stretch) |
-| Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1) | at most 0.05 | 0.003138 | V | tt | 0.002685 | 0.003138 | met on the schematic |
+| CPU seconds of one operating point of the whole column (R10) | no limit | 0.8354 | s | tt | 0.8354 | 0.8354 | measured on the schematic (stretch) |
+| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 15.16 | s | tt | 15.16 | 15.16 | measured on the schematic (stretch) |
+| Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1) | at most 0.05 | 0.003103 | V | tt | 0.002685 | 0.003103 | met on the schematic |
 | Spread of the input devices' stored charge before the input erase, as the bench sets it | at least 99, at most 101 | 100 | mV | tt | 100 | 100 | met on the schematic |
 | Spread of the input devices' stored charge after the input erase, under a tenth of the 0.25 V headroom margin at each end of the control-gate range (C1) | at most 20 | 20.826 | mV | ff_hot | 10.847 | 20.826 | missed on the schematic |
-| Smallest margin of the control-gate lines to 0.4 V and VDD - 0.25 V after the input erase, input halves 300 nA to 700 nA | at least 0 | 0.14453 | V | ff_hot | 0.14453 | 0.43745 | met on the schematic |
-| Largest change of any cell's stored charge over the input erase, against the 0.19 mV disturb budget (D1) | at most 190 | 7.6073 | uV | tt | 0.82062 | 7.6073 | met on the schematic |
+| Smallest margin of the control-gate lines to 0.4 V and VDD - 0.25 V after the input erase, input halves 300 nA to 700 nA | at least 0 | 0.14454 | V | ff_hot | 0.14454 | 0.43745 | met on the schematic |
+| Largest change of any cell's stored charge over the input erase, against the 0.19 mV disturb budget (D1) | at most 190 | 2.9219 | uV | tt | 0.43769 | 2.9219 | met on the schematic |
 | Smallest control-gate coupling of any floating gate at read bias, which the program inhibit margin assumes | at least 0.8 | 0.82886 |  | ff_hot | 0.82886 | 0.88847 | met |
 
 <!-- end of results -->
 
 The column's benches simulate the drawn array as Magic extracts it (capacitance only, edge dummies left
 out), and the array passes DRC and LVS in its own configuration. The tune rows come from the whole tune
-sequence of cell P2, from erased to 100 nA under the controller in d_cosim, at each corner: 65 to 91
-cycles, a final read error of 0.28% to 1.67% at four corners and 5.15% at ff_hot, and a disturb of 0.08% to
-0.18% at four corners and 0.55% at sf_cold. At ff_hot the comparator decides that the cell has reached the
-target while it is still below it, and COMP changed under STROBE in 1 of 86 windows. The same netlists
-gave 7.6% and 5 windows there in the run of 26bfddc (design notes). The model under the controller trims
-all sixteen cells to 10 nA within 0.26% to 0.39%, and to 3 nA at 85 C within 0.46% at four corners (at
-ss with 85 C its step law did not fit, design notes). It agrees with the transistor column within 0.33% to
-0.64% of full scale, but it leaves cells short of 1 uA at the 100-cycle limit at four corners. These rows, the erase-to-program step ratio, three linearity samples at tt whose
-operating point does not converge, and the input-erase spread at ff_hot are open in `signoff/pending` with
-their figures and the design notes' findings.
+sequence of cell P2, from erased to 100 nA under the controller in d_cosim, at each corner: 75 to 96
+cycles, a final read error of 0.10% to 0.87% and a disturb of 0.08% to 0.11%, with COMP held through
+every strobe. The comparator takes ITGT through a regulated common-gate buffer onto an internal summing
+node, and the decision bench, eight verify windows of the whole column against the bench sink with its
+pad, decides every window right at every corner. The model under the controller, with its comparator held
+inside the bounds that those decisions set, trims all sixteen cells to 10 nA within 0.33% to 0.43%, and to
+3 nA at 85 C within 0.50% to 0.69%. It agrees with the transistor column within 0.33% to 0.64% of full
+scale, but it leaves cells short of 1 uA at the 100-cycle limit at three corners. That row, the
+erase-to-program step ratio, the 1.8 V side of the read path at ff_hot, three linearity samples at tt
+whose operating point does not converge, the operating points that need gmin stepping, and the input-erase
+spread at ff_hot are open in `signoff/pending` with their figures and the design notes' findings.
 
 ## Using the IP
 
@@ -170,40 +174,39 @@ reruns of the planted faults are not counted.
 
 | Bench | Runs | Mean s | Longest s | Corners and samples |
 |---|---|---|---|---|
-| ac | 5 | 238 | 267 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| agreement | 5 | 32 | 42 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| anchor | 1 | 5 | 5 | tt |
-| clamp_loop | 5 | 4 | 5 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| column_speed | 5 | 37 | 86 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| comparator | 30 | 48 | 56 | ff_hot, ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| drivers_levels | 2 | 24 | 24 | fs_cold, tt |
-| flow | 1 | 394 | 394 | tt |
-| function | 5 | 431 | 468 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| inhibit | 3 | 11 | 12 | ff_hot, fs_cold, sf_cold |
-| input_erase | 5 | 168 | 180 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| linearity | 25 | 315 | 400 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| logic | 1 | 11 | 11 | tt |
-| model | 10 | 329 | 369 | ff_hot, ff_hot_temp_85, fs_cold, fs_cold_temp_85, sf_cold, sf_cold_temp_85, ss_cold, ss_cold_temp_85, tt, tt_temp_85 |
-| noise | 10 | 119 | 141 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
-| null | 5 | 363 | 386 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| power | 1 | 87 | 87 | tt |
-| powerup | 2 | 12 | 14 | ff_hot, fs_cold |
-| reset | 1 | 1 | 1 | tt |
-| shifter_contention | 1 | 2 | 2 | fs_cold |
-| startup | 5 | 114 | 122 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| steps | 5 | 198 | 217 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| tune | 5 | 2656 | 3216 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| ac | 5 | 68 | 72 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| agreement | 5 | 13 | 14 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| anchor | 1 | 2 | 2 | tt |
+| clamp_loop | 5 | 2 | 2 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| column_speed | 5 | 13 | 25 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| comparator | 30 | 19 | 20 | ff_hot, ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| decisions | 5 | 173 | 193 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| drivers_levels | 2 | 9 | 9 | fs_cold, tt |
+| flow | 1 | 146 | 146 | tt |
+| function | 5 | 138 | 148 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| inhibit | 3 | 6 | 7 | ff_hot, fs_cold, sf_cold |
+| input_erase | 5 | 48 | 50 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| linearity | 25 | 89 | 105 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| logic | 1 | 5 | 5 | tt |
+| model | 10 | 310 | 357 | ff_hot, ff_hot_temp_85, fs_cold, fs_cold_temp_85, sf_cold, sf_cold_temp_85, ss_cold, ss_cold_temp_85, tt, tt_temp_85 |
+| noise | 10 | 38 | 48 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
+| null | 5 | 110 | 114 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| power | 1 | 27 | 27 | tt |
+| powerup | 2 | 4 | 5 | ff_hot, fs_cold |
+| reset | 1 | 0 | 0 | tt |
+| shifter_contention | 1 | 1 | 1 | fs_cold |
+| startup | 5 | 36 | 39 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| steps | 5 | 63 | 67 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| tune | 5 | 743 | 868 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 
-Added up, the runs took 593 minutes. That sum counts time spent waiting for a core as well, so it
+Added up, the runs took 225 minutes. That sum counts time spent waiting for a core as well, so it
 is an upper bound on their CPU time, which the whole sign-off must keep within 200 minutes.
 
 <!-- end of cpu -->
 
-The same run of `.ci/run`, build and tests included, took 90.5 minutes of wall time and 603.0 minutes of
-user CPU time on 8 cores, as its own `time` reported, three times the plan's 200 minutes. The run of
-26bfddc on an earlier machine took 36.0 and 263.6 minutes. Every bench that both runs share took about
-twice as long in this one (the tune bench 2656 s against 1424 s on average), so most of the growth is the
-machine. The model bench adds ten runs of about five and a half minutes, the flow six and a half, and the
-planted erase-level fault reruns the model bench at every corner. A second run of `.ci/run`, on commit
-c795d66, which changes documents, comments and the agreement bench's worst-error helper, ended with the
-same verdicts and figures in 83.9 minutes of wall time and 564.3 minutes of user CPU time.
+The same run of `.ci/run`, build and tests included, took 43.7 minutes of wall time and 244.1 minutes of
+user CPU time on 8 cores, as its own `time` reported, still over the plan's 200 minutes. The run of
+d7f11e6 had taken 90.5 and 603.0 minutes. Every other bench took 2.5 to 3.6 times less time than there,
+and the stock flow, which no change touched, 2.7 times less, so most of the drop is the machine. The
+decision bench adds five runs of about three minutes, and the model bench, which now runs the same windows
+in each of its ten runs, took about as long as before.
