@@ -1364,7 +1364,7 @@ A settle of 12 clock cycles (24 us) instead of 9 did not help either. At ff_hot 
 low after 95 cycles, with COMP changing under STROBE in 6 windows, and at sf_cold the transient stopped
 with "timestep too small" at node COMP after 45 cycles, so the settle stays at 9 cycles. The earlier
 latch on the same drawn array ended 2.03% low at ff_hot after 93 cycles, so the bias is not the holds'
-own. The error stays open (row tune_error at ff_hot in ``signoff/pending``).
+own. The cause and its repair are in the note on the comparator's summing node below.
 
 One candidate, not yet simulated, is leakage between the two legs of the clamp's output steering. A read
 takes the cell's current through the IOUT leg while the comparator takes it through the sense leg, and
@@ -1429,15 +1429,16 @@ of the whole column converges only through stepping at every corner (see the ope
 few millivolts of extracted coupling or a changed trim can tip it. Not traced; the other 22 runs give
 0.88% to 1.96%.
 
-Half-selected disturb at sf_cold on the drawn array (open)
-----------------------------------------------------------
+Half-selected disturb at sf_cold on the drawn array
+---------------------------------------------------
 
 In the run of 26bfddc the tune sequence at sf_cold took 77 cycles, 18 of them program pulses at code 0 in
 the finish, and N2, the other cell of the tuned row, gained 0.27 mV of charge, 0.534% of its read against
 0.5%. The run of ecf19bd on the schematic array gave 0.25% there. Each program pulse puts N2's gate at
 VCGP_SEL with its bit line following VS, so the edges of every pulse can leave a brief source-to-drain
 voltage across a conducting cell, as the note on the half-selected cell above describes. Not traced on the
-drawn array.
+drawn array. In the run of 37a808e the figure at sf_cold is 0.079%, after the changes of the note on the
+comparator's summing node, which gives one candidate cause.
 
 
 Read law with one specific current missed the slope map
@@ -1477,8 +1478,8 @@ erase step at 1 uA is also 10.8 to 11.5 times the program step, so a back-off th
 pulses. This is the case that the code-to-width table of the tuning sequence repairs. It was not
 attempted in this work, and the row stays in ``signoff/pending``.
 
-Program pulses lose a microsecond on N5 at ss and 85 C (open)
---------------------------------------------------------------
+Program pulses lose a microsecond on N5 at ss and 85 C
+------------------------------------------------------
 
 The stretch row at 3 nA and 85 C runs the model bench at every corner's process and supply with the
 temperature at 85 C. At ss with VDD at 1.62 V and 85 C the step transient gave cell N5 (1 uA) -11.2 uV for
@@ -1488,7 +1489,9 @@ needs -1.09 us, against -0.2 us to -0.43 us on both cells at the locked corners 
 at 85 C), the step law misses a measured step by 49.7%, and the model bench refuses it, so that
 combination has no figure for the stretch row. Where the N column's program pulse loses its first
 microsecond at that crossing is not traced. It is a crossed corner (slow process and hot at low supply),
-outside the locked corners.
+outside the locked corners. In the run of 37a808e, after the changes of the note on the comparator's
+summing node, the step law fits there within 7.55% and the stretch row has its figure. Which change did it
+is not traced.
 
 Tune figures moved between two runs of the same netlists (open)
 ---------------------------------------------------------------
@@ -1499,8 +1502,9 @@ No circuit, bench or controller file that the tune bench reads changed between t
 cycles went to 91, at ss_cold to 65, and at sf_cold the disturb went from 0.534% to 0.548%. The two runs
 were made on different machines of this workplace. A decision that lands within picoamperes of its
 threshold can go either way on rounding differences, and each decision changes every later pulse, so a
-sequence that passes close to a threshold diverges. The comparator rows at ff_hot are where that matters,
-and the repair of the summing node should make each decision clear of it. Not traced further.
+sequence that passes close to a threshold diverges. The comparator rows at ff_hot are where that matters.
+The summing node has since been repaired (note below), and whether the sequences now repeat from machine to
+machine has not been checked.
 
 Flow figures passed a constraint that matched no port
 -----------------------------------------------------

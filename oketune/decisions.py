@@ -102,12 +102,15 @@ def body(charges, windows, vdd):
         raise ValueError("the harness has no single ITGT sink and control")
     harness = harness.replace(control, f"VC_ITGT CTRL_ITGT 0 PWL({pwl(target, 1e6)})")
     lines = [harness, ".options reltol=1e-5", column.SOLVER,
-             f".save v(COMP) v(STROBE) v(xcol.sense_in) {SINK_CURRENT}", ".control",
+             f".save v(COMP) v(STROBE) v(xcol.sense_in) v(ITGT) {SINK_CURRENT}", ".control",
              f"set xtrtol={tune.TRUNCATION_TOLERANCE}", f"tran {tune.SEQUENCE_STEP:.9g} {stop:.9g} 0 {tune.STEP_LIMIT:.9g}"]
+    # COMP at the operating point the transient starts from, which must sit at a rail
+    lines += ["let comp_start = v(COMP)[0]", "print comp_start"]
     for k, strobe in enumerate(strobes):
         lines += [f"meas tran early_{k} find v(COMP) at={strobe + SAMPLES[0]:.9g}",
                   f"meas tran late_{k} find v(COMP) at={strobe + SAMPLES[1]:.9g}",
                   f"meas tran sink_{k} avg {SINK_CURRENT} from={strobe - QUIET:.9g} to={strobe:.9g}",
+                  f"meas tran pin_{k} find v(ITGT) at={strobe:.9g}",
                   f"meas tran lowest_{k} min v(xcol.sense_in) from={strobe - QUIET:.9g} to={strobe:.9g}",
                   f"meas tran highest_{k} max v(xcol.sense_in) from={strobe - QUIET:.9g} to={strobe:.9g}"]
     lines.append(".endc")
@@ -116,7 +119,8 @@ def body(charges, windows, vdd):
 
 @dataclass
 class Decision:
-    """One verify window: the cell's read current, the sink's ITGT, COMP at both samples and the node's swing."""
+    """One verify window: the cell's read current, the sink's ITGT, COMP at both samples, the sense node's swing
+    and the ITGT pin's voltage at the strobe."""
 
     cell: tuple
     read: float
@@ -126,6 +130,7 @@ class Decision:
     early: float
     late: float
     swing: float
+    pin: float = math.nan
 
     @property
     def difference(self):
@@ -191,9 +196,10 @@ def measure(corner, label="decisions", log=print):
     charges, reads = trim_cells(corner, log)
     text = ngspice.deck(corner, "comparator decisions", body(charges, WINDOWS, corner.vdd), column.INCLUDES)
     found = ngspice.run(corner, label, text, timeout=5400)
+    column.check_comp(found, corner.vdd, label, log=log)
     decisions = []
     for k, (cell, _, itgt) in enumerate(WINDOWS):
         value = lambda name: ngspice.single(found, f"{name}_{k}")
         decisions.append(Decision(cell, reads[cell], itgt, value("sink"), comparator.settle(itgt), value("early"),
-                                  value("late"), value("highest") - value("lowest")))
+                                  value("late"), value("highest") - value("lowest"), value("pin")))
     return decisions

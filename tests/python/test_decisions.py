@@ -70,6 +70,8 @@ def test_body_probes_the_sink_and_measures_every_window():
     assert text.count("XS_ITGT ITGT CTRL_ITGT VSS bench_sink") == 1
     assert text.count("VC_ITGT CTRL_ITGT 0 PWL(") == 1
     assert f"avg {decisions.SINK_CURRENT} " in text
+    assert text.count("print comp_start") == 1
+    assert text.count("meas tran pin_") == len(decisions.WINDOWS)
     for k in range(len(decisions.WINDOWS)):
         assert f"meas tran early_{k} " in text and f"meas tran late_{k} " in text and f"meas tran sink_{k} " in text
 
