@@ -61,9 +61,11 @@ Ports
      - 1 uA bias reference, sunk by the source
    * - ITGT
      - current in
-     - Tuning target, 3 nA to 1 uA, sunk by the source. The buffer holds the pin at 0.36 V (ff_hot) to
-       0.50 V (fs_cold) in every mode, within 12 mV over the target range, so the source must hold its
-       current down to 0.35 V. The tune and decision rows are taken with 1 pF on the pin behind 1 kohm
+     - Tuning target, 3 nA to 1 uA, sunk by the source. The buffer carries ITGT in every mode and holds
+       the pin at one level: 0.358 V to 0.370 V at ff_hot and 0.486 V to 0.497 V at fs_cold over the
+       target range, in the decision bench of the run named in the results table (transistors, extracted
+       array), so the source must hold its current down to 0.35 V. The tune and decision rows are taken
+       with 1 pF on the pin behind 1 kohm
    * - VSP, VCGP_SEL, VDP_SEL, VTUN_SEL, VINH
      - voltage
      - Program and erase levels: 4.0 V, 2.35 V, 0 V, 4.6 V and 2.3 V in the testbenches
@@ -360,7 +362,7 @@ printed no figure, are listed with their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 37a808e, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 8a82b7b, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -711,19 +713,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 37a808e, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 0.8354
+     - 0.8989
      - s
      - tt
-     - 0.8354
-     - 0.8354
+     - 0.8989
+     - 0.8989
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 15.16
+     - 23.63
      - s
      - tt
-     - 15.16
-     - 15.16
+     - 23.63
+     - 23.63
      - measured on the schematic (stretch)
    * - Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1)
      - at most 0.05

@@ -1607,8 +1607,8 @@ level, and which XM16 now holds on VS. The model's step law at ss with 85 C, whi
 because N5 lost about 1.1 us of each program pulse, now fits within 7.55%, so weights_3n_hot has a figure
 at every corner.
 
-The pin sits at 0.36 V (ff_hot) to 0.50 V (fs_cold) and moves by 11 mV to 12 mV from 3 nA to 1 uA, above
-the plan's 0.3 V. In a deck of the preamplifier alone, run outside the project, a 2% step of the sink's
+In the decision bench of the run of 8a82b7b the pin sits at 0.358 V (ff_hot) to 0.497 V (fs_cold) and moves
+by 9.8 mV to 12.8 mV from 3 nA to 1 uA at each corner, above the plan's 0.3 V. In a deck of the preamplifier alone, run outside the project, a 2% step of the sink's
 current overshot by 11% to 35% at 1 uA with 1 pF and not at all at 3 nA or with 20 pF, and moved the pin by
 0.06 mV. A twice as wide XAMP, with and without a longer load, lowered the pin by 30 mV to 60 mV and raised
 that overshoot to 40% to 58%, so the first sizes stay. The buffer's amplifier draws 1.1 uA to 2.6 uA in
