@@ -11,8 +11,8 @@ input at its 500 nA bias and even-order errors of a cell cancel.
 A cell is tuned in place against its own row's input device. The controller alternates one program or
 erase pulse with one verify, in which the preamplifier and the StrongARM latch compare the cell's clamped
 bit-line current with the target current on ITGT. ITGT reaches the preamplifier's internal summing node
-through a regulated common-gate buffer, which holds the pin at one level in every mode, so the pin's
-capacitance does not enter the comparison.
+through a regulated common-gate buffer, which carries the target current in every mode, so the summing
+node is not the pin.
 
 Operating conditions
 --------------------
@@ -61,11 +61,12 @@ Ports
      - 1 uA bias reference, sunk by the source
    * - ITGT
      - current in
-     - Tuning target, 3 nA to 1 uA, sunk by the source. The buffer carries ITGT in every mode and holds
-       the pin at one level: 0.358 V to 0.370 V at ff_hot and 0.486 V to 0.497 V at fs_cold over the
-       target range, in the decision bench of the run named in the results table (transistors, extracted
-       array), so the source must hold its current down to 0.35 V. The tune and decision rows are taken
-       with 1 pF on the pin behind 1 kohm
+     - Tuning target, 3 nA to 1 uA, sunk by the source. At the strobes of the decision bench in the run
+       named in the results table (transistors, extracted array) the pin sat at 0.358 V to 0.370 V at
+       ff_hot and 0.486 V to 0.497 V at fs_cold over the target range, so the source must hold its
+       current down to 0.35 V. The tune and decision rows are taken with 1 pF on this pin behind 1 kohm.
+       No bench of the column has run the pin with more capacitance, so keep the source's capacitance
+       near 1 pF or check the decisions with your own
    * - VSP, VCGP_SEL, VDP_SEL, VTUN_SEL, VINH
      - voltage
      - Program and erase levels: 4.0 V, 2.35 V, 0 V, 4.6 V and 2.3 V in the testbenches
@@ -222,8 +223,10 @@ The final read is therefore at most one smallest program step above the target, 
 sets the final error. After 100 cycles without DONE the controller stops with FAIL. Start from an erased
 cell, one that reads between 0.3 nA and 1 nA, and run the input erase once before the first cell.
 
-The controller runs from a 2 us clock in the column's benches. Every interval below is a whole number of
-clocks and can be set at the controller's inputs.
+The controller runs from a 2 us clock in the column's benches, and every interval below is a whole number
+of clocks. The inputs unit_cycles, precharge_cycles and settle_cycles can be set at run time. SETUP_CYCLES
+and STROBE_CYCLES are parameters, fixed when the controller is built. The OpenROAD flow builds it with
+their defaults of 2, and the tune bench's d_cosim wrapper sets both to 1.
 
 .. list-table::
    :header-rows: 1
@@ -232,32 +235,61 @@ clocks and can be set at the controller's inputs.
      - Clocks
      - Time
    * - Levels before PULSE rises (MODE set to program or erase)
-     - 1
-     - 2 us
+     - SETUP_CYCLES, a parameter, 2 by default and 1 in the tune bench
+     - 4 us by default, 2 us in the tune bench
    * - PULSE width, unit_cycles per code step
-     - (code + 1)
+     - (code + 1) unit_cycles, with unit_cycles 1 in the tune bench
      - 2 us at code 0
    * - Levels held after PULSE falls
-     - 1
-     - 2 us
+     - SETUP_CYCLES, a parameter, 2 by default and 1 in the tune bench
+     - 4 us by default, 2 us in the tune bench
    * - PRECHARGE in verify, precharge_cycles
      - 1
      - 2 us
    * - Settle before STROBE rises, settle_cycles
+     - By ITGT, from the table below
+     - 10 us to 600 us
+   * - STROBE high until the synchroniser takes COMP
+     - STROBE_CYCLES + 1, 3 by default and 2 in the tune bench
+     - 6 us by default, 4 us in the tune bench
+   * - STROBE high in all
+     - STROBE_CYCLES + 3, 5 by default and 4 in the tune bench
+     - 10 us by default, 8 us in the tune bench
+
+The comparator settles more slowly at a small target, so settle_cycles must follow ITGT. The table gives
+the settle at four targets. The decision bench and the comparator bench take their decisions with these
+settles, and the model's comparator is held inside the bounds of those decisions, so the weight rows hold
+only with them. For a target between two of these levels, use the settle of the lower level, which is
+the longer one. No bench takes decisions between the four levels. The tune rows, at 100 nA, use 9 clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ITGT
+     - settle_cycles
+     - Settle before STROBE
+   * - 3 nA
+     - 300
+     - 600 us
+   * - 10 nA
+     - 90
+     - 180 us
+   * - 100 nA
      - 9
      - 18 us
-   * - STROBE high before COMP is sampled (one clock and two of synchroniser)
-     - 3
-     - 6 us
+   * - 1 uA
+     - 5
+     - 10 us
 
 COMP is valid from the strobe's resolution until MODE leaves verify, and it is low whenever the comparator
-is disabled. The controller samples it on the edge on which it changes MODE, never later.
+is disabled. The synchroniser's first stage takes COMP STROBE_CYCLES + 1 clocks after STROBE rises, and
+the controller acts on it two clocks later, on the edge on which it lowers STROBE and changes MODE.
 
 The decision bench (``decisions``) checks the comparator in the whole column with this timing, against the
 bench sink with its pad: eight verify windows, each after a pulse, with an erased cell against 3 nA and
-10 nA and cells 5% either side of 10 nA and 2% either side of 100 nA and 1 uA. Its settle before STROBE is
-that of the comparator bench's table, 600 us at 3 nA, 180 us at 10 nA, 18 us at 100 nA and 10 us at
-1 uA. COMP must read right 1 us and 6 us after STROBE rises.
+10 nA and cells 5% either side of 10 nA and 2% either side of 100 nA and 1 uA. Its settles are those of
+the table above, and its strobe lasts 10 us, as in the delivered controller. COMP must read right 1 us
+and 6 us after STROBE rises, the second being where the delivered controller's synchroniser takes it.
 
 .. list-table::
    :header-rows: 1
@@ -287,6 +319,25 @@ that of the comparator bench's table, 600 us at 3 nA, 180 us at 10 nA, 18 us at 
      - out
      - Outcome and the count of tune/read cycles
 
+.. list-table::
+   :header-rows: 1
+
+   * - Controller parameter
+     - Default
+     - Function
+   * - MAX_CYCLES
+     - 100
+     - Tune/read cycles before the controller stops with FAIL
+   * - SETUP_CYCLES
+     - 2
+     - Clocks of levels before PULSE rises and after it falls
+   * - STROBE_CYCLES
+     - 2
+     - Sets how long STROBE stays high, STROBE_CYCLES + 3 clocks in all
+   * - TIMER_WIDTH
+     - 16
+     - Width of unit_cycles, precharge_cycles and settle_cycles
+
 The controller has a self-checking bench around the column model (``logic``), a reset test in Icarus
 (``reset``), and goes through the kit's stock OpenROAD flow on sky130hd (``flow``). Their figures are in
 the results table.
@@ -299,8 +350,15 @@ map: the gain of one cell against its input device at 500 nA, as a function of t
 tt, in the function bench of the whole sign-off run named in the results table (extracted array), S lies 10% above
 the current ratio at 10 nA, because the input device at 500 nA is itself in moderate inversion, and 11%
 below it at 1 uA, where the cell leaves weak inversion. S is measured at each corner by
-the benches that need it. A read current is the bit-line current of one cell with its own row at 500 nA
-and every other row off.
+the benches that need it. A read current is the bit-line current of one cell in verify (MODE 01), with
+its own row selected at 500 nA and every other row on VINH, which is the state in which the controller
+compares it with ITGT. In Read mode the bit-line bias lifts the clamped bit line, so the same cell carries
+slightly less current. The slope map itself is taken with the bit lines at the level that the clamp holds
+in Read mode.
+
+A weight holds the value it was tuned to at the temperature at which it was tuned. Because a cell's gain
+against its input device depends on its stored charge over n U_T, a weight tuned at one temperature moves
+at another.
 
 .. figure:: plots/slope_map.png
 
@@ -777,3 +835,9 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 8a82b7b, on 
      - met
 
 .. end of results
+
+The two function rows are taken without mismatch. Mismatch of the two bit-line biases and of the output
+mirror adds a fixed output offset, which tuning does not remove.
+
+The bandwidth is taken from the current that enters each input pin, so it holds for a source with no
+capacitance. Capacitance on an input pin lowers it.

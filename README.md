@@ -103,6 +103,12 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 8a82b7b, on 
 
 <!-- end of results -->
 
+The two function rows are taken without mismatch. Mismatch of the two bit-line biases and of the output
+mirror adds a fixed output offset, which tuning does not remove.
+
+The bandwidth is taken from the current that enters each input pin, so it holds for a source with no
+capacitance. Capacitance on an input pin lowers it.
+
 The column's benches simulate the drawn array as Magic extracts it (capacitance only, edge dummies left
 out), and the array passes DRC and LVS in its own configuration. In that run the tune rows come from the
 whole tune sequence of cell P2, from erased to 100 nA under the controller in d_cosim, at each corner: 75 to 96
