@@ -5,6 +5,7 @@ The plan of the column was reviewed before any design work by reviewers who had 
 worked concrete cases by hand and by small scripts. The table keeps each fault that they showed, the fix
 that the plan now carries, and the test or run of this project that covers it. A second reading of the
 plan added the cases C1 to C3, and the review of the first whole column added V1 to V4 and D1 to D4.
+The review of the corners and the drawn array added E1 to E6, and a reading of its changes F1 to F5.
 Where a test is a bench of the sign-off configuration, its name is the ``[[bench]]`` name in
 ``signoff/column.toml``.
 
@@ -181,7 +182,7 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
      - ``make test-controller`` (the earlier controller fails eight of its ten cases); ``cosim_demo``;
        row ``comparator_hold`` from the comparator bench, which reverses the cell current under a 10 us
        strobe; row ``comp_hold`` from the tune bench, which counts verify windows in which COMP changed
-       while STROBE was high (missed at ff_hot, listed in ``signoff/pending``); ``logic`` bench, whose
+       while STROBE was high (met at every corner since the buffered summing node); ``logic`` bench, whose
        harness clears COMP as MODE leaves verify, with the planted fault ``late_comp_sample`` that it
        catches
    * - D4
@@ -197,4 +198,75 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
        from the bit line.
      - Blocks tune_error
      - Regulated common-gate buffer to an internal node; drain-select stack off outside the pulse.
-     - ``decisions`` bench, every corner
+     - ``decisions`` bench, every corner. The loop margins and pin loads of the review's comparator
+       bench are not built (``comparator-loop-rows`` in ``signoff/pending``)
+   * - E2
+     - The column's DC solution is ill-conditioned: the staircase's operating point fails at three tt
+       samples, and most column speed points need gmin stepping.
+     - Linearity has no worst figure
+     - One DC solution by Newton from the default start, in every mode. Not built yet.
+     - Rows ``op_direct`` and ``linearity``, both open in ``signoff/pending``. The second-state bench and
+       the random weight sets are not built (``one-dc-solution``)
+   * - E3
+     - The half-selected cell's charge moves a few microvolts with every program cycle, not with the time
+       at the program level.
+     - Blocks disturb
+     - Find the transition by a per-cycle record and reorder or slow it. Not traced yet.
+     - Row ``disturb`` of the ``tune`` bench, met at every corner. The per-cycle record is not taken
+       (``disturb-cycle-record``)
+   * - E4
+     - BLCP reaches 2.04 V at ff_hot at the end of the first program pulse, above the 1.98 V of a 1.8 V
+       device.
+     - A 1.8 V device over its limit
+     - Repair by design of the isolation switch and the clamp's hold of its side. Not found yet.
+     - Row ``low_voltage_side`` of the ``tune`` bench, open in ``signoff/pending``
+   * - E5
+     - With the code growing linearly, 1 uA cannot be reached from erased within 100 cycles, and the tune
+       cycles dominate the run's CPU time.
+     - Blocks weights_1u and the CPU budget
+     - A code-to-width table that grows geometrically and an erase step near the program step. Not built
+       yet.
+     - Rows ``weights_1u`` and ``step_ratio``, open in ``signoff/pending``. The random tune target and the
+       CPU budget are open there as ``tune-range-rows`` and ``cpu-budget``
+   * - E6
+     - ``make test`` stopped with "No module named pytest" on a fresh machine.
+     - Set-up takes more than two commands
+     - ``make test``, ``make sim`` and ``make signoff`` install ``requirements.txt`` first when the Python
+       in use lacks it.
+     - ``make test`` in a fresh virtual environment first on PATH (design notes)
+   * - F1
+     - A plain common-gate buffer reflects a 20 pF pin onto the summing node and leaves the follower loop
+       with 13 degrees.
+     - The E1 repair would fail
+     - A regulated common gate, whose amplifier holds the pin.
+     - Built in ``circuits/preamp.spice``. Its loop margin from 3 nA to 1 uA at 1 pF and 20 pF is not
+       measured (``comparator-loop-rows``)
+   * - F2
+     - Each verify starts with the inverter output 0.4 V from its decision level, so a short settle flips
+       COMP a few percent above the target.
+     - Tune error
+     - Settles taken from decisions that start from the pulse state, 18 us at 100 nA.
+     - ``decisions`` bench, whose windows each follow a pulse, at 5% and 2% of ITGT. Decisions at 0.3%
+       and 1% are not built (``comparator-loop-rows``)
+   * - F3
+     - In verify the summing node sits between two high-impedance sources, so one solution cannot be
+       reached without a defined comparator state.
+     - op_direct
+     - Operating points with the comparator in a defined reset, checks with gmin and source stepping off.
+       Not built yet.
+     - Row ``op_direct``, open in ``signoff/pending``, and ``one-dc-solution``
+   * - F4
+     - The ITGT pin had no voltage range and would fall to about 0.3 V at 1 uA at sf_cold, below the bench
+       sink's 0.4 V.
+     - ITGT is not the target at 1 uA
+     - The buffer holds the pin. It sits at 0.36 V to 0.50 V by corner, not near the plan's 0.3 V, and
+       the datasheet gives that level.
+     - ``decisions`` bench, which prints the pin at every strobe and judges COMP against the sink's own
+       drain current. The comparator bench at 1 uA with the sink's error is not built
+       (``comparator-loop-rows``)
+   * - F5
+     - With the comparator disabled nothing fed the buffer, and the pin emptied between verifies.
+     - Tune error after a read
+     - The source follower carries ITGT into the buffer in every mode.
+     - ``decisions`` bench, whose first window follows 5 us of read and a pulse. The comparator bench started
+       in read is not built (``comparator-loop-rows``)
