@@ -65,8 +65,13 @@ flow:
 sim: packages all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# every configuration in signoff/, as CI runs them
 signoff: packages all
-	signoff run $(CONFIG)
+	@status=0; for config in signoff/*.toml; do \
+	  case "$$config" in *.limits.toml) continue ;; esac; \
+	  echo "-- signoff run $$config"; \
+	  signoff run "$$config" || status=$$?; \
+	done; exit $$status
 
 # extra benches that feed no row, at the typical corner
 review: all
