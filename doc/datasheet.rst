@@ -420,7 +420,7 @@ printed no figure, are listed with their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 2ff324a, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 700fa43, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -771,19 +771,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 2ff324a, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 0.9289
+     - 1.4
      - s
      - tt
-     - 0.9289
-     - 0.9289
+     - 1.4
+     - 1.4
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 23.19
+     - 29.01
      - s
      - tt
-     - 23.19
-     - 23.19
+     - 29.01
+     - 29.01
      - measured on the schematic (stretch)
    * - Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1)
      - at most 0.05

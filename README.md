@@ -46,7 +46,7 @@ their reasons, and `signoff` prints them as open.
 
 <!-- results: written by scripts/results.py -->
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 2ff324a, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 700fa43, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -92,8 +92,8 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 2ff324a, on 
 | Decisions that COMP does not keep for 10 us of STROBE when the cell current steps across the target just after the strobe (D3) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong decisions of the column's comparator against the bench sink's ITGT with its pad, after a pulse: an erased cell against 3 nA and 10 nA, cells 5% either side of 10 nA and 2% either side of 100 nA and 1 uA (E1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA | at least 0 | 0.2472 | V | sf_cold | 0.2472 | 0.444 | met on the schematic |
-| CPU seconds of one operating point of the whole column (R10) | no limit | 0.9289 | s | tt | 0.9289 | 0.9289 | measured on the schematic (stretch) |
-| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 23.19 | s | tt | 23.19 | 23.19 | measured on the schematic (stretch) |
+| CPU seconds of one operating point of the whole column (R10) | no limit | 1.4 | s | tt | 1.4 | 1.4 | measured on the schematic (stretch) |
+| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 29.01 | s | tt | 29.01 | 29.01 | measured on the schematic (stretch) |
 | Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1) | at most 0.05 | 0.003103 | V | tt | 0.002685 | 0.003103 | met on the schematic |
 | Spread of the input devices' stored charge before the input erase, as the bench sets it | at least 99, at most 101 | 100 | mV | tt | 100 | 100 | met on the schematic |
 | Spread of the input devices' stored charge after the input erase, under a tenth of the 0.25 V headroom margin at each end of the control-gate range (C1) | at most 20 | 20.826 | mV | ff_hot | 10.847 | 20.826 | missed on the schematic |
@@ -180,40 +180,40 @@ reruns of the planted faults are not counted.
 
 | Bench | Runs | Mean s | Longest s | Corners and samples |
 |---|---|---|---|---|
-| ac | 5 | 82 | 98 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| agreement | 5 | 16 | 19 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| anchor | 1 | 2 | 2 | tt |
-| clamp_loop | 5 | 2 | 3 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| column_speed | 5 | 18 | 35 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| comparator | 30 | 24 | 29 | ff_hot, ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| decisions | 5 | 265 | 290 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| drivers_levels | 2 | 11 | 12 | fs_cold, tt |
-| flow | 1 | 197 | 197 | tt |
-| function | 5 | 169 | 196 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| inhibit | 3 | 7 | 8 | ff_hot, fs_cold, sf_cold |
-| input_erase | 5 | 78 | 85 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| linearity | 25 | 125 | 174 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| logic | 1 | 6 | 6 | tt |
-| model | 10 | 384 | 453 | ff_hot, ff_hot_temp_85, fs_cold, fs_cold_temp_85, sf_cold, sf_cold_temp_85, ss_cold, ss_cold_temp_85, tt, tt_temp_85 |
-| noise | 10 | 45 | 53 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
-| null | 5 | 152 | 160 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| power | 1 | 30 | 30 | tt |
-| powerup | 2 | 6 | 7 | ff_hot, fs_cold |
+| ac | 5 | 105 | 132 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| agreement | 5 | 16 | 16 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| anchor | 1 | 3 | 3 | tt |
+| clamp_loop | 5 | 2 | 2 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| column_speed | 5 | 21 | 45 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| comparator | 30 | 25 | 35 | ff_hot, ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| decisions | 5 | 303 | 312 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| drivers_levels | 2 | 12 | 12 | fs_cold, tt |
+| flow | 1 | 193 | 193 | tt |
+| function | 5 | 195 | 212 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| inhibit | 3 | 7 | 10 | ff_hot, fs_cold, sf_cold |
+| input_erase | 5 | 92 | 104 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| linearity | 25 | 128 | 162 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| logic | 1 | 5 | 5 | tt |
+| model | 10 | 485 | 559 | ff_hot, ff_hot_temp_85, fs_cold, fs_cold_temp_85, sf_cold, sf_cold_temp_85, ss_cold, ss_cold_temp_85, tt, tt_temp_85 |
+| noise | 10 | 47 | 65 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
+| null | 5 | 180 | 208 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| power | 1 | 62 | 62 | tt |
+| powerup | 2 | 5 | 6 | ff_hot, fs_cold |
 | reset | 1 | 0 | 0 | tt |
 | shifter_contention | 1 | 1 | 1 | fs_cold |
-| startup | 5 | 44 | 54 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| steps | 5 | 93 | 106 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| tune | 5 | 954 | 1193 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| startup | 5 | 57 | 81 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| steps | 5 | 96 | 105 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| tune | 5 | 1111 | 1364 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 
-Added up, the runs took 296 minutes. That sum counts time spent waiting for a core as well, so it
+Added up, the runs took 341 minutes. That sum counts time spent waiting for a core as well, so it
 is an upper bound on their CPU time, which the whole sign-off must keep within 200 minutes.
 
 <!-- end of cpu -->
 
-The same run of `.ci/run`, build and tests included, took 59.3 minutes of wall time and 324.9 minutes of
-user CPU time on 8 cores, as its own `time` reported, over the plan's 200 minutes. The run of 12c556b,
-whose circuits and benches are the same, took 51.3 and 284.2 minutes, and the run of 8a82b7b 48.0 and
-268.3 minutes. The benches of more than a minute took 3% to 43% longer in the last run than in the run
-of 12c556b, and the stock flow 17% longer. Nothing that they simulate changed between the two, so the
-spread is most likely the machine's. The tune bench, the
-model bench and the linearity bench take most of the time, and the budget is open in `signoff/pending`.
+The same run of `.ci/run`, build and tests included, took 67.3 minutes of wall time and 372.5 minutes of
+user CPU time on 8 cores, as its own `time` reported, over the plan's 200 minutes. The runs of 2ff324a
+and 12c556b, whose circuits and benches are the same, took 59.3 and 324.9 minutes and 51.3 and 284.2
+minutes. Their figures agree except for the two CPU-cost rows, and the stock flow, which no change
+touched, also took longer from run to run, so the spread is most likely the machine's. The tune bench,
+the model bench and the linearity bench take most of the time, and the budget is open in
+`signoff/pending`.
