@@ -5,7 +5,7 @@ import math
 import random
 import sys
 
-from oketune import cosim, ngspice, parameters, weights
+from oketune import cosim, ngspice, parameters, tune, weights
 from oketune.model import CELLS, save, worst_error_pct
 
 TARGETS = {"10n": 10e-9, "1u": 1e-6, "3n": 3e-9}
@@ -35,17 +35,19 @@ try:
     figures = {}
     for name, target in TARGETS.items():
         worst, longest = 0.0, 0
+        unit = tune.unit_cycles_for(target)
         for sigmas in SIGMAS:
             model.sigmas = sigmas
             for cell in CELLS:
                 model.set_read(cell, starts[cell])
             label = f"tune_{name}_{'high' if sigmas > 0 else 'low'}"
-            results, after = cosim.tune(model, [(cell, target) for cell in CELLS], corner.folder / label)
+            results, after = cosim.tune(model, [(cell, target) for cell in CELLS], corner.folder / label, unit_cycles=unit)
             for result in results:
                 cell = tuple(result["cell"])
                 error = (after.read_current(cell) / target - 1) * 100
                 outcome = "DONE" if result["done"] else "FAIL"
-                print(f"  {label} {cell[0]}{cell[1]}: {outcome} after {result['cycles']} cycles, read error {error:+.3f}%")
+                print(f"  {label} {cell[0]}{cell[1]}: {outcome} after {result['cycles']} cycles of a {unit}-clock unit, "
+                      f"read error {error:+.3f}%")
                 longest = max(longest, result["cycles"])
             worst = max(worst, worst_error_pct([after.read_current(tuple(result["cell"])) for result in results], target))
         figures[name] = (worst, longest)
@@ -53,7 +55,8 @@ try:
     # Replay the controller's pulses on the model for the read current after each cycle
     model.sigmas = 0.0
     model.set_read(SEQUENCE_CELL, starts[SEQUENCE_CELL])
-    results, _ = cosim.tune(model, [(SEQUENCE_CELL, SEQUENCE_TARGET)], corner.folder / "tune_sequence")
+    results, _ = cosim.tune(model, [(SEQUENCE_CELL, SEQUENCE_TARGET)], corner.folder / "tune_sequence",
+                            unit_cycles=tune.unit_cycles_for(SEQUENCE_TARGET))
     model.set_read(SEQUENCE_CELL, starts[SEQUENCE_CELL])
     with open(corner.folder / "tune_sequence.csv", "w") as table:
         table.write("cycle,polarity,width_s,comp,read_a\n")

@@ -223,6 +223,15 @@ The final read is therefore at most one smallest program step above the target, 
 sets the final error. After 100 cycles without DONE the controller stops with FAIL. Start from an erased
 cell, one that reads between 0.3 nA and 1 nA, and run the input erase once before the first cell.
 
+Set the unit pulse by ITGT. Up to 100 nA, use unit_cycles 1. Above 100 nA, use 5. A unit's program step
+shrinks as the read current rises, to 0.07% to 0.19% of the read current at 1 uA at the five corners, so
+with a one-clock unit a cell needs more than 100 cycles from erased to 1 uA. The five-clock unit keeps
+that tune within 85 cycles at every corner and its smallest step below 1%. These figures come from the
+model bench of the sign-off run named in the results table. The tune rows at 100 nA are taken with one
+clock and the weight rows at 1 uA with five. At 85 C on the slow and skewed corners the model still leaves
+up to three of the sixteen cells at FAIL at 1 uA, and at ff_hot it leaves cells at FAIL at 30 nA and
+100 nA with the one-clock unit (Model records, Tuning across the weight range).
+
 The controller runs from a 2 us clock in the column's benches, and every interval below is a whole number
 of clocks. The inputs unit_cycles, precharge_cycles and settle_cycles can be set at run time. SETUP_CYCLES
 and STROBE_CYCLES are parameters, fixed when the controller is built. The OpenROAD flow builds it with
@@ -238,8 +247,8 @@ their defaults of 2, and the tune bench's d_cosim wrapper sets both to 1.
      - SETUP_CYCLES, a parameter, 2 by default and 1 in the tune bench
      - 4 us by default, 2 us in the tune bench
    * - PULSE width, unit_cycles per code step
-     - (code + 1) unit_cycles, with unit_cycles 1 in the tune bench
-     - 2 us at code 0
+     - (code + 1) unit_cycles, with unit_cycles 1 up to 100 nA and 5 above
+     - 2 us at code 0 up to 100 nA, 10 us above
    * - Levels held after PULSE falls
      - SETUP_CYCLES, a parameter, 2 by default and 1 in the tune bench
      - 4 us by default, 2 us in the tune bench

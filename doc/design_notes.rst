@@ -1467,16 +1467,44 @@ The first model bench at tt printed the model's dynamic range before any cell he
 with a KeyError after its block simulations had run. It now sets weight set S1 first, and a KeyError is
 reported as a failed bench like the other errors.
 
-weights_1u missed by the tuning sequence (open)
------------------------------------------------
+Cells short of 1 uA with a one-clock unit
+-----------------------------------------
 
-The model under the controller reaches 10 nA and 3 nA within 100 cycles at tt and ff_hot, but not 1 uA.
-The code grows by one unit a pulse, so the approach from an erased cell needs about N^2/2 units for N
-pulses, and at 1 uA, where the code-0 program step is smallest (0.099% at tt, 0.067% at ff_hot), more than
-100 pulses. At tt the cells stop at the limit within 4.3% of the target, at ff_hot up to 73% short. The
-erase step at 1 uA is also 10.8 to 11.5 times the program step, so a back-off there takes many finish
-pulses. This is the case that the code-to-width table of the tuning sequence repairs. It was not
-attempted in this work, and the row stays in ``signoff/pending``.
+In the sign-off run of 37a808e the model under the controller left cells short of 1 uA at the 100-cycle
+limit, 3.35% at tt, 3.51% at ss_cold and 78.0% at ff_hot. Before the repair of the comparator's summing
+node the model bench had met the row at ss_cold, with the offset at 3 sigma either side. The model records
+of the run of c795d66, from those earlier circuits, already left 10 cells at FAIL and 3.23% at ss_cold with
+the offset at its mean. The sequence at ss_cold was at the limit, so a small change in the program step
+could move the model bench's cells over it. The comparator repair changed the drain select of the program
+pulse, and the shift that it brought in the step was not measured here.
+
+The cause is the one-clock unit at 1 uA. A unit's program step falls as the read current rises, to 0.07%
+to 0.19% at 1 uA, and the code grows by one unit a pulse. At ss_cold the approach from erased took 78
+pulses and its last pulse, 78 units long, ended 5.8% above the target. The erase steps at 1 uA are 9 to 12
+times the program step, so the back-off's three pulses left the cell 4.2% below, which the finish's 0.15%
+code-0 pulses could not make up before the limit. Two repairs were tried on the saved models of a scratch
+run of the model bench, whose tunes repeat that bench's figures exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outcome
+   * - Code-to-width tables that grow geometrically (1.05 to 1.3 a step, alone, after 4 to 16 linear
+       steps, or times the linear code), tried in a Python copy of the controller's sequence over the
+       models
+     - Rejected. No table met 1 uA at every corner, and most cost cycles at 3 nA and 10 nA. A faster
+       growth shortens the approach, but its last pulse is longer, so the overshoot, the back-off and the
+       finish take back what the approach saved. The table 1.12^k still left 6 cells at FAIL at ss_cold
+       and 12 at ff_hot over the three offsets
+   * - A five-clock unit above 100 nA, under the controller in Icarus
+     - Built. The approach to 1 uA takes 29 to 53 pulses, and every tune ends with DONE within 85 cycles
+       at the five corners, with a worst read error of 0.30% at ff_hot to 0.99% at sf_cold. The one-clock
+       unit stays up to 100 nA, so the tune rows and the rows at 3 nA and 10 nA keep their conditions
+
+The unit is an input of the controller (unit_cycles), so the RTL, the flow and the layout did not change.
+The erase-to-program step ratio stays open, and at 85 C on the slow and skewed corners, outside the rows,
+up to three cells still stop with FAIL at 1 uA.
 
 Program pulses lose a microsecond on N5 at ss and 85 C
 ------------------------------------------------------
@@ -1595,7 +1623,7 @@ After the repair, in the sign-off run of commit 37a808e, the decision bench deci
 the five corners, with SENSE_IN within 0.4 mV peak to peak before every strobe. The tune bench at ff_hot
 ends with DONE after 96 cycles, 0.25% from the target, where it had ended 5.15% low, and COMP keeps every
 decision under STROBE at every corner. The approach alone takes 85 of those cycles at ff_hot, which leaves
-tune_cycles little room there (see the note on weights_1u). The model bench at ff_hot, with its comparator
+tune_cycles little room there. The model bench at ff_hot, with its comparator
 held inside the decision bench's bounds, gives weights_10n 0.34% and weights_3n_hot 0.69%. On the column
 before the repair the same model bench gave 5.63% and 87.8%, since its decisions put the comparator's
 threshold more than 5.63% below 10 nA and 87.8% below 3 nA.

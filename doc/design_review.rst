@@ -225,10 +225,11 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
      - With the code growing linearly, 1 uA cannot be reached from erased within 100 cycles, and the tune
        cycles dominate the run's CPU time.
      - Blocks weights_1u and the CPU budget
-     - A code-to-width table that grows geometrically and an erase step near the program step. Not built
-       yet.
-     - Rows ``weights_1u`` and ``step_ratio``, open in ``signoff/pending``. The random tune target and the
-       CPU budget are open there as ``tune-range-rows`` and ``cpu-budget``
+     - A five-clock unit pulse above 100 nA, built. A geometric code-to-width table was tried on the model
+       and left out, since its longer last pulse gave back the cycles it saved. The erase step stays far
+       above the program step.
+     - Row ``weights_1u`` of the ``model`` bench. ``step_ratio``, the random tune targets and the CPU
+       budget stay open in ``signoff/pending`` as ``step_ratio``, ``tune-range-rows`` and ``cpu-budget``
    * - E6
      - ``make test`` stopped with "No module named pytest" on a fresh machine.
      - Set-up takes more than two commands

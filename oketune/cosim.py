@@ -40,29 +40,30 @@ LATCH_DELAY_NS = 100
 RULES = ["reset_state", "unknown", "pulse_mode", "verify_only", "row_select", "column_select"]
 
 
-def parameters():
-    """Harness timing, the tune bench's own."""
-    return {"HALF_PERIOD": timing.CLOCK_HALF_PERIOD, "UNIT_CYCLES": timing.UNIT_CYCLES,
+def parameters(unit_cycles=timing.UNIT_CYCLES):
+    """Harness timing, the tune bench's own except for the unit pulse."""
+    return {"HALF_PERIOD": timing.CLOCK_HALF_PERIOD, "UNIT_CYCLES": unit_cycles,
             "PRECHARGE_CYCLES": timing.PRECHARGE_CYCLES, "SETTLE_CYCLES": timing.SETTLE_CYCLES,
             "SETUP_CYCLES": timing.SETUP_CYCLES, "STROBE_CYCLES": timing.STROBE_CYCLES}
 
 
-def cycle_clocks(code):
+def cycle_clocks(code, unit_cycles=timing.UNIT_CYCLES):
     """Clocks of one tune cycle at a code: setup, pulse, hold, precharge, settle, strobe, two waits, decide."""
-    return (2 * timing.SETUP_CYCLES + (code + 1) * timing.UNIT_CYCLES + timing.PRECHARGE_CYCLES
+    return (2 * timing.SETUP_CYCLES + (code + 1) * unit_cycles + timing.PRECHARGE_CYCLES
             + timing.SETTLE_CYCLES + timing.STROBE_CYCLES + 3)
 
 
-# A job that ends in neither DONE nor FAIL within twice the longest legal tune has hung
-CLOCK_LIMIT = 2 * MAX_CYCLES * cycle_clocks(MAX_CYCLES - 1)
+def clock_limit(unit_cycles=timing.UNIT_CYCLES):
+    """Clocks after which a job that ends in neither DONE nor FAIL has hung, twice the longest legal tune."""
+    return 2 * MAX_CYCLES * cycle_clocks(MAX_CYCLES - 1, unit_cycles)
 
 
-def tune(array, jobs, folder, log=print, controller=CONTROLLER):
+def tune(array, jobs, folder, log=print, controller=CONTROLLER, unit_cycles=timing.UNIT_CYCLES):
     """Tune each (cell, target) of jobs in turn under the controller; return the results and the array after.
 
-    Each result holds cell, target, cycles, done, fail, pulses as (polarity, width in seconds, COMP), the
-    final read where the array has read_current, the harness's rule counts over that job and the strobes
-    that followed no pulse. COMP is the level that the latch held at the end of its valid window, which is
+    unit_cycles is the controller's unit pulse in clocks. Each result holds cell, target, cycles, done, fail,
+    pulses as (polarity, width in seconds, COMP), the final read where the array has read_current, the
+    harness's rule counts over that job and the strobes that followed no pulse. COMP is the level that the latch held at the end of its valid window, which is
     the decision the controller must sample. Any build error, simulator crash, missing result or hung job
     raises RuntimeError.
     """
@@ -70,6 +71,8 @@ def tune(array, jobs, folder, log=print, controller=CONTROLLER):
     folder.mkdir(parents=True, exist_ok=True)
     if not jobs:
         raise ValueError("no jobs to tune")
+    if not (isinstance(unit_cycles, int) and unit_cycles >= 1):
+        raise ValueError(f"a unit pulse of {unit_cycles!r} clocks is not a whole number of at least one")
     entries = []
     for cell, target in jobs:
         if cell[0] not in ("p", "n") or int(cell[1]) not in range(8) or not float(target) > 0:
@@ -89,7 +92,7 @@ def tune(array, jobs, folder, log=print, controller=CONTROLLER):
     runner = get_runner("icarus")
     log(f"building the tune harness in {folder / 'build'}")
     try:
-        runner.build(sources=[Path(controller), HARNESS], hdl_toplevel=TOP, parameters=parameters(),
+        runner.build(sources=[Path(controller), HARNESS], hdl_toplevel=TOP, parameters=parameters(unit_cycles),
                      build_dir=folder / "build", always=True, log_file=folder / BUILD_LOG)
     except (RuntimeError, SystemExit, OSError) as error:
         raise RuntimeError(f"the tune harness did not build: {tail(folder / BUILD_LOG)}") from error
@@ -100,8 +103,8 @@ def tune(array, jobs, folder, log=print, controller=CONTROLLER):
     sys.path[:0] = [path for path in [str(ROOT)] + import_folders(pickled) if path not in sys.path]
     try:
         found = runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
-                            extra_env={"TUNE_FOLDER": str(folder)}, log_file=folder / SIMULATION_LOG,
-                            results_xml=str(folder / RESULTS_XML))
+                            extra_env={"TUNE_FOLDER": str(folder), "TUNE_UNIT_CYCLES": str(unit_cycles)},
+                            log_file=folder / SIMULATION_LOG, results_xml=str(folder / RESULTS_XML))
     except (RuntimeError, SystemExit, OSError) as error:
         raise RuntimeError(f"the simulation stopped: {tail(folder / SIMULATION_LOG)}") from error
     finally:
@@ -243,6 +246,7 @@ async def run_jobs(dut):
     jobs = json.loads((folder / JOBS).read_text())
     column = Column(dut, array)
     period = 2 * timing.CLOCK_HALF_PERIOD * 1000
+    clocks = clock_limit(int(os.environ["TUNE_UNIT_CYCLES"]))
     records = [record(job) for job in jobs]
 
     # Pulses and strobes before the first START count against the first job
@@ -270,9 +274,9 @@ async def run_jobs(dut):
         dut.start.value = 1
         await dut.clk.falling_edge
         dut.start.value = 0
-        limit = Timer(CLOCK_LIMIT * period, "ns")
+        limit = Timer(clocks * period, "ns")
         if await First(dut.done.rising_edge, dut.fail.rising_edge, limit) is limit:
-            error = f"tune {index + 1} of {kind}{row} reached neither DONE nor FAIL within {CLOCK_LIMIT} clocks"
+            error = f"tune {index + 1} of {kind}{row} reached neither DONE nor FAIL within {clocks} clocks"
         # A quarter clock lets the last strobe's window close
         await Timer(period // 4, "ns")
         entry["done"] = dut.done.value == 1

@@ -21,6 +21,20 @@ CLOCK_PERIOD = 2 * CLOCK_HALF_PERIOD * 1e-6
 UNIT_TIME = UNIT_CYCLES * CLOCK_PERIOD
 START = 30e-6
 
+# Unit pulse above 100 nA. A unit's program step falls as the read current rises, to 0.07% to 0.19% at
+# 1 uA, so a one-clock unit there needs more than 100 cycles from erased. Five clocks bring the approach
+# within the limit and leave the smallest step, which sets the final error, below 1%.
+LONG_UNIT_CYCLES = 5
+LONG_UNIT_ABOVE = 100e-9
+
+
+def unit_cycles_for(target):
+    """Unit pulse width in clocks for a tune to target amperes."""
+    if not (isinstance(target, (int, float)) and math.isfinite(target) and target > 0):
+        raise ValueError(f"no unit pulse for a target of {target!r} A")
+    return LONG_UNIT_CYCLES if target > LONG_UNIT_ABOVE else UNIT_CYCLES
+
+
 # Truncation error tolerance. ngspice drops trtol from 7 to 1 whenever a circuit holds XSPICE devices, so
 # it is set here. At 50, as in the linearity staircase, two cycles at tt took 40% fewer time points than
 # at 7, the neighbours' charge moved by less than 0.2 uV and the tuned cell's charge over two pulses by 3.5%.

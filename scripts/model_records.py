@@ -8,6 +8,7 @@ import tempfile
 from pathlib import Path
 
 from oketune import cosim
+from oketune.tune import unit_cycles_for
 from oketune.measures import MeasureError, derivative_deviation_pct
 from oketune.model import CELLS, load
 from oketune.weights import WEIGHT_SETS, row_of
@@ -20,6 +21,7 @@ STEP = 20e-9
 SPAN = 400e-9
 TUNE_TARGETS = (3e-9, 10e-9, 30e-9, 100e-9, 300e-9, 1e-6)
 ERASED = (0.3e-9, 1e-9)
+OFFSET_SIGMAS = (-3.0, 0.0, 3.0)
 
 
 def random_sets(count, seed=SEED):
@@ -55,18 +57,22 @@ def linearity(model, pairs):
     return worst
 
 
-def tunes(model, folder):
-    """Worst read error and longest tune of all sixteen cells at each target, comparator offset at 0 sigma."""
+def tunes(model, folder, targets=TUNE_TARGETS, sigmas=0.0):
+    """Worst read error, longest tune and failed cells of all sixteen at each target, with the unit pulse of
+    each target and the comparator's offset at sigmas."""
     generator = random.Random(SEED)
     starts = {cell: math.exp(generator.uniform(*map(math.log, ERASED))) for cell in CELLS}
+    model.sigmas = sigmas
     found = {}
-    for target in TUNE_TARGETS:
+    for target in targets:
         for cell in CELLS:
             model.set_read(cell, starts[cell])
-        results, after = cosim.tune(model, [(cell, target) for cell in CELLS], folder / f"tune_{target:g}", log=lambda *a, **k: None)
+        results, after = cosim.tune(model, [(cell, target) for cell in CELLS], folder / f"tune_{target:g}_{sigmas:+g}",
+                                    log=lambda *a, **k: None, unit_cycles=unit_cycles_for(target))
         errors = [abs(after.read_current(tuple(result["cell"])) / target - 1) * 100 for result in results]
         failed = sum(1 for result in results if not result["done"])
         found[target] = (max(errors), max(result["cycles"] for result in results), failed)
+    model.sigmas = 0.0
     return found
 
 
@@ -97,14 +103,28 @@ def main():
     lines += rst_table(table)
     lines += ["", "Tuning across the weight range", "------------------------------", "",
               "All sixteen cells are tuned by the controller over the model from erased starts of 0.3 nA to 1 nA, with",
-              "the comparator at its mean offset. Each entry gives the worst read error in percent, the longest tune in",
-              "cycles, and the count of cells that ended in FAIL.", ""]
+              "the comparator at its mean offset and the unit pulse of the datasheet's tuning procedure (one clock up to",
+              "100 nA, five above). Each entry gives the worst read error in percent, the longest tune in cycles, and the",
+              "count of cells that ended in FAIL.", ""]
     table = [["Target"] + list(models)]
     with tempfile.TemporaryDirectory() as scratch:
         records = {name: tunes(model, Path(scratch) / name) for name, model in models.items()}
     for target in TUNE_TARGETS:
         table.append([f"{target * 1e9:g} nA"] + [f"{records[name][target][0]:.2f}, {records[name][target][1]}, "
                                                  f"{records[name][target][2]}" for name in models])
+    lines += rst_table(table)
+    lines += ["", "Trims to 1 uA with the comparator's offset", "------------------------------------------", "",
+              "The same trims to 1 uA with the comparator's offset at its mean and at 3 sigma either side, from the",
+              "model's offset samples, in the same format.", ""]
+    table = [["Offset"] + list(models)]
+    with tempfile.TemporaryDirectory() as scratch:
+        spread = {sigmas: {name: tunes(model, Path(scratch) / name, (1e-6,), sigmas)[1e-6] for name, model in models.items()}
+                  for sigmas in OFFSET_SIGMAS}
+    for sigmas in OFFSET_SIGMAS:
+        label = "mean" if sigmas == 0 else f"mean {sigmas:+g} sigma"
+        table.append([label] + [f"{spread[sigmas][name][0]:.2f}, {spread[sigmas][name][1]}, {spread[sigmas][name][2]}"
+                                for name in models])
+        print(f"1 uA trims at {label} done", flush=True)
     lines += rst_table(table)
     lines += ["", "Output noise", "------------", "",
               "The model's output noise density is white plus flicker, fitted to the .noise of weight set S1. The table",

@@ -44,6 +44,26 @@ def test_known_tune_cycles_widths_and_decisions(tmp_path):
     assert all(count == 0 for count in result["rules"].values())
 
 
+def test_five_clock_unit_known_widths(tmp_path):
+    # 4098.5 steps below the target, so 40 approach pulses of 5 to 200 units (4100) end 1.5 steps above it.
+    # One 5-unit erase leaves it 3.5 below, and one 5-unit finish pulse 1.5 above: 42 cycles.
+    array = StandInColumn()
+    array.set_read(("p", 4), TARGET * math.exp(STEP * (1.5 - 4100)))
+    results, _ = cosim.tune(array, [(("p", 4), TARGET)], tmp_path, log=lambda line: None, unit_cycles=5)
+    result = results[0]
+    assert result["done"] and result["cycles"] == 42
+    widths = [round(width / 2e-6) for _, width, _ in result["pulses"]]
+    assert widths == [5 * k for k in range(1, 41)] + [5, 5]
+    assert [polarity for polarity, _, _ in result["pulses"]] == ["program"] * 40 + ["erase", "program"]
+    assert result["final_read"] == pytest.approx(TARGET * math.exp(1.5 * STEP), rel=1e-9)
+
+
+@pytest.mark.parametrize("unit", [0, -1, 2.5, "5"])
+def test_unit_pulse_that_is_no_whole_count_of_clocks_fails(tmp_path, unit):
+    with pytest.raises(ValueError):
+        cosim.tune(StandInColumn(), [(("p", 0), TARGET)], tmp_path, log=lambda line: None, unit_cycles=unit)
+
+
 def test_two_jobs_in_turn_each_from_its_own_start(tmp_path):
     array = StandInColumn()
     jobs = [(("p", 2), 1e-6), (("n", 0), 20e-9)]
@@ -103,8 +123,11 @@ def test_timing_comes_from_the_tune_bench():
     assert cosim.parameters() == {"HALF_PERIOD": tune.CLOCK_HALF_PERIOD, "UNIT_CYCLES": tune.UNIT_CYCLES,
                                   "PRECHARGE_CYCLES": tune.PRECHARGE_CYCLES, "SETTLE_CYCLES": tune.SETTLE_CYCLES,
                                   "SETUP_CYCLES": tune.SETUP_CYCLES, "STROBE_CYCLES": tune.STROBE_CYCLES}
-    # 1 + 1 + 1 + 1 + 9 + 1 + 3 clocks around a one-unit pulse
+    assert cosim.parameters(5)["UNIT_CYCLES"] == 5
+    # 1 + 1 + 1 + 1 + 9 + 1 + 3 clocks around a one-unit pulse, and four more for a five-clock unit
     assert cosim.cycle_clocks(0) == 17
+    assert cosim.cycle_clocks(0, 5) == 21
+    assert cosim.clock_limit(5) == 2 * cosim.MAX_CYCLES * (16 + 100 * 5)
 
 
 def test_late_comp_sample_fault_reads_low_and_fails(tmp_path):

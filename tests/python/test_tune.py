@@ -141,3 +141,16 @@ def test_sequence_garbled_input_fails():
 def test_missing_sequence_file_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         tune.read_sequence(tmp_path / "sequence.txt")
+
+
+def test_unit_pulse_by_target():
+    assert tune.unit_cycles_for(3e-9) == 1
+    assert tune.unit_cycles_for(100e-9) == 1
+    assert tune.unit_cycles_for(101e-9) == 5
+    assert tune.unit_cycles_for(1e-6) == 5
+
+
+@pytest.mark.parametrize("target", [0.0, -1e-6, math.nan, math.inf, "1e-6", None])
+def test_unit_pulse_of_a_garbled_target_fails(target):
+    with pytest.raises(ValueError):
+        tune.unit_cycles_for(target)

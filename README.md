@@ -116,10 +116,10 @@ cycles, a final read error of 0.10% to 0.87% and a disturb of 0.08% to 0.11%, wi
 every strobe. The comparator takes ITGT through a regulated common-gate buffer onto an internal summing
 node, and the decision bench, eight verify windows of the whole column against the bench sink with its
 pad, decides every window right at every corner. The model under the controller, with its comparator held
-inside the bounds that those decisions set, trims all sixteen cells to 10 nA within 0.33% to 0.43%, and to
-3 nA at 85 C within 0.50% to 0.69%. It agrees with the transistor column within 0.33% to 0.64% of full
-scale, but it leaves cells short of 1 uA at the 100-cycle limit at three corners. That row, the
-erase-to-program step ratio, the 1.8 V side of the read path at ff_hot, three linearity samples at tt
+inside the bounds that those decisions set, trims all sixteen cells to 10 nA within 0.33% to 0.43%, to
+1 uA within 0.30% to 0.99%, with a five-clock unit pulse above 100 nA, and to 3 nA at 85 C within 0.50% to
+0.69%. It agrees with the transistor column within 0.33% to 0.64% of full scale. The erase-to-program step
+ratio, the 1.8 V side of the read path at ff_hot, three linearity samples at tt
 whose operating point does not converge, the operating points that need gmin stepping, and the input-erase
 spread at ff_hot are open in `signoff/pending` with their figures and the design notes' findings.
 
