@@ -228,9 +228,9 @@ shrinks as the read current rises, to 0.07% to 0.19% of the read current at 1 uA
 with a one-clock unit a cell needs more than 100 cycles from erased to 1 uA. The five-clock unit keeps
 that tune within 85 cycles at every corner and its smallest step below 1%. These figures come from the
 model bench of the sign-off run named in the results table. The tune rows at 100 nA are taken with one
-clock and the weight rows at 1 uA with five. At 85 C on the slow and skewed corners the model still leaves
-up to three of the sixteen cells at FAIL at 1 uA, and at ff_hot it leaves cells at FAIL at 30 nA and
-100 nA with the one-clock unit (Model records, Tuning across the weight range).
+clock and the weight rows at 1 uA with five. Outside the rows, at 85 C on the tt, ss and fs processes, the
+model still leaves up to three of the sixteen cells at FAIL at 1 uA. With the one-clock unit it leaves
+cells at FAIL at 30 nA and 100 nA at ff_hot and at 85 C (Model records, Tuning across the weight range).
 
 The controller runs from a 2 us clock in the column's benches, and every interval below is a whole number
 of clocks. The inputs unit_cycles, precharge_cycles and settle_cycles can be set at run time. SETUP_CYCLES
@@ -429,7 +429,7 @@ printed no figure, are listed with their reasons in ``signoff/pending``.
 
 .. results: written by scripts/results.py
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 700fa43, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 31d4753, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -484,20 +484,20 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 700fa43, on 
      - met on the schematic
    * - Worst error of all 16 weights trimmed to 1 uA (model under the controller)
      - at most 2
-     - 78.003
+     - 0.99426
      - %
-     - ff_hot
-     - 0.49502
-     - 78.003
-     - missed on the schematic
+     - sf_cold
+     - 0.30449
+     - 0.99426
+     - met on the schematic
    * - Stretch: all 16 weights within 1% at 1 uA (model)
      - at most 1
-     - 78.003
+     - 0.99426
      - %
-     - ff_hot
-     - 0.49502
-     - 78.003
-     - missed on the schematic (stretch)
+     - sf_cold
+     - 0.30449
+     - 0.99426
+     - met on the schematic (stretch)
    * - Stretch: all 16 weights within 5% at 3 nA and 85 C (model)
      - at most 5
      - 0.69181
@@ -780,19 +780,19 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 700fa43, on 
      - met on the schematic
    * - CPU seconds of one operating point of the whole column (R10)
      - no limit
-     - 1.4
+     - 2.914
      - s
      - tt
-     - 1.4
-     - 1.4
+     - 2.914
+     - 2.914
      - measured on the schematic (stretch)
    * - CPU seconds of a 40 us transient of the whole column (R10)
      - no limit
-     - 29.01
+     - 45.27
      - s
      - tt
-     - 29.01
-     - 29.01
+     - 45.27
+     - 45.27
      - measured on the schematic (stretch)
    * - Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1)
      - at most 0.05

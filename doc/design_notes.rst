@@ -1479,11 +1479,13 @@ could move the model bench's cells over it. The comparator repair changed the dr
 pulse, and the shift that it brought in the step was not measured here.
 
 The cause is the one-clock unit at 1 uA. A unit's program step falls as the read current rises, to 0.07%
-to 0.19% at 1 uA, and the code grows by one unit a pulse. At ss_cold the approach from erased took 78
-pulses and its last pulse, 78 units long, ended 5.8% above the target. The erase steps at 1 uA are 9 to 12
-times the program step, so the back-off's three pulses left the cell 4.2% below, which the finish's 0.15%
-code-0 pulses could not make up before the limit. Two repairs were tried on the saved models of a scratch
-run of the model bench, whose tunes repeat that bench's figures exactly.
+to 0.19% at 1 uA, and the code grows by one unit a pulse. At ss_cold the approach of cell P0 from erased
+took 78 pulses and its last pulse, 78 units long, ended 5.8% above the target. The erase steps at 1 uA are
+9 to 12 times the program step, so the back-off's three pulses left the cell 4.2% below, which the
+finish's 0.15% code-0 pulses could not make up before the limit. On the saved models of a scratch run of the model
+bench, whose tunes repeat that bench's figures exactly, the one-clock unit left 10 of the 16 cells at
+FAIL at ss_cold with the comparator's offset at its mean and at 3 sigma either side, the worst 3.51%
+short. Two repairs were tried on the same models.
 
 .. list-table::
    :header-rows: 1
@@ -1503,7 +1505,7 @@ run of the model bench, whose tunes repeat that bench's figures exactly.
        unit stays up to 100 nA, so the tune rows and the rows at 3 nA and 10 nA keep their conditions
 
 The unit is an input of the controller (unit_cycles), so the RTL, the flow and the layout did not change.
-The erase-to-program step ratio stays open, and at 85 C on the slow and skewed corners, outside the rows,
+The erase-to-program step ratio stays open, and at 85 C on the tt, ss and fs processes, outside the rows,
 up to three cells still stop with FAIL at 1 uA.
 
 Program pulses lose a microsecond on N5 at ss and 85 C

@@ -172,7 +172,8 @@ Where a test is a bench of the sign-off configuration, its name is the ``[[bench
      - CPU table in the README from the landing's sign-off run; the run of 26bfddc took 263.6 minutes,
        and the run of d7f11e6, with the model and the flow, 603.0 minutes on a machine about twice as
        slow, both over the ceiling (design notes, "Sign-off over its CPU budget"). The run of 700fa43
-       took 372.5 minutes on 8 cores, still over it (``cpu-budget`` in ``signoff/pending``)
+       took 372.5 minutes on 8 cores, and the run of 31d4753 754.5 minutes on the same machine running
+       slower, still over it (``cpu-budget`` in ``signoff/pending``)
    * - D3
      - A controller that samples COMP after STROBE falls reads the reset latch low after every verify, and
        a model that holds COMP would let the logic bench pass it.

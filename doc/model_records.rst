@@ -2,7 +2,7 @@ Model records
 =============
 
 This file is written by scripts/model_records.py (`make model-records`) from the column model that each
-model bench of the whole sign-off run of .ci/run on commit c795d66 (transistor netlists with the extracted array) saved. Every figure here comes from the model, not from a
+model bench of the whole sign-off run of .ci/run on commit 31d4753 (transistor netlists with the extracted array) saved. Every figure here comes from the model, not from a
 transistor simulation.
 
 Transfer derivative
@@ -23,6 +23,7 @@ percent.
      - sf_cold
      - sf_cold_temp_85
      - ss_cold
+     - ss_cold_temp_85
      - tt
      - tt_temp_85
    * - S1
@@ -33,6 +34,7 @@ percent.
      - 0.883
      - 0.625
      - 0.820
+     - 0.623
      - 0.695
      - 0.626
    * - S2
@@ -43,6 +45,7 @@ percent.
      - 0.883
      - 0.625
      - 0.820
+     - 0.623
      - 0.695
      - 0.626
    * - S3
@@ -53,6 +56,7 @@ percent.
      - 0.883
      - 0.625
      - 0.820
+     - 0.623
      - 0.695
      - 0.626
    * - S4
@@ -63,6 +67,7 @@ percent.
      - 0.248
      - 0.095
      - 0.264
+     - 0.100
      - 0.151
      - 0.089
    * - R1
@@ -73,6 +78,7 @@ percent.
      - 0.630
      - 0.469
      - 0.575
+     - 0.465
      - 0.509
      - 0.471
    * - R2
@@ -83,6 +89,7 @@ percent.
      - 0.328
      - 0.285
      - 0.281
+     - 0.280
      - 0.288
      - 0.289
    * - R3
@@ -93,6 +100,7 @@ percent.
      - 0.295
      - 0.133
      - 0.308
+     - 0.138
      - 0.192
      - 0.127
    * - R4
@@ -103,6 +111,7 @@ percent.
      - 0.859
      - 0.610
      - 0.795
+     - 0.607
      - 0.677
      - 0.611
    * - R5
@@ -113,6 +122,7 @@ percent.
      - 0.728
      - 0.524
      - 0.665
+     - 0.520
      - 0.575
      - 0.526
    * - R6
@@ -123,6 +133,7 @@ percent.
      - 0.634
      - 0.468
      - 0.575
+     - 0.465
      - 0.508
      - 0.471
    * - R7
@@ -133,6 +144,7 @@ percent.
      - 0.770
      - 0.549
      - 0.706
+     - 0.546
      - 0.606
      - 0.551
    * - R8
@@ -143,6 +155,7 @@ percent.
      - 0.522
      - 0.402
      - 0.467
+     - 0.398
      - 0.428
      - 0.405
 
@@ -150,8 +163,9 @@ Tuning across the weight range
 ------------------------------
 
 All sixteen cells are tuned by the controller over the model from erased starts of 0.3 nA to 1 nA, with
-the comparator at its mean offset. Each entry gives the worst read error in percent, the longest tune in
-cycles, and the count of cells that ended in FAIL.
+the comparator at its mean offset and the unit pulse of the datasheet's tuning procedure (one clock up to
+100 nA, five above). Each entry gives the worst read error in percent, the longest tune in cycles, and the
+count of cells that ended in FAIL.
 
 .. list-table::
    :header-rows: 1
@@ -164,68 +178,129 @@ cycles, and the count of cells that ended in FAIL.
      - sf_cold
      - sf_cold_temp_85
      - ss_cold
+     - ss_cold_temp_85
      - tt
      - tt_temp_85
    * - 3 nA
-     - 0.44, 72, 0
-     - 0.44, 72, 0
-     - 0.45, 48, 0
-     - 0.29, 80, 0
-     - 0.47, 48, 0
-     - 0.28, 72, 0
-     - 0.39, 56, 0
-     - 0.35, 59, 0
-     - 0.34, 69, 0
+     - 0.67, 70, 0
+     - 0.67, 70, 0
+     - 0.49, 50, 0
+     - 0.49, 79, 0
+     - 0.52, 45, 0
+     - 0.46, 78, 0
+     - 0.46, 59, 0
+     - 0.46, 84, 0
+     - 0.45, 58, 0
+     - 0.53, 77, 0
    * - 10 nA
-     - 0.22, 88, 0
-     - 0.22, 88, 0
-     - 0.31, 66, 0
-     - 0.19, 97, 0
-     - 0.36, 64, 0
-     - 0.17, 81, 0
-     - 0.29, 64, 0
-     - 0.28, 74, 0
-     - 0.19, 88, 0
+     - 0.32, 83, 0
+     - 0.32, 83, 0
+     - 0.30, 66, 0
+     - 0.24, 97, 0
+     - 0.37, 63, 0
+     - 0.23, 90, 0
+     - 0.30, 68, 0
+     - 0.23, 100, 1
+     - 0.31, 80, 0
+     - 0.27, 96, 0
    * - 30 nA
-     - 0.19, 97, 0
-     - 0.19, 97, 0
-     - 0.20, 74, 0
-     - 0.25, 100, 2
-     - 0.24, 75, 0
-     - 0.88, 100, 3
-     - 0.17, 86, 0
-     - 0.20, 88, 0
-     - 0.92, 100, 2
+     - 0.26, 100, 1
+     - 0.26, 100, 1
+     - 0.19, 71, 0
+     - 1.21, 100, 7
+     - 0.24, 74, 0
+     - 0.47, 100, 2
+     - 0.15, 80, 0
+     - 1.90, 100, 10
+     - 0.22, 90, 0
+     - 0.23, 100, 2
    * - 100 nA
-     - 1.82, 100, 8
-     - 1.82, 100, 8
-     - 0.12, 82, 0
-     - 8.41, 100, 15
-     - 0.16, 82, 0
-     - 2.79, 100, 6
-     - 0.11, 92, 0
-     - 1.01, 100, 1
-     - 2.77, 100, 15
+     - 1.98, 100, 10
+     - 1.98, 100, 10
+     - 0.13, 82, 0
+     - 21.70, 100, 16
+     - 0.12, 76, 0
+     - 3.14, 100, 11
+     - 0.16, 87, 0
+     - 24.77, 100, 16
+     - 0.64, 100, 1
+     - 1.94, 100, 11
    * - 300 nA
-     - 10.53, 100, 16
-     - 10.53, 100, 16
-     - 0.93, 100, 1
-     - 64.52, 100, 16
-     - 0.16, 93, 0
-     - 10.14, 100, 15
-     - 2.19, 100, 1
-     - 2.66, 100, 7
-     - 39.62, 100, 16
+     - 0.46, 68, 0
+     - 0.46, 68, 0
+     - 0.97, 46, 0
+     - 0.33, 92, 0
+     - 1.07, 45, 0
+     - 0.46, 74, 0
+     - 0.97, 52, 0
+     - 0.33, 90, 0
+     - 0.67, 52, 0
+     - 0.45, 64, 0
    * - 1000 nA
-     - 73.16, 100, 16
-     - 73.16, 100, 16
-     - 2.55, 100, 7
-     - 89.36, 100, 16
-     - 1.15, 100, 1
-     - 73.04, 100, 16
-     - 3.23, 100, 10
-     - 4.33, 100, 12
-     - 81.89, 100, 16
+     - 0.30, 85, 0
+     - 0.30, 85, 0
+     - 0.86, 56, 0
+     - 0.74, 100, 3
+     - 0.99, 51, 0
+     - 0.25, 98, 0
+     - 0.84, 65, 0
+     - 1.17, 100, 2
+     - 0.52, 71, 0
+     - 0.30, 100, 1
+
+Trims to 1 uA with the comparator's offset
+------------------------------------------
+
+The same trims to 1 uA with the comparator's offset at its mean and at 3 sigma either side, from the
+model's offset samples, in the same format.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - ff_hot
+     - ff_hot_temp_85
+     - fs_cold
+     - fs_cold_temp_85
+     - sf_cold
+     - sf_cold_temp_85
+     - ss_cold
+     - ss_cold_temp_85
+     - tt
+     - tt_temp_85
+   * - mean -3 sigma
+     - 0.30, 85, 0
+     - 0.30, 85, 0
+     - 0.86, 56, 0
+     - 0.74, 100, 3
+     - 0.99, 51, 0
+     - 0.25, 98, 0
+     - 0.84, 65, 0
+     - 1.17, 100, 2
+     - 0.52, 71, 0
+     - 0.27, 100, 1
+   * - mean
+     - 0.30, 85, 0
+     - 0.30, 85, 0
+     - 0.86, 56, 0
+     - 0.74, 100, 3
+     - 0.99, 51, 0
+     - 0.25, 98, 0
+     - 0.84, 65, 0
+     - 1.17, 100, 2
+     - 0.52, 71, 0
+     - 0.30, 100, 1
+   * - mean +3 sigma
+     - 0.30, 85, 0
+     - 0.30, 85, 0
+     - 0.86, 56, 0
+     - 0.74, 100, 3
+     - 0.99, 51, 0
+     - 0.25, 98, 0
+     - 0.88, 65, 0
+     - 1.17, 100, 2
+     - 0.52, 71, 0
+     - 0.30, 100, 1
 
 Output noise
 ------------
@@ -244,6 +319,7 @@ integrates it over wider bands than the dynamic range takes, all below the slowe
      - sf_cold
      - sf_cold_temp_85
      - ss_cold
+     - ss_cold_temp_85
      - tt
      - tt_temp_85
    * - 1 Hz to 1000 Hz
@@ -254,6 +330,7 @@ integrates it over wider bands than the dynamic range takes, all below the slowe
      - 1.365 nA
      - 1.215 nA
      - 1.416 nA
+     - 1.242 nA
      - 1.325 nA
      - 1.262 nA
    * - 10 Hz to 100000 Hz
@@ -264,6 +341,7 @@ integrates it over wider bands than the dynamic range takes, all below the slowe
      - 2.070 nA
      - 1.964 nA
      - 2.128 nA
+     - 1.995 nA
      - 2.061 nA
      - 2.015 nA
    * - 1 Hz to 1e+06 Hz
@@ -274,5 +352,6 @@ integrates it over wider bands than the dynamic range takes, all below the slowe
      - 4.681 nA
      - 4.695 nA
      - 4.773 nA
+     - 4.747 nA
      - 4.775 nA
      - 4.772 nA

@@ -46,7 +46,7 @@ their reasons, and `signoff` prints them as open.
 
 <!-- results: written by scripts/results.py -->
 
-From the whole sign-off run of `.ci/run` in a fresh clone of commit 700fa43, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
+From the whole sign-off run of `.ci/run` in a fresh clone of commit 31d4753, on 8 cores of this machine, which ended SIGNOFF OPEN for the column and SIGNOFF PASS for the drawn array. The column's figures are from transistor netlists in which the array is the extracted layout and every other block its schematic. The weight rows are from the column model, whose parameters come from block simulations of those netlists at the same corner, and the controller's rows from Icarus and the stock OpenROAD flow. The last row is from the array's own configuration, on the extracted layout. Worst is the worst value over the corners and samples that the row names.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -55,8 +55,8 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 700fa43, on 
 | Final read error of the tuned cell against 100 nA | at most 2 | 0.87449 | % | sf_cold | 0.10041 | 0.87449 | met on the schematic |
 | Largest read-current change of any other cell during that tuning sequence | at most 0.5 | 0.11433 | % | ff_hot | 0.079232 | 0.11433 | met on the schematic |
 | Worst error of all 16 weights trimmed to 10 nA (model under the controller) | at most 5 | 0.42626 | % | sf_cold | 0.32851 | 0.42626 | met on the schematic |
-| Worst error of all 16 weights trimmed to 1 uA (model under the controller) | at most 2 | 78.003 | % | ff_hot | 0.49502 | 78.003 | missed on the schematic |
-| Stretch: all 16 weights within 1% at 1 uA (model) | at most 1 | 78.003 | % | ff_hot | 0.49502 | 78.003 | missed on the schematic (stretch) |
+| Worst error of all 16 weights trimmed to 1 uA (model under the controller) | at most 2 | 0.99426 | % | sf_cold | 0.30449 | 0.99426 | met on the schematic |
+| Stretch: all 16 weights within 1% at 1 uA (model) | at most 1 | 0.99426 | % | sf_cold | 0.30449 | 0.99426 | met on the schematic (stretch) |
 | Stretch: all 16 weights within 5% at 3 nA and 85 C (model) | at most 5 | 0.69181 | % | ff_hot temp=85 | 0.50034 | 0.69181 | met on the schematic (stretch) |
 | Full-scale sine at maximum weights over output noise from 10 Hz to 100 kHz (.noise) | at least 50 | 58.85 | dB | ff_hot temp=-40 | 58.85 | 60 | met on the schematic |
 | Small-signal -3 dB bandwidth with every input at 500 nA, worst weight set (extracted array) | at least 300000 | 6.7758e+06 | Hz | ff_hot | 6.7758e+06 | 9.4705e+06 | met on the schematic |
@@ -92,8 +92,8 @@ From the whole sign-off run of `.ci/run` in a fresh clone of commit 700fa43, on 
 | Decisions that COMP does not keep for 10 us of STROBE when the cell current steps across the target just after the strobe (D3) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong decisions of the column's comparator against the bench sink's ITGT with its pad, after a pulse: an erased cell against 3 nA and 10 nA, cells 5% either side of 10 nA and 2% either side of 100 nA and 1 uA (E1) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Smallest margin of the control-gate lines and input pins in read to 0.4 V and VDD - 0.25 V, input halves 300 nA to 700 nA | at least 0 | 0.2472 | V | sf_cold | 0.2472 | 0.444 | met on the schematic |
-| CPU seconds of one operating point of the whole column (R10) | no limit | 1.4 | s | tt | 1.4 | 1.4 | measured on the schematic (stretch) |
-| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 29.01 | s | tt | 29.01 | 29.01 | measured on the schematic (stretch) |
+| CPU seconds of one operating point of the whole column (R10) | no limit | 2.914 | s | tt | 2.914 | 2.914 | measured on the schematic (stretch) |
+| CPU seconds of a 40 us transient of the whole column (R10) | no limit | 45.27 | s | tt | 45.27 | 45.27 | measured on the schematic (stretch) |
 | Largest error of a line's level in an input-erase pulse: control gate on VSS, tunnel lines on VINH, bit lines and input drain on VS, VS on VDD, TUNI on VTUN_SEL (C1) | at most 0.05 | 0.003103 | V | tt | 0.002685 | 0.003103 | met on the schematic |
 | Spread of the input devices' stored charge before the input erase, as the bench sets it | at least 99, at most 101 | 100 | mV | tt | 100 | 100 | met on the schematic |
 | Spread of the input devices' stored charge after the input erase, under a tenth of the 0.25 V headroom margin at each end of the control-gate range (C1) | at most 20 | 20.826 | mV | ff_hot | 10.847 | 20.826 | missed on the schematic |
@@ -180,40 +180,40 @@ reruns of the planted faults are not counted.
 
 | Bench | Runs | Mean s | Longest s | Corners and samples |
 |---|---|---|---|---|
-| ac | 5 | 105 | 132 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| agreement | 5 | 16 | 16 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| ac | 5 | 202 | 234 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| agreement | 5 | 31 | 33 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 | anchor | 1 | 3 | 3 | tt |
-| clamp_loop | 5 | 2 | 2 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| column_speed | 5 | 21 | 45 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| comparator | 30 | 25 | 35 | ff_hot, ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| decisions | 5 | 303 | 312 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| drivers_levels | 2 | 12 | 12 | fs_cold, tt |
-| flow | 1 | 193 | 193 | tt |
-| function | 5 | 195 | 212 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| inhibit | 3 | 7 | 10 | ff_hot, fs_cold, sf_cold |
-| input_erase | 5 | 92 | 104 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| linearity | 25 | 128 | 162 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
-| logic | 1 | 5 | 5 | tt |
-| model | 10 | 485 | 559 | ff_hot, ff_hot_temp_85, fs_cold, fs_cold_temp_85, sf_cold, sf_cold_temp_85, ss_cold, ss_cold_temp_85, tt, tt_temp_85 |
-| noise | 10 | 47 | 65 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
-| null | 5 | 180 | 208 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| power | 1 | 62 | 62 | tt |
-| powerup | 2 | 5 | 6 | ff_hot, fs_cold |
-| reset | 1 | 0 | 0 | tt |
+| clamp_loop | 5 | 4 | 6 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| column_speed | 5 | 39 | 78 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| comparator | 30 | 33 | 55 | ff_hot, ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| decisions | 5 | 535 | 608 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| drivers_levels | 2 | 35 | 45 | fs_cold, tt |
+| flow | 1 | 270 | 270 | tt |
+| function | 5 | 383 | 439 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| inhibit | 3 | 11 | 13 | ff_hot, fs_cold, sf_cold |
+| input_erase | 5 | 140 | 147 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| linearity | 25 | 325 | 397 | ff_hot_sample_1, ff_hot_sample_2, ff_hot_sample_3, ff_hot_sample_4, ff_hot_sample_5, fs_cold_sample_1, fs_cold_sample_2, fs_cold_sample_3, fs_cold_sample_4, fs_cold_sample_5, sf_cold_sample_1, sf_cold_sample_2, sf_cold_sample_3, sf_cold_sample_4, sf_cold_sample_5, ss_cold_sample_1, ss_cold_sample_2, ss_cold_sample_3, ss_cold_sample_4, ss_cold_sample_5, tt_sample_1, tt_sample_2, tt_sample_3, tt_sample_4, tt_sample_5 |
+| logic | 1 | 14 | 14 | tt |
+| model | 10 | 928 | 1088 | ff_hot, ff_hot_temp_85, fs_cold, fs_cold_temp_85, sf_cold, sf_cold_temp_85, ss_cold, ss_cold_temp_85, tt, tt_temp_85 |
+| noise | 10 | 94 | 135 | ff_hot_temp_-40, ff_hot_temp_85, fs_cold_temp_-40, fs_cold_temp_85, sf_cold_temp_-40, sf_cold_temp_85, ss_cold_temp_-40, ss_cold_temp_85, tt_temp_-40, tt_temp_85 |
+| null | 5 | 332 | 363 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| power | 1 | 104 | 104 | tt |
+| powerup | 2 | 8 | 8 | ff_hot, fs_cold |
+| reset | 1 | 1 | 1 | tt |
 | shifter_contention | 1 | 1 | 1 | fs_cold |
-| startup | 5 | 57 | 81 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| steps | 5 | 96 | 105 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
-| tune | 5 | 1111 | 1364 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| startup | 5 | 101 | 117 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| steps | 5 | 155 | 160 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
+| tune | 5 | 2574 | 3004 | ff_hot, fs_cold, sf_cold, ss_cold, tt |
 
-Added up, the runs took 341 minutes. That sum counts time spent waiting for a core as well, so it
+Added up, the runs took 706 minutes. That sum counts time spent waiting for a core as well, so it
 is an upper bound on their CPU time, which the whole sign-off must keep within 200 minutes.
 
 <!-- end of cpu -->
 
-The same run of `.ci/run`, build and tests included, took 67.3 minutes of wall time and 372.5 minutes of
-user CPU time on 8 cores, as its own `time` reported, over the plan's 200 minutes. The runs of 2ff324a
-and 12c556b, whose circuits and benches are the same, took 59.3 and 324.9 minutes and 51.3 and 284.2
-minutes. Their figures agree except for the two CPU-cost rows, and the stock flow, which no change
-touched, also took longer from run to run, so the spread is most likely the machine's. The tune bench,
-the model bench and the linearity bench take most of the time, and the budget is open in
-`signoff/pending`.
+The same run of `.ci/run`, build and tests included, took 125.3 minutes of wall time and 754.5 minutes
+of user CPU time on 8 cores, as its own `time` reported. That is over the plan's 200 minutes and over the
+120 minutes at which CI stops. The run of 700fa43, with the same transistor benches, took 67.3 and 372.5
+minutes. Nearly every bench ran 1.3 to 2.9 times longer in the later run, the stock flow too (270 s against
+193 s), and the step bench alone at tt on the idle machine afterwards took 140 s against a mean of 96 s
+with eight runs sharing the cores before, so most of the difference is the machine's. The tune bench, the
+model bench and the linearity bench take most of the time, and the budget is open in `signoff/pending`.
