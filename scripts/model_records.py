@@ -8,9 +8,9 @@ import tempfile
 from pathlib import Path
 
 from oketune import cosim
-from oketune.tune import unit_cycles_for
 from oketune.measures import MeasureError, derivative_deviation_pct
 from oketune.model import CELLS, load
+from oketune.tune import unit_cycles_for
 from oketune.weights import WEIGHT_SETS, row_of
 
 RUNS = Path("build/signoff/column/spec/model")
